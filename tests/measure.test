@@ -1,0 +1,276 @@
+# Measurement tests
+
+source [file join $root bench measure.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Sample a first-order step from t0 with time constant tau.
+proc step_record {t0 tau from to stop} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$stop * $i / 4000.0}]
+        if {$t < $t0} {
+            set v $from
+        } else {
+            set v [expr {$to + ($from - $to) * exp(-($t - $t0) / $tau)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# Build the probe readings of an amplifier of gain A and output impedance zo driving zi.
+proc probe_readings {gain zo zi} {
+    set vb [measure::complex_divide {1 0} [list [expr {1.0 + $gain + [lindex [measure::complex_divide [list $zo 0] $zi] 0]}] [lindex [measure::complex_divide [list $zo 0] $zi] 1]]]
+    set va [list [expr {[lindex $vb 0] - 1.0}] [lindex $vb 1]]
+    set admittance [measure::complex_divide {1 0} $zi]
+    set v [measure::complex_divide {1 0} [list [expr {[lindex $admittance 0] + (1.0 + $gain) / $zo}] [lindex $admittance 1]]]
+    set current [list [expr {(1.0 + $gain) * [lindex $v 0] / $zo}] [expr {(1.0 + $gain) * [lindex $v 1] / $zo}]]
+    return [list $va $vb $current]
+}
+
+# Settling
+
+test settle_rising {a rising step settles at tau ln(1.2 / 2 mV)} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    near [measure::settle_time $times $values 1e-6 1.2 0.002] [expr {1e-6 * log(1.2 / 0.002)}] 2e-8
+} -result 1
+
+test settle_falling {a falling step settles the same way} -body {
+    lassign [step_record 1e-6 1e-6 1.2 0.0 20e-6] times values
+    near [measure::settle_time $times $values 1e-6 0.0 0.002] [expr {1e-6 * log(1.2 / 0.002)}] 2e-8
+} -result 1
+
+test settle_start {the time counts from the release} -body {
+    lassign [step_record 3e-6 1e-6 0.0 1.2 20e-6] times values
+    near [measure::settle_time $times $values 3e-6 1.2 0.002] [expr {1e-6 * log(1.2 / 0.002)}] 2e-8
+} -result 1
+
+test settle_last_exit {a late excursion sets the time} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set spoiled {}
+    foreach t $times v $values {
+        if {$t > 12e-6 && $t < 13e-6} {
+            set v [expr {$v + 0.005}]
+        }
+        lappend spoiled $v
+    }
+    near [measure::settle_time $times $spoiled 1e-6 1.2 0.002] 12e-6 1e-8
+} -result 1
+
+test settle_band {a wider band settles sooner} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    near [measure::settle_time $times $values 1e-6 1.2 0.004] [expr {1e-6 * log(1.2 / 0.004)}] 2e-8
+} -result 1
+
+test settle_never {a signal that ends outside the band fails} -body {
+    lassign [step_record 1e-6 10e-6 0.0 1.2 20e-6] times values
+    measure::settle_time $times $values 1e-6 1.2 0.002
+} -returnCodes error -match glob -result {*ends outside the band*}
+
+test settle_garbled {a garbled sample fails} -body {
+    measure::settle_time {0 1 2} {0 nan 1.2} 0 1.2 0.002
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test settle_lengths {unequal columns fail} -body {
+    measure::settle_time {0 1 2} {0 1.2} 0 1.2 0.002
+} -returnCodes error -match glob -result {*against*}
+
+test settle_empty {an empty record fails} -body {
+    measure::settle_time {} {} 0 1.2 0.002
+} -returnCodes error -match glob -result {*at least 2*}
+
+# Temperature coefficient
+
+test box_line {a line of 12 uV/K on 1.2 V is 10 ppm/K} -body {
+    set temperatures {-20 0 27 50 85}
+    set values {}
+    foreach t $temperatures {
+        lappend values [expr {1.2 + 12e-6 * ($t - 27)}]
+    }
+    near [measure::box_tc $temperatures $values 1.2] 10.0 1e-9
+} -result 1
+
+test box_bow_orders {a bowed curve gives the same figure in either order} -body {
+    set temperatures {-20 5 30 55 85}
+    set values {1.1990 1.2003 1.2008 1.2001 1.1985}
+    set forward [measure::box_tc $temperatures $values 1.2]
+    set backward [measure::box_tc [lreverse $temperatures] [lreverse $values] 1.2]
+    list [near $forward [expr {1e6 * 0.0023 / (1.2 * 105)}] 1e-6] [near $backward $forward 1e-9]
+} -result {1 1}
+
+test box_one_temperature {a single temperature fails} -body {
+    measure::box_tc {27 27} {1.2 1.2} 1.2
+} -returnCodes error -match glob -result {*no temperature range*}
+
+test box_garbled {a garbled value fails} -body {
+    measure::box_tc {-20 85} {1.2 x} 1.2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test box_missing {a missing value fails} -body {
+    measure::box_tc {-20 27 85} {1.2 1.2} 1.2
+} -returnCodes error -match glob -result {*against*}
+
+# Loop gain
+
+test tian_resistive {the probe combination gives A zi / (zi + zo)} -body {
+    lassign [probe_readings 100.0 100.0 {1000.0 0.0}] drive feedback current
+    lassign [measure::tian_loop_gain $drive $feedback $current] re im
+    list [near $re [expr {100.0 * 1000.0 / 1100.0}] 1e-9] [near $im 0.0 1e-9]
+} -result {1 1}
+
+test tian_complex {a complex load is handled} -body {
+    lassign [probe_readings 50.0 200.0 {300.0 -400.0}] drive feedback current
+    set expected [measure::complex_divide [measure::complex_multiply {50.0 0} {300.0 -400.0}] {500.0 -400.0}]
+    lassign [measure::tian_loop_gain $drive $feedback $current] re im
+    list [near $re [lindex $expected 0] 1e-9] [near $im [lindex $expected 1] 1e-9]
+} -result {1 1}
+
+test tian_swapped {swapped probe nodes give another answer} -body {
+    lassign [probe_readings 100.0 100.0 {1000.0 0.0}] drive feedback current
+    lassign [measure::tian_loop_gain $feedback $drive $current] re im
+    near $re [expr {100.0 * 1000.0 / 1100.0}] 1.0
+} -result 0
+
+# Sample a loop gain of dc gain a0 with poles p1 and p2 in hertz.
+proc loop_record {a0 p1 p2} {
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set f [expr {10.0 ** ($i / 40.0)}]
+        set value [measure::complex_divide [list $a0 0.0] \
+            [measure::complex_multiply [list 1.0 [expr {$f / $p1}]] [list 1.0 [expr {$f / $p2}]]]]
+        lappend frequencies $f
+        lappend real [lindex $value 0]
+        lappend imaginary [lindex $value 1]
+    }
+    return [list $frequencies $real $imaginary]
+}
+
+test margin_one_pole {one pole gives about 90 degrees} -body {
+    lassign [loop_record 1000.0 1e3 1e12] f re im
+    near [measure::phase_margin $f $re $im] 90.0 0.2
+} -result 1
+
+test margin_two_poles {a second pole at the crossing gives 51.8 degrees} -body {
+    lassign [loop_record 1e5 1.0 1e5] f re im
+    near [measure::phase_margin $f $re $im] 51.83 0.3
+} -result 1
+
+test margin_low_second_pole {a lower second pole gives less margin} -body {
+    lassign [loop_record 1e5 1.0 2.5e4] f re im
+    expr {[measure::phase_margin $f $re $im] < 40.0}
+} -result 1
+
+test margin_positive_feedback {a negative loop gain fails} -body {
+    lassign [loop_record -1000.0 1e3 1e12] f re im
+    measure::phase_margin $f $re $im
+} -returnCodes error -match glob -result {*not positive*}
+
+test margin_no_gain {a loop below one fails} -body {
+    lassign [loop_record 0.5 1e3 1e12] f re im
+    measure::phase_margin $f $re $im
+} -returnCodes error -match glob -result {*below one*}
+
+test margin_no_crossing {a loop that never falls to one fails} -body {
+    measure::phase_margin {1 10 100} {10 10 10} {0 0 0}
+} -returnCodes error -match glob -result {*never falls*}
+
+test margin_garbled {a garbled column fails} -body {
+    measure::phase_margin {1 10 100} {10 x 0.1} {0 0 0}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Supply rejection
+
+test rejection_worst {the worst gain up to fmax sets the figure} -body {
+    set forward [measure::rejection_db {1 100 10000 1e5} {0.001 0.005 0.002 0.5} 1e4]
+    set backward [measure::rejection_db {1 100 10000 1e5} {0.005 0.001 0.002 0.5} 1e4]
+    list [near $forward 46.0206 1e-3] [near $backward 46.0206 1e-3]
+} -result {1 1}
+
+test rejection_garbled {a garbled gain fails} -body {
+    measure::rejection_db {1 100} {0.001 inf} 1e4
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test rejection_no_band {a record above fmax fails} -body {
+    measure::rejection_db {1e5 1e6} {0.001 0.001} 1e4
+} -returnCodes error -match glob -result {*no frequency*}
+
+# Averages and extremes
+
+test window_ramp {the mean of a ramp is its midpoint} -body {
+    near [measure::window_mean {0 10} {0 10} 2 4] 3.0 1e-12
+} -result 1
+
+test window_steps {a two-level record averages by time} -body {
+    near [measure::window_mean {0 1 1.000001 4} {1 1 4 4} 0 4] 3.25 1e-5
+} -result 1
+
+test window_outside {a window beyond the record fails} -body {
+    measure::window_mean {0 10} {0 10} 5 12
+} -returnCodes error -match glob -result {*outside the record*}
+
+test peak_orders {the peak is found in either order} -body {
+    list [measure::peak {0.6 1.1 0.9}] [measure::peak {1.1 0.6 0.9}] [measure::peak {0.9 0.6 1.1}]
+} -result {1.1 1.1 1.1}
+
+test span_orders {the span is found in either order} -body {
+    list [measure::span {2.0 1.0 1.5}] [measure::span {1.0 2.0 1.5}]
+} -result {1.0 1.0}
+
+test peak_garbled {a garbled value fails} -body {
+    measure::peak {0.6 - 0.9}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Live cell
+
+test live_nominal {a nominal current passes} -body {
+    measure::require_live_cell 2.1e-6 2e-6
+} -result {}
+
+test live_dead {a dead cell fails} -body {
+    measure::require_live_cell 1e-9 2e-6
+} -returnCodes error -match glob -result {dead cell*}
+
+test live_high {a current far over nominal fails} -body {
+    measure::require_live_cell 3.5e-6 2e-6
+} -returnCodes error -match glob -result {dead cell*}
+
+# Tables
+
+test table_read {a wrdata table is read by column} -body {
+    set path [file join [tcltest::temporaryDirectory] good.dat]
+    set channel [open $path w]
+    puts $channel " time v(vref) \n 0.0e0 1.0e-3\n 1.0e-6 1.2e0"
+    close $channel
+    measure::column [measure::read_table $path] v(vref)
+} -result {1.0e-3 1.2e0}
+
+test table_missing {a missing file fails} -body {
+    measure::read_table [file join [tcltest::temporaryDirectory] absent.dat]
+} -returnCodes error -match glob -result {*missing file*}
+
+test table_garbled {a garbled field fails} -body {
+    set path [file join [tcltest::temporaryDirectory] bad.dat]
+    set channel [open $path w]
+    puts $channel "time v(vref)\n0.0 1.0\n1.0 nan"
+    close $channel
+    measure::read_table $path
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test table_short_line {a short line fails} -body {
+    set path [file join [tcltest::temporaryDirectory] short.dat]
+    set channel [open $path w]
+    puts $channel "time v(vref)\n0.0 1.0\n1.0"
+    close $channel
+    measure::read_table $path
+} -returnCodes error -match glob -result {*fields*}
+
+test table_column {an absent column fails} -body {
+    measure::column [dict create time {0 1}] v(vref)
+} -returnCodes error -match glob -result {*no column*}
