@@ -313,3 +313,54 @@ proc measure::require_live_cell {current nominal} {
         error "dead cell: collector current [format %.3g $current] A against [format %.3g $nominal] A nominal"
     }
 }
+
+# Edges
+
+# Return the times at which values cross level in direction rise or fall.
+proc measure::crossings {times values level direction} {
+    require_numbers crossings $times 2
+    require_numbers crossings $values 2
+    if {[llength $times] != [llength $values]} {
+        error "crossings: [llength $times] times against [llength $values] values"
+    }
+    if {$direction ni {rise fall}} {
+        error "crossings: direction must be rise or fall, not '$direction'"
+    }
+    set result {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set va [lindex $values [expr {$i - 1}]]
+        set vb [lindex $values $i]
+        if {($direction eq "rise" && $va < $level && $vb >= $level) ||
+            ($direction eq "fall" && $va > $level && $vb <= $level)} {
+            set ta [lindex $times [expr {$i - 1}]]
+            set tb [lindex $times $i]
+            lappend result [expr {$ta + ($tb - $ta) * ($level - $va) / ($vb - $va)}]
+        }
+    }
+    return $result
+}
+
+# Return the value at time t by linear interpolation.
+proc measure::value_at {times values t} {
+    require_numbers value_at $times 2
+    require_numbers value_at $values 2
+    if {[llength $times] != [llength $values]} {
+        error "value_at: [llength $times] times against [llength $values] values"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "value_at: time $t lies outside the record"
+    }
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set tb [lindex $times $i]
+        if {$tb >= $t} {
+            set ta [lindex $times [expr {$i - 1}]]
+            set va [lindex $values [expr {$i - 1}]]
+            set vb [lindex $values $i]
+            if {$tb == $ta} {
+                return $vb
+            }
+            return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+        }
+    }
+    return [lindex $values end]
+}

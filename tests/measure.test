@@ -274,3 +274,27 @@ test table_short_line {a short line fails} -body {
 test table_column {an absent column fails} -body {
     measure::column [dict create time {0 1}] v(vref)
 } -returnCodes error -match glob -result {*no column*}
+
+# Edges
+
+test crossings_rise_fall {rising and falling edges are told apart} -body {
+    set times {0 1 2 3 4 5}
+    set values {0 0 1 1 0 0}
+    list [measure::crossings $times $values 0.5 rise] [measure::crossings $times $values 0.5 fall]
+} -result {1.5 3.5}
+
+test crossings_level {the crossing is interpolated at the level} -body {
+    measure::crossings {0 10} {0 1} 0.25 rise
+} -result 2.5
+
+test crossings_direction {an unknown direction fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise or fall*}
+
+test value_at_ramp {a ramp is interpolated} -body {
+    measure::value_at {0 1 3} {0 2 0} 2.5
+} -result 0.5
+
+test value_at_outside {a time beyond the record fails} -body {
+    measure::value_at {0 1} {0 1} 2
+} -returnCodes error -match glob -result {*outside the record*}

@@ -1,0 +1,92 @@
+* lampwake line regulation bench
+
+.include circuit/lampwake.sp
+.option method=gear reltol=1e-4
+
+* Supplies through their source resistance
+Vsupply supply 0 {vdd}
+Rsupply supply avdd 2
+Vlogic logic 0 {dvdd}
+Rlogic logic dvdd 10
+
+* Awake, with the trim code set by the bit parameters
+.param b5 = 1 b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Vtrim5 trim5_drive 0 {dvdd * b5}
+Vtrim4 trim4_drive 0 {dvdd * b4}
+Vtrim3 trim3_drive 0 {dvdd * b3}
+Vtrim2 trim2_drive 0 {dvdd * b2}
+Vtrim1 trim1_drive 0 {dvdd * b1}
+Vtrim0 trim0_drive 0 {dvdd * b0}
+Rtrim5 trim5_drive trim5 1k
+Rtrim4 trim4_drive trim4 1k
+Rtrim3 trim3_drive trim3 1k
+Rtrim2 trim2_drive trim2 1k
+Rtrim1 trim1_drive trim1 1k
+Rtrim0 trim0_drive trim0 1k
+
+Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+
+* ADC input load
+Cload vref 0 20p
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* Sweep code 16
+alterparam b5 = 0
+alterparam b4 = 1
+reset
+op
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+wrdata op_code16.dat drop1 drop2
+dc vsupply 2.7 3.6 0.05
+let vref = v(vref)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
+let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
+let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+wrdata line_code16.dat vref drop1 drop2 vce1 vce2 vce3
+
+* Sweep code 32
+alterparam b5 = 1
+alterparam b4 = 0
+reset
+op
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+wrdata op_code32.dat drop1 drop2
+dc vsupply 2.7 3.6 0.05
+let vref = v(vref)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
+let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
+let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+wrdata line_code32.dat vref drop1 drop2 vce1 vce2 vce3
+
+* Sweep code 47
+alterparam b3 = 1
+alterparam b2 = 1
+alterparam b1 = 1
+alterparam b0 = 1
+reset
+op
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+wrdata op_code47.dat drop1 drop2
+dc vsupply 2.7 3.6 0.05
+let vref = v(vref)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
+let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
+let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+wrdata line_code47.dat vref drop1 drop2 vce1 vce2 vce3
+.endc
+
+.end

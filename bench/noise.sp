@@ -1,0 +1,41 @@
+* lampwake output noise bench
+
+.include circuit/lampwake.sp
+.option method=gear reltol=1e-4
+
+* Supplies through their source resistance
+Vsupply supply 0 DC {vdd}
+Rsupply supply avdd 2
+Vlogic logic 0 {dvdd}
+Rlogic logic dvdd 10
+
+* Awake at the mid trim code
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Vtrim5 trim5_drive 0 {dvdd}
+Vtrim_low trim_low 0 0
+Rtrim5 trim5_drive trim5 1k
+Rtrim4 trim_low trim4 1k
+Rtrim3 trim_low trim3 1k
+Rtrim2 trim_low trim2 1k
+Rtrim1 trim_low trim1 1k
+Rtrim0 trim_low trim0 1k
+
+Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+
+* ADC input load
+Cload vref 0 20p
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+wrdata op.dat drop1 drop2
+noise v(vref) vsupply dec 20 0.1 10
+setplot noise2
+wrdata noise.dat inoise_total onoise_total
+.endc
+
+.end

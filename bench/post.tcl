@@ -1,0 +1,185 @@
+# Bench figures from simulation records
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# Nominal collector current and load resistance of the cell
+set nominal_collector 2e-6
+set nominal_load 100e3
+
+proc table {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not set"
+    }
+    return [measure::read_table [file join $env(SIGNOFF_DIR) $name]]
+}
+
+proc figure {name value} {
+    puts "$name = [format %.6g $value]"
+}
+
+# Check the cell current from the load drops in an operating-point record.
+proc check_cell {name} {
+    global nominal_collector nominal_load
+    set record [table $name]
+    foreach drop {drop1 drop2} {
+        foreach value [measure::column $record $drop] {
+            measure::require_live_cell [expr {$value / $nominal_load}] $nominal_collector
+        }
+    }
+    puts "live cell in $name"
+}
+
+proc largest_vce {record} {
+    set largest -1e9
+    foreach column {vce1 vce2 vce3} {
+        set largest [expr {max($largest, [measure::peak [measure::column $record $column]])}]
+    }
+    return $largest
+}
+
+# Line regulation
+
+proc post_line {} {
+    set worst_span 0.0
+    set worst_vce -1e9
+    foreach code {16 32 47} {
+        set record [table line_code$code.dat]
+        check_cell op_code$code.dat
+        foreach drop {drop1 drop2} {
+            foreach value [measure::column $record $drop] {
+                measure::require_live_cell [expr {$value / $::nominal_load}] $::nominal_collector
+            }
+        }
+        set span [measure::span [measure::column $record vref]]
+        puts "code $code: VREF moves [format %.3f [expr {1e3 * $span}]] mV over the sweep"
+        set worst_span [expr {max($worst_span, $span)}]
+        set worst_vce [expr {max($worst_vce, [largest_vce $record])}]
+    }
+    figure dvref_mv [expr {1e3 * $worst_span}]
+    figure vce_max_v $worst_vce
+}
+
+# Wake-up
+
+proc post_wake {} {
+    set record [table wake.dat]
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set current [measure::column $record iavdd]
+    set pd [measure::column $record pd]
+    set level [expr {0.5 * [measure::peak $pd]}]
+
+    # Find the PD edges
+    set releases [measure::crossings $times $pd $level fall]
+    set asserts [measure::crossings $times $pd $level rise]
+    if {[llength $releases] != 2 || [llength $asserts] != 1} {
+        error "wake: expected two releases and one assertion of PD, found [llength $releases] and [llength $asserts]"
+    }
+    lassign $releases first_release second_release
+    set sleep [lindex $asserts 0]
+    set end [lindex $times end]
+    puts "PD released at [format %.2f [expr {1e6 * $first_release}]] us and [format %.2f [expr {1e6 * $second_release}]] us, asserted at [format %.2f [expr {1e6 * $sleep}]] us"
+
+    # Judge the first wake-up
+    set first_final [measure::window_mean $times $vref [expr {$sleep - 2e-6}] $sleep]
+    set first_times {}
+    set first_values {}
+    foreach t $times v $vref {
+        if {$t <= $sleep} {
+            lappend first_times $t
+            lappend first_values $v
+        }
+    }
+    figure settle_first_us [expr {1e6 * [measure::settle_time $first_times $first_values $first_release $first_final 0.002]}]
+
+    # Measure the sleep after a running state
+    figure iavdd_pd_na [expr {1e9 * [measure::window_mean $times $current [expr {$second_release - 5e-6}] [expr {$second_release - 0.2e-6}]]}]
+
+    # Judge the second wake-up
+    set final [measure::window_mean $times $vref [expr {$end - 2e-6}] $end]
+    figure settle_us [expr {1e6 * [measure::settle_time $times $vref $second_release $final 0.002]}]
+    figure vref_v $final
+    figure iavdd_on_ua [expr {1e6 * [measure::window_mean $times $current [expr {$end - 2e-6}] $end]}]
+    figure vce_max_v [largest_vce $record]
+}
+
+# Supply ramp
+
+proc post_ramp {} {
+    set record [table ramp.dat]
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set supply [measure::column $record supply]
+    set end [lindex $times end]
+
+    # Find where AVDD settles
+    set top [measure::window_mean $times $supply [expr {$end - 2e-6}] $end]
+    set settled [lindex [measure::crossings $times $supply [expr {0.999 * $top}] rise] 0]
+    if {$settled eq ""} {
+        error "ramp: AVDD never reaches 99.9 % of [format %.3f $top] V"
+    }
+    puts "AVDD settles at [format %.3f [expr {1e6 * $settled}]] us"
+
+    # Compare VREF 20 us later with its final value
+    set final [measure::window_mean $times $vref [expr {$end - 2e-6}] $end]
+    set reading [measure::value_at $times $vref [expr {$settled + 20e-6}]]
+    figure error_pct [expr {100.0 * abs($reading - $final) / $final}]
+    figure vref_v $final
+    figure vce_max_v [largest_vce $record]
+}
+
+# Supply rejection
+
+proc post_psrr {} {
+    check_cell op.dat
+    set record [table psrr.dat]
+    figure psrr_db [measure::rejection_db [measure::column $record frequency] [measure::column $record gain] 10e3]
+}
+
+# Stability
+
+proc loop_margin {loop} {
+    set voltage [table stab_${loop}_voltage.dat]
+    set current [table stab_${loop}_current.dat]
+    set frequencies [measure::column $voltage frequency]
+    if {$frequencies ne [measure::column $current frequency]} {
+        error "stab: the two $loop runs have different frequencies"
+    }
+    set real {}
+    set imaginary {}
+    foreach dr [measure::column $voltage drive_re] di [measure::column $voltage drive_im] \
+            fr [measure::column $voltage feedback_re] fi [measure::column $voltage feedback_im] \
+            cr [measure::column $current current_re] ci [measure::column $current current_im] {
+        lassign [measure::tian_loop_gain [list $dr $di] [list $fr $fi] [list $cr $ci]] re im
+        lappend real $re
+        lappend imaginary $im
+    }
+    puts "$loop loop gain at [format %.3g [lindex $frequencies 0]] Hz is [format %.1f [expr {20 * log10(hypot([lindex $real 0], [lindex $imaginary 0]))}]] dB"
+    return [measure::phase_margin $frequencies $real $imaginary]
+}
+
+proc post_stab {} {
+    check_cell op.dat
+    figure pm_core_deg [loop_margin core]
+    figure pm_buffer_deg [loop_margin buffer]
+}
+
+# Noise
+
+proc post_noise {} {
+    check_cell op.dat
+    set record [table noise.dat]
+    figure vn_uvrms [expr {1e6 * [lindex [measure::column $record onoise_total] 0]}]
+}
+
+# Run the bench named on the command line
+set bench [lindex $argv 0]
+if {[info commands post_$bench] eq ""} {
+    puts stderr "post.tcl: unknown bench '$bench'"
+    exit 1
+}
+if {[catch {post_$bench} message]} {
+    puts stderr "post.tcl $bench: $message"
+    exit 1
+}

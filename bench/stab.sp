@@ -1,0 +1,79 @@
+* lampwake loop stability bench
+
+.include circuit/lampwake.sp
+.option method=gear reltol=1e-4
+
+* Supplies through their source resistance
+Vsupply supply 0 {vdd}
+Rsupply supply avdd 2
+Vlogic logic 0 {dvdd}
+Rlogic logic dvdd 10
+
+* Awake at the mid trim code
+Vpd pd_drive 0 0
+Rpd pd_drive pd 1k
+Vtrim5 trim5_drive 0 {dvdd}
+Vtrim_low trim_low 0 0
+Rtrim5 trim5_drive trim5 1k
+Rtrim4 trim_low trim4 1k
+Rtrim3 trim_low trim3 1k
+Rtrim2 trim_low trim2 1k
+Rtrim1 trim_low trim1 1k
+Rtrim0 trim_low trim0 1k
+
+Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 core_drive core_feedback vref buffer_feedback lampwake_loops
+
+* Tian probes, one loop at a time
+Vcore_probe core_feedback core_drive DC 0 AC 0
+Icore_probe 0 core_feedback DC 0 AC 0
+Vbuffer_probe buffer_feedback vref DC 0 AC 0
+Ibuffer_probe 0 buffer_feedback DC 0 AC 0
+
+* ADC input load
+Cload vref 0 {cload}
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let drop1 = v(avdd) - v(xlampwake.xcore.load1)
+let drop2 = v(avdd) - v(xlampwake.xcore.load2)
+wrdata op.dat drop1 drop2
+
+* Inject voltage into the core loop
+alter vcore_probe acmag = 1
+ac dec 20 1 1g
+let drive_re = real(v(core_drive))
+let drive_im = imag(v(core_drive))
+let feedback_re = real(v(core_feedback))
+let feedback_im = imag(v(core_feedback))
+wrdata stab_core_voltage.dat drive_re drive_im feedback_re feedback_im
+
+* Inject current into the core loop
+alter vcore_probe acmag = 0
+alter icore_probe acmag = 1
+ac dec 20 1 1g
+let current_re = real(i(vcore_probe))
+let current_im = imag(i(vcore_probe))
+wrdata stab_core_current.dat current_re current_im
+
+* Inject voltage into the buffer loop
+alter icore_probe acmag = 0
+alter vbuffer_probe acmag = 1
+ac dec 20 1 1g
+let drive_re = real(v(vref))
+let drive_im = imag(v(vref))
+let feedback_re = real(v(buffer_feedback))
+let feedback_im = imag(v(buffer_feedback))
+wrdata stab_buffer_voltage.dat drive_re drive_im feedback_re feedback_im
+
+* Inject current into the buffer loop
+alter vbuffer_probe acmag = 0
+alter ibuffer_probe acmag = 1
+ac dec 20 1 1g
+let current_re = real(i(vbuffer_probe))
+let current_im = imag(i(vbuffer_probe))
+wrdata stab_buffer_current.dat current_re current_im
+.endc
+
+.end

@@ -1,0 +1,121 @@
+# Trim bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root trim trim.tcl]
+source [file join $root bench measure.tcl]
+
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD} {
+    if {![info exists env($name)]} {
+        puts stderr "trim: $name is not set"
+        exit 1
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set dvdd $env(SIGNOFF_DVDD)
+
+# Nominal collector current and load resistance of the cell
+set nominal_collector 2e-6
+set nominal_load 100e3
+set cell xlampwake.xloops.xcore
+
+# Let ngspice load the kit's compact models from the run folder
+file copy -force [file join $root bench spiceinit] [file join $folder .spiceinit]
+
+proc deck {name code analysis} {
+    global env root vdd dvdd cell
+    set lines {}
+    lappend lines "* lampwake trim reading $name"
+    lappend lines ".include $env(SIGNOFF_HEADER)"
+    lappend lines ".include $env(SIGNOFF_NETLIST)"
+    lappend lines ".include [file join $root circuit lampwake.sp]"
+    lappend lines ".option method=gear reltol=1e-4"
+    lappend lines "Vsupply supply 0 $vdd"
+    lappend lines "Rsupply supply avdd 2"
+    lappend lines "Vlogic logic 0 $dvdd"
+    lappend lines "Rlogic logic dvdd 10"
+    lappend lines "Vpd pd_drive 0 0"
+    lappend lines "Rpd pd_drive pd 1k"
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? $dvdd : 0}]
+        lappend lines "Vtrim$bit trim${bit}_drive 0 $level"
+        lappend lines "Rtrim$bit trim${bit}_drive trim$bit 1k"
+    }
+    lappend lines "Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake"
+    lappend lines "Cload vref 0 20p"
+    lappend lines ".control"
+    lappend lines "set wr_vecnames"
+    lappend lines "set wr_singlescale"
+    lappend lines $analysis
+    lappend lines "let vref = v(vref)"
+    lappend lines "let drop1 = v(avdd) - v($cell.load1)"
+    lappend lines "let drop2 = v(avdd) - v($cell.load2)"
+    lappend lines "wrdata $name.dat vref drop1 drop2"
+    lappend lines ".endc"
+    lappend lines ".end"
+
+    set channel [open [file join $::folder $name.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Run one deck and return its record, failing on any simulator error or a dead cell.
+proc simulate {name} {
+    global folder nominal_collector nominal_load
+    set log [file join $folder $name.log]
+    file delete -force [file join $folder $name.dat]
+    if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
+        error "ngspice failed on $name.sp: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|singular|aborted).*$} $text line]} {
+        error "ngspice reported on $name.sp: $line"
+    }
+    set record [measure::read_table [file join $folder $name.dat]]
+    foreach drop {drop1 drop2} {
+        foreach value [measure::column $record $drop] {
+            measure::require_live_cell [expr {$value / $nominal_load}] $nominal_collector
+        }
+    }
+    return $record
+}
+
+proc read_code {code} {
+    set name reading_$code
+    deck $name $code op
+    set vref [lindex [measure::column [simulate $name] vref] 0]
+    puts "code $code reads [format %.5f $vref] V"
+    return $vref
+}
+
+cd $folder
+if {[catch {
+
+    # Trim at 27 C
+    puts "trimming at $vdd V"
+    set result [trim::solve read_code]
+    set code [dict get $result code]
+    set vref [dict get $result vref]
+    puts "chosen code $code at [format %.5f $vref] V"
+
+    # Sweep temperature at the chosen code
+    deck temperature $code "op\nlet check = v(vref)\nwrdata check.dat check\ndc temp -20 85 5"
+    set record [simulate temperature]
+    set check [lindex [measure::column [measure::read_table check.dat] check] 0]
+    if {abs($check - $vref) > 50e-6} {
+        error "the temperature run reads [format %.5f $check] V at 27 C against [format %.5f $vref] V in the trim run"
+    }
+    set temperatures [measure::column $record temp-sweep]
+    set tc [measure::box_tc $temperatures [measure::column $record vref] $vref]
+
+} message]} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+puts "vref_error_mv = [format %.4f [expr {1e3 * abs($vref - $trim::target)}]]"
+puts "code_margin = [expr {min($code, $trim::last_code - $code)}]"
+puts "trim_code = $code"
+puts "tc_ppm = [format %.3f $tc]"

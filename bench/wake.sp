@@ -1,0 +1,47 @@
+* lampwake wake-up bench
+
+.include circuit/lampwake.sp
+.option method=gear reltol=1e-4
+
+* Supplies through their source resistance
+Vsupply supply 0 {vdd}
+Rsupply supply avdd 2
+Vlogic logic 0 {dvdd}
+Rlogic logic dvdd 10
+
+* PD released, asserted after a running state, and released again
+Vpd pd_drive 0 PWL(0 {dvdd} 2u {dvdd} 2.01u 0 24u 0 24.01u {dvdd} 44u {dvdd} 44.01u 0)
+Rpd pd_drive pd 1k
+
+* Mid trim code through the logic's output resistance
+Vtrim5 trim5_drive 0 {dvdd}
+Vtrim_low trim_low 0 0
+Rtrim5 trim5_drive trim5 1k
+Rtrim4 trim_low trim4 1k
+Rtrim3 trim_low trim3 1k
+Rtrim2 trim_low trim2 1k
+Rtrim1 trim_low trim1 1k
+Rtrim0 trim_low trim0 1k
+
+Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+
+* ADC input load
+Cload vref 0 20p
+
+.tran 10n 66u 0 50n
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(vref) v(pd) i(vsupply) v(xlampwake.xloops.xcore.collector1) v(xlampwake.xloops.xcore.emitter1) v(xlampwake.xloops.xcore.collector2) v(xlampwake.xloops.xcore.emitter2) v(xlampwake.xloops.xcore.sense_collector)
+run
+let vref = v(vref)
+let pd = v(pd)
+let iavdd = -i(vsupply)
+let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
+let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
+let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+wrdata wake.dat vref iavdd pd vce1 vce2 vce3
+.endc
+
+.end
