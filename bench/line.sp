@@ -40,16 +40,16 @@ alterparam b5 = 0
 alterparam b4 = 1
 reset
 op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 wrdata op_code16.dat drop1 drop2
 dc vsupply 2.7 3.6 0.05
 let vref = v(vref)
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
 let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
-let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
 wrdata line_code16.dat vref drop1 drop2 vce1 vce2 vce3
 
 * Sweep code 32
@@ -57,16 +57,16 @@ alterparam b5 = 1
 alterparam b4 = 0
 reset
 op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 wrdata op_code32.dat drop1 drop2
 dc vsupply 2.7 3.6 0.05
 let vref = v(vref)
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
 let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
-let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
 wrdata line_code32.dat vref drop1 drop2 vce1 vce2 vce3
 
 * Sweep code 47
@@ -76,16 +76,16 @@ alterparam b1 = 1
 alterparam b0 = 1
 reset
 op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 wrdata op_code47.dat drop1 drop2
 dc vsupply 2.7 3.6 0.05
 let vref = v(vref)
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
 let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
-let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
 wrdata line_code47.dat vref drop1 drop2 vce1 vce2 vce3
 .endc
 

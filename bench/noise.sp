@@ -4,7 +4,7 @@
 .option method=gear reltol=1e-4
 
 * Supplies through their source resistance
-Vsupply supply 0 DC {vdd}
+Vsupply supply 0 DC {vdd} AC 1
 Rsupply supply avdd 2
 Vlogic logic 0 {dvdd}
 Rlogic logic dvdd 10
@@ -30,8 +30,8 @@ Cload vref 0 20p
 set wr_vecnames
 set wr_singlescale
 op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 wrdata op.dat drop1 drop2
 noise v(vref) vsupply dec 20 0.1 10
 setplot noise2

@@ -30,8 +30,8 @@ Cload vref 0 20p
 set wr_vecnames
 set wr_singlescale
 op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
 wrdata op.dat drop1 drop2
 ac dec 20 0.1 100k
 let gain = mag(v(vref))

@@ -33,13 +33,13 @@ Cload vref 0 20p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vref) v(supply) v(xlampwake.xloops.xcore.collector1) v(xlampwake.xloops.xcore.emitter1) v(xlampwake.xloops.xcore.collector2) v(xlampwake.xloops.xcore.emitter2) v(xlampwake.xloops.xcore.sense_collector)
+save v(vref) v(supply) v(xlampwake.xloops.xcore.collector1) v(xlampwake.xloops.xcore.emitter1) v(xlampwake.xloops.xcore.collector2) v(xlampwake.xloops.xcore.emitter2) v(xlampwake.xloops.xcore.collector_sense)
 run
 let vref = v(vref)
 let supply = v(supply)
 let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
 let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
-let vce3 = v(xlampwake.xloops.xcore.sense_collector) - v(xlampwake.xloops.xcore.emitter1)
+let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
 wrdata ramp.dat vref supply vce1 vce2 vce3
 .endc
 

@@ -36,8 +36,8 @@ Cload vref 0 {cload}
 set wr_vecnames
 set wr_singlescale
 op
-let drop1 = v(avdd) - v(xlampwake.xcore.load1)
-let drop2 = v(avdd) - v(xlampwake.xcore.load2)
+let drop1 = v(avdd) - v(xlampwake.xcore.sense1)
+let drop2 = v(avdd) - v(xlampwake.xcore.sense2)
 wrdata op.dat drop1 drop2
 
 * Inject voltage into the core loop

@@ -48,8 +48,8 @@ proc deck {name code analysis} {
     lappend lines "set wr_singlescale"
     lappend lines $analysis
     lappend lines "let vref = v(vref)"
-    lappend lines "let drop1 = v(avdd) - v($cell.load1)"
-    lappend lines "let drop2 = v(avdd) - v($cell.load2)"
+    lappend lines "let drop1 = v(avdd) - v($cell.sense1)"
+    lappend lines "let drop2 = v(avdd) - v($cell.sense2)"
     lappend lines "wrdata $name.dat vref drop1 drop2"
     lappend lines ".endc"
     lappend lines ".end"

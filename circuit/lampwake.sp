@@ -4,8 +4,8 @@
 .subckt lampwake_loops avdd avss dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 core_drive core_feedback vref buffer_feedback
 Xcontrol avdd avss dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 pd_h pdb_h short5 short4 short3 short2 short1 short0 lw_ctl
 Xbias avdd avss pd_h pdb_h sense start bias_ea bias_buf lw_bias
-Xcore avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start core_drive core_feedback lw_core_cell
-Xbuffer avdd avss pd_h pdb_h bias_buf core_drive buffer_feedback vref lw_buf_amp
+Xcore avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start core_drive core_feedback lw_core
+Xbuffer avdd avss pd_h pdb_h bias_buf core_drive buffer_feedback vref lw_buf
 
 * Estimated wire loads between blocks
 Xwire_pd pd_h avss cparasitic c=60f

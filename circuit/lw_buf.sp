@@ -1,6 +1,6 @@
 * VREF buffer with wake boost
 
-.subckt lw_buf_amp avdd avss pd_h pdb_h bias vin feedback vout
+.subckt lw_buf avdd avss pd_h pdb_h bias vin feedback vout
 
 * Bias mirror
 XMnb bias bias avss avss sg13_hv_nmos w=0.8u l=10u ng=1 $ 1 uA diode at 0.5 V overdrive, small gate area for a fast wake
@@ -81,8 +81,4 @@ XMout vout pd_h avss avss sg13_hv_nmos w=2u l=0.5u ng=1 $ pulls VREF to AVSS in 
 XCPout vout avss cparasitic c=40f
 XCPvin vin avss cparasitic c=20f
 
-.ends lw_buf_amp
-
-.subckt lw_buf avdd avss pd_h pdb_h bias vin vout
-Xamp avdd avss pd_h pdb_h bias vin vout vout lw_buf_amp
 .ends lw_buf

@@ -1,6 +1,6 @@
 * Brokaw core
 
-.subckt lw_core_cell avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start
+.subckt lw_core avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start
 + vref_core divider_top
 
 * Amplifier bias diode
@@ -245,9 +245,4 @@ XCwire_emitter1 emitter1 avss cparasitic c=20f
 XCwire_emitter2 emitter2 avss cparasitic c=20f
 XCwire_vref vref_core avss cparasitic c=30f
 
-.ends lw_core_cell
-
-.subckt lw_core avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start vref_core
-Xcell avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start vref_core vref_core
-+ lw_core_cell
 .ends lw_core

@@ -1,0 +1,97 @@
+* Bias and start-up
+
+.subckt lw_bias avdd avss pd_h pdb_h sense start bias_ea bias_buf
+
+* Beta multiplier, 0.5 uA a branch
+* Repeat one 5u/1u NMOS unit, two for the diode and sixteen for the degenerated side
+XMN1A vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1
+XMN1B vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1 $ moderate inversion at 0.5 uA, short L for settling
+XMN2A vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2B vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2C vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2D vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2E vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2F vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2G vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2H vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2I vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2J vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2K vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2L vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2M vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2N vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2O vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2P vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ 8:1 with the diode
+* Use rppd for its 10 % corner spread and near-zero TC
+XRB degen avss avss rppd w=0.5u l=276u b=0 $ 144 kohm sets 0.47 uA at tt
+XMP3 vp vp avdd avdd sg13_hv_pmos w=1u l=2u $ unit for every PMOS mirror, strong inversion
+XMP4 vn vp avdd avdd sg13_hv_pmos w=1u l=2u
+* Slow vp against vn, which damps the start-up overshoot
+XCVP vp avdd cap_cmim w=8u l=8u $ 100 fF, larger slows the ss, -20 C start beyond 0.5 us
+
+* Start the multiplier
+* Keep the flag dynamic so that it draws nothing once the multiplier runs. Power-down and
+* the coupling to AVDD set it, and the multiplier current clears it.
+XMPX flag pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ minimum, sets the flag in power-down
+XCX flag avdd cap_cmim w=2u l=2u $ lifts the flag on a fast AVDD ramp
+XMNX flag vn avss avss sg13_hv_nmos w=10u l=1u $ clears the flag within tens of ns of the multiplier starting
+XMNS vp flag kick avss sg13_hv_nmos w=0.5u l=6u $ a few uA of kick, stronger only adds overshoot
+XMNK kick pdb_h vn avss sg13_hv_nmos w=1u l=1u $ cuts the kick in power-down
+
+* Source the amplifier currents, 1 uA each
+XMPEA bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u
+XMPEB bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u $ two units
+XMPBA bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u
+XMPBB bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ two units
+
+* Mirror the core sense current
+XMPSD sense sense avdd avdd sg13_hv_pmos w=1u l=4u $ holds sense 0.7 to 1 V below AVDD at 250 nA
+XMPSC detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ 1:1 copy
+
+* Bleed 20 nA from the sense diode
+* Keep the diode biased so that sense does not have to slew down from AVDD on the core
+* current alone. The threshold below carries the same 20 nA.
+XMNBL sense vn avss avss sg13_hv_nmos w=1u l=6u $ 20 nA
+
+* Compare against about 75 nA, about 50 nA once released
+* Size the sinks by simulation, because narrow devices and the drain voltage move their
+* currents well away from the width ratio.
+XMNT1 detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ release threshold plus bleed
+XMNT2 hold vn avss avss sg13_hv_nmos w=1u l=10u $ hysteresis, about 30 nA
+XMNH detect dead hold avss sg13_hv_nmos w=1u l=1u $ switch
+
+* Decide on start-up
+* Keep the inverters long, their inputs move slowly
+XMPI dead detect avdd avdd sg13_hv_pmos w=0.5u l=2u
+XMNI dead detect avss avss sg13_hv_nmos w=0.5u l=2u $ limits the crossing current
+* Trip low on the flag
+XMPF running flag avdd avdd sg13_hv_pmos w=0.5u l=8u
+XMNF running flag avss avss sg13_hv_nmos w=0.5u l=0.45u $ strong pull-down, weak pull-up
+
+* Enable the core start-up once the multiplier runs
+* Wait for the flag to clear so that the multiplier's start-up overshoot stays out of the core.
+* The flag is high in power-down, which also disables it there.
+XMPNA enable_b dead avdd avdd sg13_hv_pmos w=0.5u l=1u
+XMPNB enable_b running avdd avdd sg13_hv_pmos w=0.5u l=1u
+XMNNA enable_b dead stack avss sg13_hv_nmos w=0.5u l=1u
+XMNNB stack running avss avss sg13_hv_nmos w=0.5u l=1u $ small NAND, drives one gate
+
+* Source 1 uA into the core while enabled
+XMPTA feed vp avdd avdd sg13_hv_pmos w=1u l=2u
+XMPTB feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two units
+XMPSW start enable_b feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
+
+* Hold power-down
+XMPP1 vp pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u
+XMNP1 vn pd_h avss avss sg13_hv_nmos w=1u l=0.45u
+XMPP2 sense pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u
+XMNP2 detect pd_h avss avss sg13_hv_nmos w=1u l=0.45u
+XMNP3 bias_ea pd_h avss avss sg13_hv_nmos w=1u l=0.45u
+XMNP4 bias_buf pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switches at minimum size
+
+* Wire loads
+XCW1 bias_ea avss cparasitic c=30f
+XCW2 bias_buf avss cparasitic c=30f
+XCW3 sense avss cparasitic c=30f
+XCW4 start avss cparasitic c=30f
+.ends lw_bias

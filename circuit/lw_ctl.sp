@@ -1,0 +1,56 @@
+* Control level shifters
+
+* One DVDD to AVDD shifter, high follows in and low is its complement
+.subckt lw_ctl_shifter avdd avss dvdd in high low force
+
+* Buffer the input on DVDD
+XMPI inb in dvdd dvdd sg13_lv_pmos w=1u l=0.13u
+XMNI inb in avss avss sg13_lv_nmos w=0.5u l=0.13u $ small lv inverter, drives one hv gate
+XMPB inbuf inb dvdd dvdd sg13_lv_pmos w=1u l=0.13u
+XMNB inbuf inb avss avss sg13_lv_nmos w=0.5u l=0.13u $ same
+
+* Pull the latch down differentially
+* Size the pull-downs wide so that 1.08 V of gate drive beats the latch PMOS at ss, -20 C
+XMNS latchb inbuf avss avss sg13_hv_nmos w=4u l=0.45u
+XMNR latch inb avss avss sg13_hv_nmos w=4u l=0.45u
+
+* Cross-coupled latch
+* Keep the PMOS long and narrow, a 35:1 ratio to the pull-downs
+XMPS latch latchb avdd avdd sg13_hv_pmos w=0.5u l=2u
+XMPR latchb latch avdd avdd sg13_hv_pmos w=0.5u l=2u
+
+* Set the latch while force is high
+XMNF latchb force avss avss sg13_hv_nmos w=2u l=0.45u $ beats the latch PMOS with the gate at AVDD
+
+* Drive the outputs, 200 fF each
+XMPH high latchb avdd avdd sg13_hv_pmos w=2u l=0.45u
+XMNH high latchb avss avss sg13_hv_nmos w=1u l=0.45u
+XMPL low latch avdd avdd sg13_hv_pmos w=2u l=0.45u
+XMNL low latch avss avss sg13_hv_nmos w=1u l=0.45u $ under 40 ns into 6 pF at ss, -20 C
+.ends lw_ctl_shifter
+
+.subckt lw_ctl avdd avss dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 pd_h pdb_h short5 short4 short3 short2 short1 short0
+
+* Detect a missing DVDD
+* Leave dvdd_low to the leakage of a wide PMOS and the coupling to AVDD, so it draws no current
+* while DVDD is up. A DVDD that falls while AVDD stays up is therefore seen only once the
+* leakage has charged the node, within milliseconds hot and far longer cold.
+XMND dvdd_low dvdd avss avss sg13_hv_nmos w=0.5u l=4u $ low leakage, still sinks the ramp coupling
+XMPD dvdd_low avdd avdd avdd sg13_hv_pmos w=20u l=0.45u $ off, wide and short for leakage
+XCD dvdd_low avdd cap_cmim w=6u l=6u $ 54 fF, lifts dvdd_low on any AVDD ramp
+
+* Shift power-down, asserted while DVDD is missing
+XPD avdd avss dvdd pd pd_h pdb_h dvdd_low lw_ctl_shifter
+
+* Shift trim, short follows the inverted code
+XT5 avdd avss dvdd trim5 trim5_h short5 avss lw_ctl_shifter
+XT4 avdd avss dvdd trim4 trim4_h short4 avss lw_ctl_shifter
+XT3 avdd avss dvdd trim3 trim3_h short3 avss lw_ctl_shifter
+XT2 avdd avss dvdd trim2 trim2_h short2 avss lw_ctl_shifter
+XT1 avdd avss dvdd trim1 trim1_h short1 avss lw_ctl_shifter
+XT0 avdd avss dvdd trim0 trim0_h short0 avss lw_ctl_shifter
+
+* Wire loads
+XCW1 pd_h avss cparasitic c=50f
+XCW2 pdb_h avss cparasitic c=50f
+.ends lw_ctl
