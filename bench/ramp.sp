@@ -1,7 +1,10 @@
 * lampwake supply ramp bench
 
 .include circuit/lampwake.sp
-.option method=gear reltol=1e-4
+* Tighten abstol and chgtol for the nanoamp currents of the cell and of power-down, and shunt
+* every node with 1e15 ohm so that the power-down operating point converges at ss, -20 C.
+* The shunts add a few picoamps.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e15
 
 * AVDD ramp of tramp through its source resistance
 Vsupply supply 0 PWL(0 0 1u 0 {1u + tramp} {vdd})

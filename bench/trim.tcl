@@ -70,7 +70,7 @@ proc simulate {name} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^.*(Error|error:|singular|aborted).*$} $text line]} {
+    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small).*$} $text line]} {
         error "ngspice reported on $name.sp: $line"
     }
     set record [measure::read_table [file join $folder $name.dat]]

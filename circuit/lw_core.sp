@@ -35,6 +35,7 @@ XMcas1 sense1 vcas collector1 avss sg13_hv_nmos w=10u l=1u $ 2 uA, weak inversio
 XMcas2 sense2 vcas collector2 avss sg13_hv_nmos w=10u l=1u $ 2 uA, weak inversion
 XMcas_sense sense vcas collector_sense avss sg13_hv_nmos w=1.25u l=1u $ 0.25 uA, same current density
 
+* Unit lists typed out by circuit/npn_units.tcl
 * Q1, 16 units
 XQ1_01 collector1 vbase emitter1 avss npn13G2 Nx=1 selft=0 $ separate units, so the 10 % IS sigma of each averages out
 XQ1_02 collector1 vbase emitter1 avss npn13G2 Nx=1 selft=0

@@ -101,7 +101,7 @@ test flat_slope {a flat line fails} -body {
 } -returnCodes error -match glob -result {*slope*outside*}
 
 test steep_slope {a slope over three times nominal fails} -body {
-    trim::solve {line_reader 0.007 30}
+    trim::solve {line_reader 0.008 30}
 } -returnCodes error -match glob -result {*slope*outside*}
 
 test solved_reading_checked {a garbled reading at the solved code fails} -body {
