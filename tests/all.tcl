@@ -7,6 +7,11 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 tcltest::configure -verbose {error}
 
+# Keep scratch files out of the source tree
+set scratch [file join $root build tests]
+file mkdir $scratch
+tcltest::configure -tmpdir $scratch
+
 # Run every test file in this interpreter
 foreach path [lsort [glob -directory $here *.test]] {
     puts "running [file tail $path]"

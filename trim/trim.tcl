@@ -7,7 +7,7 @@ namespace eval trim {
     variable last_code 63
 
     # Nominal slope of VREF against code, in volts a code
-    variable nominal_slope 0.00195
+    variable nominal_slope 0.00233
     variable slope_window {0.1 3.0}
     variable final_codes 1.5
 }
