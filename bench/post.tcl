@@ -18,6 +18,15 @@ proc figure {name value} {
     puts "$name = [format %.6g $value]"
 }
 
+# Print a figure, or leave it out with the reason, so that one failed measure still lets the others print.
+proc try_figure {name script} {
+    if {[catch {uplevel 1 $script} value]} {
+        puts "no figure for $name, [string map {= {is}} $value]"
+        return
+    }
+    figure $name $value
+}
+
 # Check the cell current from the load drops in an operating-point record.
 proc check_cell {name} {
     global nominal_collector nominal_load
@@ -82,23 +91,29 @@ proc post_wake {} {
     puts "PD released at [format %.2f [expr {1e6 * $first_release}]] us and [format %.2f [expr {1e6 * $second_release}]] us, asserted at [format %.2f [expr {1e6 * $sleep}]] us"
 
     # Judge the first wake-up
-    set first_final [measure::window_mean $times $vref [expr {$sleep - 2e-6}] $sleep]
-    set first_times {}
-    set first_values {}
-    foreach t $times v $vref {
-        if {$t <= $sleep} {
-            lappend first_times $t
-            lappend first_values $v
+    try_figure settle_first_us {
+        set first_final [measure::window_mean $times $vref [expr {$sleep - 2e-6}] $sleep]
+        set first_times {}
+        set first_values {}
+        foreach t $times v $vref {
+            if {$t <= $sleep} {
+                lappend first_times $t
+                lappend first_values $v
+            }
         }
+        expr {1e6 * [measure::settle_time $first_times $first_values $first_release $first_final 0.002]}
     }
-    figure settle_first_us [expr {1e6 * [measure::settle_time $first_times $first_values $first_release $first_final 0.002]}]
 
     # Measure the sleep after a running state
-    figure iavdd_pd_na [expr {1e9 * [measure::window_mean $times $current [expr {$second_release - 5e-6}] [expr {$second_release - 0.2e-6}]]}]
+    try_figure iavdd_pd_na {
+        expr {1e9 * [measure::window_mean $times $current [expr {$second_release - 5e-6}] [expr {$second_release - 0.2e-6}]]}
+    }
 
     # Judge the second wake-up
     set final [measure::window_mean $times $vref [expr {$end - 2e-6}] $end]
-    figure settle_us [expr {1e6 * [measure::settle_time $times $vref $second_release $final 0.002]}]
+    try_figure settle_us {
+        expr {1e6 * [measure::settle_time $times $vref $second_release $final 0.002]}
+    }
     figure vref_v $final
     figure iavdd_on_ua [expr {1e6 * [measure::window_mean $times $current [expr {$end - 2e-6}] $end]}]
     figure vce_max_v [largest_vce $record]
