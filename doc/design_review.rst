@@ -16,7 +16,7 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 1
      - A folded cascode sources no more than its folding current, so an adaptive tail alone cannot slew 1.2 V into 20 pF in time at ss, -20 C, where the bias runs at 0.6 to 0.8 of nominal.
      - fatal
-     - A lag detector in lw_buf drives a separate output pull-up whenever VREF lags vref_core, giving about 30 uA at ss_cold.
+     - A lag detector in lw_buf drives a separate output pull-up whenever VREF lags vref_core, giving about 30 uA at ss_cold in a scratch simulation of lw_buf.
      - wake_time at every corner and both temperature ends
      - met, 6.09 us at most
    * - 2
@@ -30,7 +30,7 @@ The plan of lampwake was reviewed by reading it against the specification before
      - fatal
      - lw_bias releases the start current only when the mirrored sense current of two extra npn units passes about 75 nA. The start current enters the amplifier's folding node, so it drives vref_core up whatever the offset.
      - startup_cold_mismatch, and the planted fault cut_startup
-     - met, 1.1907 V at worst over 10 samples at ss_cold, and the fault is caught
+     - met, 1.1905 V at worst over 10 samples at ss_cold, and the fault is caught
    * - 4
      - The npn13G2 card's TNF puts V0 near 1.065 V, so a divider sized for 1.11 V needs many codes and leaves a large TC.
      - serious
@@ -46,13 +46,13 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 6
      - Trim switches with gates at AVDD change their Ron with the supply and move VREF by more than the line limit.
      - serious
-     - Every switch has at most 27 ohm at ss, 85 C, 2.7 V.
+     - Every switch has at most 27 ohm at ss, 85 C, 2.7 V in a scratch simulation of lw_trim.
      - line_regulation, worst of codes 16, 32 and 47
      - met, 0.062 mV at worst
    * - 7
      - A Miller capacitor to vref_core passes AVDD ripple across the output PMOS above the dominant pole.
      - serious
-     - The Miller capacitor returns to the source of the output-side NMOS cascode. Returning it to the upper folding node, as first planned, gave 32 dB at 10 kHz on the core alone.
+     - The Miller capacitor returns to the source of the output-side NMOS cascode. Returning it to the upper folding node, as first planned, gave 32 dB at 10 kHz in a scratch simulation of the core alone.
      - psrr
      - met, 57.5 dB at worst
    * - 8
@@ -76,13 +76,13 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 11
      - The gate of the amplifier's output PMOS has no defined level in power-down, and no bench puts a running macro to sleep.
      - serious
-     - A PMOS pulls that gate to AVDD in power-down. The wake bench releases PD, asserts it after a running state, measures the power-down current in that sleep, and releases PD again. Without the pull-up the sleep current at ff_hot was 415 uA.
+     - A PMOS pulls that gate to AVDD in power-down. The wake bench releases PD, asserts it after a running state, measures the power-down current in that sleep, and releases PD again. With the pull-up removed, as the planted fault does, the sleep current was 415 uA in a wake run at ff_hot outside CI.
      - pd_current, and the planted fault float_output_gate
      - met, 3.5 nA at ff_hot
    * - 12
      - VCE is limited only in a DC sweep, and trapped collector charge in power-down could exceed 1.2 V.
      - serious
-     - NMOS switches discharge every npn collector in power-down. Two rows of the project hold the largest transient VCE to 1.2 V over the wake bench (release, assertion, release) and over both AVDD ramps. With the switches removed the VCE stayed at 0.81 V at ss_cold, so the case did not hold for this design.
+     - NMOS switches discharge every npn collector in power-down. Two rows of the project hold the largest transient VCE to 1.2 V over the wake bench (release, assertion, release) and over both AVDD ramps. In a wake run at ss_cold outside CI with the switches removed, VCE stayed at 0.81 V, so trapped charge alone did not break the limit in this design.
      - npn_vce_wake, npn_vce_ramp
      - met, 0.83 V and 0.78 V at worst
    * - 13

@@ -31,7 +31,34 @@ The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors an
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst schematic figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit a3beddd. No layout is drawn yet, so no figure comes from an extracted layout. The rows that are not built yet are listed in signoff/pending, and `signoff run` ends SIGNOFF OPEN.
+
+| Row | Limit | Worst figure (schematic) | Where | Status |
+|---|---|---|---|---|
+| vref_trimmed | at most 3 mV | 0.99 mV | ss_cold | met |
+| vref_trimmed_mismatch | at most 3 mV | 1.13 mV | tt, 10 samples | met |
+| trim_reach | at least 16 codes | 30 codes | ss_cold | met |
+| trim_reach_mismatch | at least 16 codes | 24 codes | tt, 10 samples | met |
+| tc_trimmed | at most 60 ppm/C | 10.9 ppm/C | ss_cold | met |
+| tc_mismatch (stretch) | at most 100 ppm/C | 23.3 ppm/C | tt, 20 samples | met |
+| line_regulation | at most 2 mV | 0.062 mV | ff_hot | met |
+| npn_vce | at most 1.2 V | 0.74 V | ss_cold | met |
+| psrr | at least 40 dB | 57.5 dB | ss_cold | met |
+| supply_ramp | at most 1 % | 0.0014 % | ss_cold, 1 us ramp | met |
+| wake_time | at most 10 us | 6.09 us | tt, 85 C | met |
+| function_tt | 1.188 to 1.212 V | 1.2006 V | tt | met |
+| function | 1.152 to 1.248 V | 1.197 to 1.206 V | every corner and temperature end | met |
+| startup_cold_mismatch | 1.152 to 1.248 V | 1.1905 V | ss_cold, 10 samples | met |
+| active_current | at most 40 uA | 20.6 uA | tt | met |
+| pd_current | at most 200 nA | 3.5 nA | ff_hot | met |
+| pm_core | at least 50 deg | 65.4 deg | ff_hot, 50 pF | met |
+| pm_buffer | at least 50 deg | 82.3 deg | ff_hot, 5 pF | met |
+| noise (stretch) | at most 50 uVrms | 40.2 uVrms | ff_hot | met, estimated from .noise |
+| npn_vce_wake (project) | at most 1.2 V | 0.83 V | ff_hot, -20 C | met |
+| npn_vce_ramp (project) | at most 1.2 V | 0.78 V | ss_cold, 1 ms ramp | met |
+| model_wake | at most 15 % |  |  | not built |
+| logic_bench, logic_reset | 0 |  |  | not built |
+| flow_slack_slow, flow_slack_fast, flow_route | 0 |  |  | not built |
 
 ## Running it
 
