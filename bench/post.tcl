@@ -40,18 +40,18 @@ proc check_cell {name} {
 }
 
 proc largest_vce {record} {
-    set largest -1e9
+    set peaks {}
     foreach column {vce1 vce2 vce3} {
-        set largest [expr {max($largest, [measure::peak [measure::column $record $column]])}]
+        lappend peaks [measure::peak [measure::column $record $column]]
     }
-    return $largest
+    return [measure::peak $peaks]
 }
 
 # Line regulation
 
 proc post_line {} {
-    set worst_span 0.0
-    set worst_vce -1e9
+    set spans {}
+    set vces {}
     foreach code {16 32 47} {
         set record [table line_code$code.dat]
         check_cell op_code$code.dat
@@ -62,11 +62,11 @@ proc post_line {} {
         }
         set span [measure::span [measure::column $record vref]]
         puts "code $code: VREF moves [format %.3f [expr {1e3 * $span}]] mV over the sweep"
-        set worst_span [expr {max($worst_span, $span)}]
-        set worst_vce [expr {max($worst_vce, [largest_vce $record])}]
+        lappend spans $span
+        lappend vces [largest_vce $record]
     }
-    figure dvref_mv [expr {1e3 * $worst_span}]
-    figure vce_max_v $worst_vce
+    figure dvref_mv [expr {1e3 * [measure::peak $spans]}]
+    figure vce_max_v [measure::peak $vces]
 }
 
 # Wake-up
