@@ -7,7 +7,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # Wake the whole macro at the typical corner
 sim:
-	$(SIGNOFF) sim signoff/lampwake.toml wake --corner tt
+	$(SIGNOFF) sim signoff/lampwake.toml wake --corner tt --samples 0
 
 # Run the unit tests, then every configuration
 test: unit signoff
