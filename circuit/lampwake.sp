@@ -8,14 +8,14 @@ Xcore avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sen
 Xbuffer avdd avss pd_h pdb_h bias_buf core_drive buffer_feedback vref lw_buf
 
 * Estimated wire loads between blocks
-Xwire_pd pd_h avss cparasitic c=60f
-Xwire_pdb pdb_h avss cparasitic c=60f
-Xwire_core core_drive avss cparasitic c=30f
-Xwire_sense sense avss cparasitic c=20f
-Xwire_start start avss cparasitic c=20f
-Xwire_bias_ea bias_ea avss cparasitic c=20f
-Xwire_bias_buf bias_buf avss cparasitic c=30f
-Xwire_vref vref avss cparasitic c=50f
+Xwire_pd pd_h avss cparasitic c=60f $ estimated route to about 30 switch gates across the macro
+Xwire_pdb pdb_h avss cparasitic c=60f $ estimated route to about 30 switch gates across the macro
+Xwire_core core_drive avss cparasitic c=30f $ estimated route from the core to the buffer
+Xwire_sense sense avss cparasitic c=20f $ estimated route from the core to the bias block
+Xwire_start start avss cparasitic c=20f $ estimated route from the bias block to the core
+Xwire_bias_ea bias_ea avss cparasitic c=20f $ estimated route from the bias block to the core
+Xwire_bias_buf bias_buf avss cparasitic c=30f $ estimated route from the bias block to the buffer
+Xwire_vref vref avss cparasitic c=50f $ estimated route from the buffer to the pin
 .ends lampwake_loops
 
 * Macro with both loops closed

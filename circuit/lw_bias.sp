@@ -4,9 +4,9 @@
 
 * Beta multiplier, 0.5 uA a branch
 * Repeat one 5u/1u NMOS unit, two for the diode and sixteen for the degenerated side
-XMN1A vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1
-XMN1B vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1 $ moderate inversion at 0.5 uA, short L for settling
-XMN2A vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN1A vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1 $ diode, two units, moderate inversion at 0.5 uA, short L for settling
+XMN1B vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1 $ second diode unit
+XMN2A vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ degenerated side, sixteen units, 8:1 with the diode
 XMN2B vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
 XMN2C vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
 XMN2D vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
@@ -21,11 +21,11 @@ XMN2L vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
 XMN2M vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
 XMN2N vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
 XMN2O vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2P vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ 8:1 with the diode
+XMN2P vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
 * Use rppd for its 10 % corner spread and near-zero TC
 XRB degen avss avss rppd w=0.5u l=276u b=0 $ 144 kohm sets 0.47 uA at tt
 XMP3 vp vp avdd avdd sg13_hv_pmos w=1u l=2u $ unit for every PMOS mirror, strong inversion
-XMP4 vn vp avdd avdd sg13_hv_pmos w=1u l=2u
+XMP4 vn vp avdd avdd sg13_hv_pmos w=1u l=2u $ 1:1 with XMP3, so both branches carry the same current
 * Slow vp against vn, which damps the start-up overshoot
 XCVP vp avdd cap_cmim w=8u l=8u $ 100 fF, larger slows the ss, -20 C start beyond 0.5 us
 
@@ -39,10 +39,10 @@ XMNS vp flag kick avss sg13_hv_nmos w=0.5u l=6u $ a few uA of kick, stronger onl
 XMNK kick pdb_h vn avss sg13_hv_nmos w=1u l=1u $ cuts the kick in power-down
 
 * Source the amplifier currents, 1 uA each
-XMPEA bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u
-XMPEB bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u $ two units
-XMPBA bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u
-XMPBB bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ two units
+XMPEA bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
+XMPEB bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
+XMPBA bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
+XMPBB bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 
 * Mirror the core sense current
 XMPSD sense sense avdd avdd sg13_hv_pmos w=1u l=4u $ holds sense 0.7 to 1 V below AVDD at 250 nA
@@ -62,36 +62,36 @@ XMNH detect dead hold avss sg13_hv_nmos w=1u l=1u $ switch
 
 * Decide on start-up
 * Keep the inverters long, their inputs move slowly
-XMPI dead detect avdd avdd sg13_hv_pmos w=0.5u l=2u
+XMPI dead detect avdd avdd sg13_hv_pmos w=0.5u l=2u $ long, limits the crossing current
 XMNI dead detect avss avss sg13_hv_nmos w=0.5u l=2u $ limits the crossing current
 * Trip low on the flag
-XMPF running flag avdd avdd sg13_hv_pmos w=0.5u l=8u
+XMPF running flag avdd avdd sg13_hv_pmos w=0.5u l=8u $ weak pull-up, so running trips low early on the flag
 XMNF running flag avss avss sg13_hv_nmos w=0.5u l=0.45u $ strong pull-down, weak pull-up
 
 * Enable the core start-up once the multiplier runs
 * Wait for the flag to clear so that the multiplier's start-up overshoot stays out of the core.
 * The flag is high in power-down, which also disables it there.
-XMPNA enable_b dead avdd avdd sg13_hv_pmos w=0.5u l=1u
-XMPNB enable_b running avdd avdd sg13_hv_pmos w=0.5u l=1u
-XMNNA enable_b dead stack avss sg13_hv_nmos w=0.5u l=1u
-XMNNB stack running avss avss sg13_hv_nmos w=0.5u l=1u $ small NAND, drives one gate
+XMPNA enable_b dead avdd avdd sg13_hv_pmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
+XMPNB enable_b running avdd avdd sg13_hv_pmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
+XMNNA enable_b dead stack avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
+XMNNB stack running avss avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
 
 * Source 1 uA into the core while enabled
-XMPTA feed vp avdd avdd sg13_hv_pmos w=1u l=2u
-XMPTB feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two units
+XMPTA feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make about 1 uA of start current
+XMPTB feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 XMPSW start enable_b feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
 
 * Hold power-down
-XMPP1 vp pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMNP1 vn pd_h avss avss sg13_hv_nmos w=1u l=0.45u
-XMPP2 sense pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMNP2 detect pd_h avss avss sg13_hv_nmos w=1u l=0.45u
-XMNP3 bias_ea pd_h avss avss sg13_hv_nmos w=1u l=0.45u
-XMNP4 bias_buf pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switches at minimum size
+XMPP1 vp pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMNP1 vn pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMPP2 sense pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMNP2 detect pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMNP3 bias_ea pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMNP4 bias_buf pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 
 * Wire loads
-XCW1 bias_ea avss cparasitic c=30f
-XCW2 bias_buf avss cparasitic c=30f
-XCW3 sense avss cparasitic c=30f
-XCW4 start avss cparasitic c=30f
+XCW1 bias_ea avss cparasitic c=30f $ estimated route to the core amplifier
+XCW2 bias_buf avss cparasitic c=30f $ estimated route to the buffer
+XCW3 sense avss cparasitic c=30f $ estimated route to the core sense units
+XCW4 start avss cparasitic c=30f $ estimated route to the core amplifier
 .ends lw_bias

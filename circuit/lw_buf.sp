@@ -5,13 +5,13 @@
 * Bias mirror
 XMnb bias bias avss avss sg13_hv_nmos w=0.8u l=10u ng=1 $ 1 uA diode at 0.5 V overdrive, small gate area for a fast wake
 XMnbo bias pd_h avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ power-down clamp of the bias gate
-XCPnb bias avss cparasitic c=30f
+XCPnb bias avss cparasitic c=30f $ estimated route of the bias gate
 
 * Derive the PMOS bias
 XMnpb pb bias avss avss sg13_hv_nmos w=0.4u l=10u ng=1 $ 0.5 uA, half the diode
 XMppb pb pb avdd avdd sg13_hv_pmos w=1u l=4u ng=1 $ PMOS reference, 0.25 uA per 0.5u/4u unit
 XMppbo pb pdb_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ power-down clamp
-XCPpb pb avss cparasitic c=30f
+XCPpb pb avss cparasitic c=30f $ estimated route of the PMOS bias gate
 
 * Cascode gate voltages
 XMpcn vcn pb avdd avdd sg13_hv_pmos w=0.5u l=4u ng=1 $ 0.25 uA feed
@@ -27,7 +27,7 @@ XMpcpmo vcpmid pdb_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ power-down clamp
 XMtail tail pb avdd avdd sg13_hv_pmos w=10u l=4u ng=1 $ 4.6 uA tail sets the gm, hence the last 40 mV of settling at ss
 XMin1 fold1 vin tail tail sg13_hv_pmos w=80u l=1u ng=8 $ large area for offset and 1/f noise, weak inversion, well tied to the tail
 XMin2 fold2 feedback tail tail sg13_hv_pmos w=80u l=1u ng=8 $ matched to XMin1
-XCPtail tail avss cparasitic c=20f
+XCPtail tail avss cparasitic c=20f $ estimated route of the tail node
 
 * Folding sinks and cascodes
 XMs1 fold1 bias avss avss sg13_hv_nmos w=2.2u l=10u ng=1 $ 2.9 uA at 0.5 V overdrive, low gm against the input pair
@@ -78,7 +78,7 @@ XMbo boost pdb_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ power-down clamp
 
 * Output clamp
 XMout vout pd_h avss avss sg13_hv_nmos w=2u l=0.5u ng=1 $ pulls VREF to AVSS in power-down
-XCPout vout avss cparasitic c=40f
-XCPvin vin avss cparasitic c=20f
+XCPout vout avss cparasitic c=40f $ estimated route to the VREF pin
+XCPvin vin avss cparasitic c=20f $ estimated route from the core
 
 .ends lw_buf

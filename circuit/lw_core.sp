@@ -234,16 +234,16 @@ XMpd_follow follow_gate pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ follower bia
 XMpd_vcas vcas pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ cascodes off
 XMpd_vbase vbase pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ bases to AVSS
 XMpd_collector1 collector1 pd_h avss avss sg13_hv_nmos w=0.5u l=0.45u $ no trapped collector charge
-XMpd_collector2 collector2 pd_h avss avss sg13_hv_nmos w=0.5u l=0.45u
-XMpd_collector_sense collector_sense pd_h avss avss sg13_hv_nmos w=0.5u l=0.45u
+XMpd_collector2 collector2 pd_h avss avss sg13_hv_nmos w=0.5u l=0.45u $ no trapped collector charge
+XMpd_collector_sense collector_sense pd_h avss avss sg13_hv_nmos w=0.5u l=0.45u $ no trapped collector charge
 
 * Wire loads
-XCwire_vbase vbase avss cparasitic c=50f
-XCwire_vcas vcas avss cparasitic c=20f
-XCwire_sense1 sense1 avss cparasitic c=20f
-XCwire_sense2 sense2 avss cparasitic c=20f
-XCwire_emitter1 emitter1 avss cparasitic c=20f
-XCwire_emitter2 emitter2 avss cparasitic c=20f
-XCwire_vref vref_core avss cparasitic c=30f
+XCwire_vbase vbase avss cparasitic c=50f $ estimated route across the npn array and the divider tap
+XCwire_vcas vcas avss cparasitic c=20f $ estimated route to three cascode gates
+XCwire_sense1 sense1 avss cparasitic c=20f $ estimated route from the load to the amplifier input
+XCwire_sense2 sense2 avss cparasitic c=20f $ estimated route from the load to the amplifier input
+XCwire_emitter1 emitter1 avss cparasitic c=20f $ estimated route across the npn array
+XCwire_emitter2 emitter2 avss cparasitic c=20f $ estimated route across the npn array
+XCwire_vref vref_core avss cparasitic c=30f $ estimated route to the divider top
 
 .ends lw_core

@@ -4,29 +4,29 @@
 .subckt lw_ctl_shifter avdd avss dvdd in high low force
 
 * Buffer the input on DVDD
-XMPI inb in dvdd dvdd sg13_lv_pmos w=1u l=0.13u
-XMNI inb in avss avss sg13_lv_nmos w=0.5u l=0.13u $ small lv inverter, drives one hv gate
-XMPB inbuf inb dvdd dvdd sg13_lv_pmos w=1u l=0.13u
-XMNB inbuf inb avss avss sg13_lv_nmos w=0.5u l=0.13u $ same
+XMPI inb in dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ small lv inverter, drives one lv gate and one hv pull-down
+XMNI inb in avss avss sg13_lv_nmos w=0.5u l=0.13u $ small lv inverter, drives one lv gate and one hv pull-down
+XMPB inbuf inb dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ second inverter, drives the other hv pull-down
+XMNB inbuf inb avss avss sg13_lv_nmos w=0.5u l=0.13u $ second inverter, drives the other hv pull-down
 
 * Pull the latch down differentially
 * Size the pull-downs wide so that 1.08 V of gate drive beats the latch PMOS at ss, -20 C
-XMNS latchb inbuf avss avss sg13_hv_nmos w=4u l=0.45u
-XMNR latch inb avss avss sg13_hv_nmos w=4u l=0.45u
+XMNS latchb inbuf avss avss sg13_hv_nmos w=4u l=0.45u $ wide, so 1.08 V of gate drive beats the latch PMOS at ss, -20 C
+XMNR latch inb avss avss sg13_hv_nmos w=4u l=0.45u $ wide, so 1.08 V of gate drive beats the latch PMOS at ss, -20 C
 
 * Cross-coupled latch
 * Keep the PMOS long and narrow, a 35:1 ratio to the pull-downs
-XMPS latch latchb avdd avdd sg13_hv_pmos w=0.5u l=2u
-XMPR latchb latch avdd avdd sg13_hv_pmos w=0.5u l=2u
+XMPS latch latchb avdd avdd sg13_hv_pmos w=0.5u l=2u $ long and narrow, 35:1 weaker than the pull-downs
+XMPR latchb latch avdd avdd sg13_hv_pmos w=0.5u l=2u $ long and narrow, 35:1 weaker than the pull-downs
 
 * Set the latch while force is high
 XMNF latchb force avss avss sg13_hv_nmos w=2u l=0.45u $ beats the latch PMOS with the gate at AVDD
 
 * Drive the outputs, 200 fF each
-XMPH high latchb avdd avdd sg13_hv_pmos w=2u l=0.45u
-XMNH high latchb avss avss sg13_hv_nmos w=1u l=0.45u
-XMPL low latch avdd avdd sg13_hv_pmos w=2u l=0.45u
-XMNL low latch avss avss sg13_hv_nmos w=1u l=0.45u $ under 40 ns into 6 pF at ss, -20 C
+XMPH high latchb avdd avdd sg13_hv_pmos w=2u l=0.45u $ output inverter, 2:1 for equal edges into 200 fF
+XMNH high latchb avss avss sg13_hv_nmos w=1u l=0.45u $ output inverter, 2:1 for equal edges into 200 fF
+XMPL low latch avdd avdd sg13_hv_pmos w=2u l=0.45u $ output inverter, 2:1 for equal edges into 200 fF
+XMNL low latch avss avss sg13_hv_nmos w=1u l=0.45u $ output inverter, under 40 ns into 6 pF at ss, -20 C
 .ends lw_ctl_shifter
 
 .subckt lw_ctl avdd avss dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 pd_h pdb_h short5 short4 short3 short2 short1 short0
@@ -51,6 +51,6 @@ XT1 avdd avss dvdd trim1 trim1_h short1 avss lw_ctl_shifter
 XT0 avdd avss dvdd trim0 trim0_h short0 avss lw_ctl_shifter
 
 * Wire loads
-XCW1 pd_h avss cparasitic c=50f
-XCW2 pdb_h avss cparasitic c=50f
+XCW1 pd_h avss cparasitic c=50f $ estimated route to every power-down switch
+XCW2 pdb_h avss cparasitic c=50f $ estimated route to every power-down switch
 .ends lw_ctl

@@ -48,14 +48,14 @@ XMkick fold_b start avss avss sg13_hv_nmos w=2u l=8u $ 1:2, pulls 0.5 uA from fo
 XMpd_pbias pbias pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ bias gate to AVDD
 XMpd_first first pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ output gate to AVDD, never floats
 * Hold the folding nodes at AVDD, so the tail sits near its working level and wake-up skips charging them
-XMpd_fold_a fold_a pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u
-XMpd_fold_b fold_b pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u
+XMpd_fold_a fold_a pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size
+XMpd_fold_b fold_b pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size
 XMpd_out out pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ vref_core to AVSS
 XMpd_start start pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ kick gate to AVSS
 XMpd_tail tail_gate pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ tail gate to AVSS
 
 * Wire loads
-XCwire_first first avss cparasitic c=20f
-XCwire_fold fold_b avss cparasitic c=20f
+XCwire_first first avss cparasitic c=20f $ estimated route to the output PMOS gate
+XCwire_fold fold_b avss cparasitic c=20f $ estimated route of the folding node
 
 .ends lw_ea

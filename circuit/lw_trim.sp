@@ -55,7 +55,7 @@ XR4_13 s4_12 s4_13 avss rsil w=0.5u l=32.8u b=0
 XR4_14 s4_13 s4_14 avss rsil w=0.5u l=32.8u b=0
 XR4_15 s4_14 s4_15 avss rsil w=0.5u l=32.8u b=0
 XR4_16 s4_15 t3 avss rsil w=0.5u l=32.8u b=0
-XM4 t4 short4 t3 avss sg13_hv_nmos w=80u l=0.45u ng=8
+XM4 t4 short4 t3 avss sg13_hv_nmos w=80u l=0.45u ng=8 $ same switch as XM5, lower source voltage so lower Ron
 
 * Segment 3, 8 units
 XR3_1 t3 s3_1 avss rsil w=0.5u l=32.8u b=0 $ 460 ohm unit, 32.8 um of rsil at 13.46 ohm/um plus 18 ohm of heads
@@ -66,22 +66,22 @@ XR3_5 s3_4 s3_5 avss rsil w=0.5u l=32.8u b=0
 XR3_6 s3_5 s3_6 avss rsil w=0.5u l=32.8u b=0
 XR3_7 s3_6 s3_7 avss rsil w=0.5u l=32.8u b=0
 XR3_8 s3_7 t2 avss rsil w=0.5u l=32.8u b=0
-XM3 t3 short3 t2 avss sg13_hv_nmos w=80u l=0.45u ng=8
+XM3 t3 short3 t2 avss sg13_hv_nmos w=80u l=0.45u ng=8 $ same switch as XM5, lower source voltage so lower Ron
 
 * Segment 2, 4 units
 XR2_1 t2 s2_1 avss rsil w=0.5u l=32.8u b=0 $ 460 ohm unit, 32.8 um of rsil at 13.46 ohm/um plus 18 ohm of heads
 XR2_2 s2_1 s2_2 avss rsil w=0.5u l=32.8u b=0
 XR2_3 s2_2 s2_3 avss rsil w=0.5u l=32.8u b=0
 XR2_4 s2_3 t1 avss rsil w=0.5u l=32.8u b=0
-XM2 t2 short2 t1 avss sg13_hv_nmos w=80u l=0.45u ng=8
+XM2 t2 short2 t1 avss sg13_hv_nmos w=80u l=0.45u ng=8 $ same switch as XM5, lower source voltage so lower Ron
 
 * Segment 1, 2 units
 XR1_1 t1 s1_1 avss rsil w=0.5u l=32.8u b=0 $ 460 ohm unit, 32.8 um of rsil at 13.46 ohm/um plus 18 ohm of heads
 XR1_2 s1_1 t0 avss rsil w=0.5u l=32.8u b=0
-XM1 t1 short1 t0 avss sg13_hv_nmos w=80u l=0.45u ng=8
+XM1 t1 short1 t0 avss sg13_hv_nmos w=80u l=0.45u ng=8 $ same switch as XM5, lower source voltage so lower Ron
 
 * Segment 0, 1 unit
 XR0_1 t0 bottom avss rsil w=0.5u l=32.8u b=0 $ 460 ohm unit, 32.8 um of rsil at 13.46 ohm/um plus 18 ohm of heads
-XM0 t0 short0 bottom avss sg13_hv_nmos w=80u l=0.45u ng=8
+XM0 t0 short0 bottom avss sg13_hv_nmos w=80u l=0.45u ng=8 $ same switch as XM5, lower source voltage so lower Ron
 
 .ends lw_trim

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13. Results are schematic figures from the CI run of ``make test`` named in the README, at the worst corner of the row, unless the entry says otherwise.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13. Results are schematic figures from the CI run of ``.ci/run`` on a clean clone of commit 8272556, at the worst corner of the row, unless the entry says otherwise. A scratch schematic simulation is a run of one block alone outside the project, whose deck is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 1
      - A folded cascode sources no more than its folding current, so an adaptive tail alone cannot slew 1.2 V into 20 pF in time at ss, -20 C, where the bias runs at 0.6 to 0.8 of nominal.
      - fatal
-     - A lag detector in lw_buf drives a separate output pull-up whenever VREF lags vref_core, giving about 30 uA at ss_cold in a scratch simulation of lw_buf.
+     - A lag detector in lw_buf drives a separate output pull-up whenever VREF lags vref_core, giving about 30 uA at ss_cold in a scratch schematic simulation of lw_buf.
      - wake_time at every corner and both temperature ends
      - met, 6.09 us at most
    * - 2
@@ -46,13 +46,13 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 6
      - Trim switches with gates at AVDD change their Ron with the supply and move VREF by more than the line limit.
      - serious
-     - Every switch has at most 27 ohm at ss, 85 C, 2.7 V in a scratch simulation of lw_trim.
+     - Every switch has at most 27 ohm at ss, 85 C, 2.7 V in a scratch schematic simulation of lw_trim.
      - line_regulation, worst of codes 16, 32 and 47
      - met, 0.062 mV at worst
    * - 7
      - A Miller capacitor to vref_core passes AVDD ripple across the output PMOS above the dominant pole.
      - serious
-     - The Miller capacitor returns to the source of the output-side NMOS cascode. Returning it to the upper folding node, as first planned, gave 32 dB at 10 kHz in a scratch simulation of the core alone.
+     - The Miller capacitor returns to the source of the output-side NMOS cascode. Returning it to the upper folding node, as first planned, gave 32 dB at 10 kHz in a scratch schematic simulation of the core alone.
      - psrr
      - met, 57.5 dB at worst
    * - 8
@@ -76,13 +76,13 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 11
      - The gate of the amplifier's output PMOS has no defined level in power-down, and no bench puts a running macro to sleep.
      - serious
-     - A PMOS pulls that gate to AVDD in power-down. The wake bench releases PD, asserts it after a running state, measures the power-down current in that sleep, and releases PD again. With the pull-up removed, as the planted fault does, the sleep current was 415 uA in a wake run at ff_hot outside CI.
+     - A PMOS pulls that gate to AVDD in power-down. The wake bench releases PD, asserts it after a running state, measures the power-down current in that sleep, and releases PD again. With the pull-up removed, as the planted fault does, the sleep current was 415 uA (schematic, wake bench at ff_hot on a copy with the pull-up removed, a run outside CI).
      - pd_current, and the planted fault float_output_gate
      - met, 3.5 nA at ff_hot
    * - 12
      - VCE is limited only in a DC sweep, and trapped collector charge in power-down could exceed 1.2 V.
      - serious
-     - NMOS switches discharge every npn collector in power-down. Two rows of the project hold the largest transient VCE to 1.2 V over the wake bench (release, assertion, release) and over both AVDD ramps. In a wake run at ss_cold outside CI with the switches removed, VCE stayed at 0.81 V, so trapped charge alone did not break the limit in this design.
+     - NMOS switches discharge every npn collector in power-down. Two rows of the project hold the largest transient VCE to 1.2 V over the wake bench (release, assertion, release) and over both AVDD ramps. With the switches removed, VCE stayed at 0.81 V (schematic, wake bench at ss_cold on a copy without the switches, a run outside CI), so trapped charge alone did not break the limit in this design.
      - npn_vce_wake, npn_vce_ramp
      - met, 0.83 V and 0.78 V at worst
    * - 13

@@ -2,7 +2,7 @@
 
 lampwake is a duty-cycled 1.200 V bandgap reference, delivered as a hard macro for IHP SG13G2. It wakes from power-down to within 2 mV of its final value in less than 10 us, so a sensor ADC can switch it off between conversion bursts. It runs from 2.7 to 3.6 V over -20 to 85 C and drives 5 to 50 pF.
 
-The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives a divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.065 V. A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than about 30 to 50 mV, a lag detector in the buffer switches on a separate output pull-up of more than 20 uA. This wake boost lets the buffer slew 1.2 V into 20 pF in about a microsecond at the slow corner without raising its quiescent current.
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives a divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer switches on a separate output pull-up. In a scratch schematic simulation of the buffer alone at ss_cold, a run outside the project, the pull-up sourced 30 uA at 50 mV of lag and drew nothing at rest. This wake boost lets the buffer slew into 20 pF quickly without raising its quiescent current.
 
 ## Block diagram
 
