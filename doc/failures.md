@@ -8,7 +8,7 @@ The first error amplifier returned its Miller capacitor to the upper folding nod
 
 ## Slow core wake-up from the folding nodes
 
-On PD release the amplifier's tail current pulled the discharged folding nodes down, and the output stage took 14 us to recover (scratch schematic simulation of lw_core, ss_cold). The folding nodes are now held at AVDD in power-down, and the tail gate comes up through an RC of about 0.5 us, so the core settles in about 3.4 us.
+On PD release the amplifier's tail current pulled the discharged folding nodes down, and the output stage took 14 us to recover (scratch schematic simulation of lw_core, ss_cold). The folding nodes are now held at AVDD in power-down, and the tail gate comes up through an RC of about 0.5 us, so the core settles in about 3.4 us in the same simulation.
 
 ## Buffer overshoot after the wake boost
 
