@@ -57,3 +57,7 @@ The buffer's tail was raised from 4 to 4.6 uA to shorten its final settling at s
 ## Power-down missed after DVDD is lost
 
 lw_ctl sees PD as asserted only once leakage has charged its DVDD detector node. In a scratch schematic simulation of lw_ctl in which DVDD fell while AVDD stayed up, pd_h rose within 20 ms at ff_hot but not at tt or ss_cold. A missing DVDD at power-up is detected at every corner, through the coupling capacitor. The case is still open and is listed in the pending list.
+
+## Fault patch out of date
+
+After reasons were added beside the devices of lw_bias, the planted fault cut_startup no longer applied, because its context lines had changed, and the sign-off run on a fresh clone stopped with an error in its faults check. Both fault patches were made again from the current circuits, and both now apply without fuzz.
