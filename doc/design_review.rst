@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13. Results are schematic figures from the CI run of ``.ci/run`` on a clean clone of commit 8272556, at the worst corner of the row, unless the entry says otherwise. A scratch schematic simulation is a run of one block alone outside the project, whose deck is not kept.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13. Results are schematic figures from the CI run of ``.ci/run`` on a clean clone of commit b0f5c46, at the worst corner of the row, unless the entry says otherwise. A scratch schematic simulation is a run of one block alone outside the project, whose deck is not kept.
 
 .. list-table::
    :header-rows: 1

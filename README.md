@@ -31,7 +31,7 @@ The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors an
 
 ## Results
 
-The table gives the worst schematic figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit 8272556, which took 3 min 43 s on 8 cores. No layout is drawn yet, so no figure comes from an extracted layout. The rows that are not built yet are listed in signoff/pending, and `signoff run` ends SIGNOFF OPEN.
+The table gives the worst schematic figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit b0f5c46, which took 3 min 21 s on 8 cores. No layout is drawn yet, so no figure comes from an extracted layout. The rows that are not built yet are listed in signoff/pending, and `signoff run` ends SIGNOFF OPEN.
 
 | Row | Limit | Worst figure (schematic) | Where | Status |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ Each entry records a failure met while designing lampwake, its cause and its fix
 
 ## Core PSRR with the Miller capacitor on the folding node
 
-The first error amplifier returned its Miller capacitor to the upper folding node. AVDD ripple then reached vref_core through the folding sources, and the core alone gave 32 dB of rejection at 10 kHz (scratch schematic simulation of lw_core, tt). The capacitor now returns to the source of the output-side NMOS cascode, a node referred to AVSS, which gave 60.5 dB in the same simulation. The whole macro gives 57.5 dB at ss_cold in the psrr bench of the CI run of commit 8272556.
+The first error amplifier returned its Miller capacitor to the upper folding node. AVDD ripple then reached vref_core through the folding sources, and the core alone gave 32 dB of rejection at 10 kHz (scratch schematic simulation of lw_core, tt). The capacitor now returns to the source of the output-side NMOS cascode, a node referred to AVSS, which gave 60.5 dB in the same simulation. The whole macro gives 57.5 dB at ss_cold in the psrr bench of the CI run of commit b0f5c46.
 
 ## Slow core wake-up from the folding nodes
 
@@ -50,7 +50,7 @@ These misses break no row of the specification, but they move budgets of the pla
 |---|---|---|---|
 | lw_buf quiescent current | 8 uA | 9.1 uA at tt | scratch schematic simulation of lw_buf |
 | lw_buf input capacitance at 1 MHz | about 50 fF | about 140 fF | scratch schematic simulation of lw_buf |
-| whole macro active current | 20 uA | 20.6 uA at tt | wake bench, CI run of commit 8272556 |
+| whole macro active current | 20 uA | 20.6 uA at tt | wake bench, CI run of commit b0f5c46 |
 
 The buffer's tail was raised from 4 to 4.6 uA to shorten its final settling at ss and 85 C. Its input pair stays large for offset, and its gate is no longer bootstrapped above the buffer's loop bandwidth. The core loop, loaded by that input, keeps 65.4 deg of phase margin at worst in the stab bench of the same CI run.
 
