@@ -4,7 +4,7 @@
 .option method=gear reltol=1e-4
 .param r2len=7000u
 
-* Unit lists typed out by circuit/npn_units.tcl, without the comment
+* Unit lists typed out by circuit/units.tcl core, the npn units alone and without the comment
 * Q1, 16 units
 XQ1_01 collector1 vbase emitter1 avss npn13G2 Nx=1 selft=0
 XQ1_02 collector1 vbase emitter1 avss npn13G2 Nx=1 selft=0

@@ -54,8 +54,5 @@ XMpd_out out pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ vref_core to AVSS
 XMpd_start start pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ kick gate to AVSS
 XMpd_tail tail_gate pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ tail gate to AVSS
 
-* Wire loads
-XCwire_first first avss cparasitic c=20f $ estimated route to the output PMOS gate
-XCwire_fold fold_b avss cparasitic c=20f $ estimated route of the folding node
 
 .ends lw_ea
