@@ -167,6 +167,32 @@ proc measure::settle_time {times values t_start final band} {
     return [expr {$crossing - $t_start}]
 }
 
+# Return how far the signal rises above final between t_start and t_stop, or zero if it never does.
+proc measure::overshoot {times values t_start t_stop final} {
+    require_numbers overshoot $times 2
+    require_numbers overshoot $values 2
+    require_numbers overshoot [list $t_start $t_stop $final]
+    if {[llength $times] != [llength $values]} {
+        error "overshoot: [llength $times] times against [llength $values] values"
+    }
+    if {$t_stop <= $t_start} {
+        error "overshoot: empty window $t_start to $t_stop"
+    }
+    if {$t_start < [lindex $times 0] || $t_stop > [lindex $times end]} {
+        error "overshoot: window $t_start to $t_stop lies outside the record"
+    }
+    set highest {}
+    foreach t $times v $values {
+        if {$t >= $t_start && $t <= $t_stop && ($highest eq "" || $v > $highest)} {
+            set highest $v
+        }
+    }
+    if {$highest eq ""} {
+        error "overshoot: no sample between $t_start and $t_stop"
+    }
+    return [expr {max(0.0, $highest - $final)}]
+}
+
 # Temperature coefficient
 
 # Return the box-method coefficient in ppm per kelvin.

@@ -1,7 +1,9 @@
 * lampwake output noise bench
 
 .include circuit/lampwake.sp
-.option method=gear reltol=1e-4
+* Tighten abstol for the nanoamp currents of the bias and DVDD detector nodes. With the default
+* 1 pA, the DC solution of the line sweep wandered by 4 mV from one supply step to the next.
+.option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14
 
 * Supplies through their source resistance
 Vsupply supply 0 DC {vdd} AC 1
@@ -29,12 +31,15 @@ Cload vref 0 20p
 .control
 set wr_vecnames
 set wr_singlescale
-op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
-wrdata op.dat drop1 drop2
 noise v(vref) vsupply dec 20 0.1 10
+
+* Read the collector currents of the operating point that the noise analysis solved
+* The analysis solves its own operating point, so an op run before it proves nothing. The device
+* states still hold that solution once the analysis ends.
 setplot noise2
+let ic1 = 16 * @q.xlampwake.xloops.xcore.xq1_01.qnpn13g2[ic]
+let ic2 = 128 * @q.xlampwake.xloops.xcore.xq2_1_01.qnpn13g2[ic]
+wrdata noise_cell.dat ic1 ic2
 wrdata noise.dat inoise_total onoise_total
 .endc
 

@@ -114,6 +114,15 @@ proc post_wake {} {
     try_figure settle_us {
         expr {1e6 * [measure::settle_time $times $vref $second_release $final 0.002]}
     }
+
+    # Take the larger overshoot of the two wake-ups
+    try_figure overshoot_mv {
+        set first_final [measure::window_mean $times $vref [expr {$sleep - 2e-6}] $sleep]
+        set first [measure::overshoot $times $vref $first_release $sleep $first_final]
+        set second [measure::overshoot $times $vref $second_release $end $final]
+        puts "VREF rises [format %.2f [expr {1e3 * $first}]] mV and [format %.2f [expr {1e3 * $second}]] mV above final"
+        expr {1e3 * max($first, $second)}
+    }
     figure vref_v $final
     figure iavdd_on_ua [expr {1e6 * [measure::window_mean $times $current [expr {$end - 2e-6}] $end]}]
     figure vce_max_v [largest_vce $record]
@@ -183,7 +192,12 @@ proc post_stab {} {
 # Noise
 
 proc post_noise {} {
-    check_cell op.dat
+    global nominal_collector
+    set record [table noise_cell.dat]
+    foreach column {ic1 ic2} {
+        measure::require_live_cell [lindex [measure::column $record $column] 0] $nominal_collector
+    }
+    puts "live cell in the operating point of the noise analysis"
     set record [table noise.dat]
     figure vn_uvrms [expr {1e6 * [lindex [measure::column $record onoise_total] 0]}]
 }

@@ -1,7 +1,9 @@
 * lampwake supply rejection bench
 
 .include circuit/lampwake.sp
-.option method=gear reltol=1e-4
+* Tighten abstol for the nanoamp currents of the bias and DVDD detector nodes. With the default
+* 1 pA, the DC solution of the line sweep wandered by 4 mV from one supply step to the next.
+.option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14
 
 * Supplies through their source resistance
 Vsupply supply 0 DC {vdd} AC 1

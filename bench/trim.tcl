@@ -29,7 +29,7 @@ proc deck {name code analysis} {
     lappend lines ".include $env(SIGNOFF_HEADER)"
     lappend lines ".include $env(SIGNOFF_NETLIST)"
     lappend lines ".include [file join $root circuit lampwake.sp]"
-    lappend lines ".option method=gear reltol=1e-4"
+    lappend lines ".option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14"
     lappend lines "Vsupply supply 0 $vdd"
     lappend lines "Rsupply supply avdd 2"
     lappend lines "Vlogic logic 0 $dvdd"

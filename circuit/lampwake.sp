@@ -2,8 +2,8 @@
 
 * Blocks with both loops open at their probe points
 .subckt lampwake_loops avdd avss dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 core_drive core_feedback vref buffer_feedback
-Xcontrol avdd avss dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 pd_h pdb_h short5 short4 short3 short2 short1 short0 lw_ctl
-Xbias avdd avss pd_h pdb_h sense start bias_ea bias_buf lw_bias
+Xcontrol avdd avss dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ctl lw_ctl
+Xbias avdd avss pd_h pdb_h sense start bias_ea bias_buf bias_ctl lw_bias
 Xcore avdd avss pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start core_drive core_feedback lw_core
 Xbuffer avdd avss pd_h pdb_h bias_buf core_drive buffer_feedback vref lw_buf
 

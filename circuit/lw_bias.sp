@@ -1,6 +1,6 @@
 * Bias and start-up
 
-.subckt lw_bias avdd avss pd_h pdb_h sense start bias_ea bias_buf
+.subckt lw_bias avdd avss pd_h pdb_h sense start bias_ea bias_buf bias_ctl
 
 * Beta multiplier, 0.5 uA a branch
 * Repeat one 5u/1u NMOS unit, two for the diode and sixteen for the degenerated side
@@ -44,19 +44,24 @@ XMPEB bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 XMPBA bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
 XMPBB bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 
+* Bias the DVDD detector of lw_ctl
+XMPC bias_ctl vp avdd avdd sg13_hv_pmos w=0.5u l=10u $ 36 to 60 nA, lifts dvdd_low in about 2 us and costs nothing asleep
+
 * Mirror the core sense current
 XMPSD sense sense avdd avdd sg13_hv_pmos w=1u l=4u $ holds sense 0.7 to 1 V below AVDD at 250 nA
 XMPSC detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ 1:1 copy
 
-* Bleed 20 nA from the sense diode
-* Keep the diode biased so that sense does not have to slew down from AVDD on the core
-* current alone. The threshold below carries the same 20 nA.
-XMNBL sense vn avss avss sg13_hv_nmos w=1u l=6u $ 20 nA
+* Bleed 78 nA from the sense diode
+* Bias the diode within about 0.6 us of a wake-up, so that the detector follows the core current
+* while the cell comes up instead of waiting for that current to pull sense down from AVDD.
+* The threshold below carries the same bleed.
+XMNBL sense vn avss avss sg13_hv_nmos w=2.5u l=4u $ 78 nA, one threshold unit
 
-* Compare against about 75 nA, about 50 nA once released
+* Compare against about 90 nA, about 78 nA once released
 * Size the sinks by simulation, because narrow devices and the drain voltage move their
 * currents well away from the width ratio.
-XMNT1 detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ release threshold plus bleed
+XMNT1 detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ release threshold, 78 nA
+XMNT1B detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ matches the bleed unit
 XMNT2 hold vn avss avss sg13_hv_nmos w=1u l=10u $ hysteresis, about 30 nA
 XMNH detect dead hold avss sg13_hv_nmos w=1u l=1u $ switch
 
@@ -81,6 +86,12 @@ XMPTA feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make about 1 u
 XMPTB feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 XMPSW start enable_b feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
 
+* End the kick
+* Shunt the kick as soon as the detector node moves, ahead of the inverters, and clamp it once
+* released. A kick that outlives the release holds vref_core about 100 mV high.
+XMNSHUNT start detect avss avss sg13_hv_nmos w=1u l=0.45u $ conducts from about 0.6 V on detect
+XMNSTOP start enable_b avss avss sg13_hv_nmos w=1u l=0.45u $ holds start at AVSS once released
+
 * Hold power-down
 XMPP1 vp pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP1 vn pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
@@ -88,6 +99,7 @@ XMPP2 sense pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minim
 XMNP2 detect pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP3 bias_ea pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP4 bias_buf pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMPP3 feed pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 
 * Wire loads
 XCW1 bias_ea avss cparasitic c=30f $ estimated route to the core amplifier

@@ -59,7 +59,7 @@ XCff sense feedback cap_cmim w=6u l=6u $ about 54 fF
 XMdb lag sense avss avss sg13_hv_nmos w=4u l=2u ng=1 $ twice XMda
 XMdr lag pb avdd avdd sg13_hv_pmos w=0.75u l=4u ng=1 $ 0.375 uA reference
 XMw lag lag avss avss sg13_hv_nmos w=0.5u l=0.5u ng=1 $ takes the excess, short devices keep this node fast
-XMwo lag pd_h avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ power-down clamp
+XMwo lag quiet avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ clamp until the bias has settled
 
 * Hold the lag node just below conduction of XMw
 * Without the hold, XMdb pulls the lag node to AVSS at rest, and the boost starts late by a 0.4 V climb of that node.
@@ -67,7 +67,15 @@ XMhs hold pb avdd avdd sg13_hv_pmos w=0.3u l=24u ng=1 $ about 30 nA replica curr
 XMhc hold hold holdlow avss sg13_hv_nmos w=8u l=1u ng=1 $ 8 times XMcl, so the lag node rests below the replica level
 XMhw holdlow holdlow avss avss sg13_hv_nmos w=2u l=0.5u ng=1 $ 4 times XMw, keeps the rest current of XMbs below 0.15 uA
 XMcl avdd hold lag avss sg13_hv_nmos w=1u l=1u ng=1 $ supplies what XMdb takes beyond the reference
-XMho hold pd_h avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ power-down clamp
+XMho hold quiet avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ clamp until the bias has settled
+
+* Hold the detector off until the bias has settled
+* Release the lag and hold nodes only once vcn, the slowest bias node, passes an NMOS threshold.
+* Released with pb alone, the reference reached the lag node before the detector pair conducted,
+* and the boost lifted VREF to 0.5 V before vref_core had moved.
+XMqp quiet pb avdd avdd sg13_hv_pmos w=0.3u l=24u ng=1 $ about 30 nA, a weak pull-up
+XMqn quiet vcn avss avss sg13_hv_nmos w=1u l=1u ng=1 $ beats the pull-up once vcn passes 0.7 V
+XMqs quiet pdb_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ sets the hold in power-down
 
 * Boost output
 XMbs boost lag avss avss sg13_hv_nmos w=8u l=0.5u ng=2 $ 16 times XMw
@@ -78,6 +86,16 @@ XMbo boost pdb_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ power-down clamp
 
 * Output clamp
 XMout vout pd_h avss avss sg13_hv_nmos w=2u l=0.5u ng=1 $ pulls VREF to AVSS in power-down
+
+* Define the inner nodes in power-down
+* Clamp the nodes that the bias clamps leave floating, so every wake-up starts alike. Left
+* floating, top2 rose to 3.5 V over a 20 us sleep and the next wake-up overshot by 50 mV.
+XMtop1o top1 pdb_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ power-down clamp
+XMtop2o top2 pdb_h avdd avdd sg13_hv_pmos w=1u l=0.5u ng=1 $ power-down clamp
+XMtailo tail pd_h avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ power-down clamp
+XMfold1o fold1 pd_h avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ power-down clamp
+XMfold2o fold2 pd_h avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ power-down clamp
+XMdtailo dtail pd_h avss avss sg13_hv_nmos w=1u l=0.5u ng=1 $ power-down clamp
 XCPout vout avss cparasitic c=40f $ estimated route to the VREF pin
 XCPvin vin avss cparasitic c=20f $ estimated route from the core
 

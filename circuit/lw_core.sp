@@ -477,148 +477,80 @@ XR2_196 r2_195 r2_196 avss rsil w=0.5u l=32.8u b=0
 XR2_197 r2_196 trim_top avss rsil w=0.5u l=32.8u b=0
 
 * Divider
-XR4_1 divider_top r4_1 avss rsil w=0.5u l=329u b=0 $ 16 large units, R4/R5 = 1.200/1.0648 - 1
-XR4_2 r4_1 r4_2 avss rsil w=0.5u l=329u b=0
-XR4_3 r4_2 r4_3 avss rsil w=0.5u l=329u b=0
-XR4_4 r4_3 r4_4 avss rsil w=0.5u l=329u b=0
-XR4_5 r4_4 r4_5 avss rsil w=0.5u l=329u b=0
-XR4_6 r4_5 r4_6 avss rsil w=0.5u l=329u b=0
-XR4_7 r4_6 r4_7 avss rsil w=0.5u l=329u b=0
-XR4_8 r4_7 r4_8 avss rsil w=0.5u l=329u b=0
-XR4_9 r4_8 r4_9 avss rsil w=0.5u l=329u b=0
-XR4_10 r4_9 r4_10 avss rsil w=0.5u l=329u b=0
-XR4_11 r4_10 r4_11 avss rsil w=0.5u l=329u b=0
-XR4_12 r4_11 r4_12 avss rsil w=0.5u l=329u b=0
-XR4_13 r4_12 r4_13 avss rsil w=0.5u l=329u b=0
-XR4_14 r4_13 r4_14 avss rsil w=0.5u l=329u b=0
-XR4_15 r4_14 r4_15 avss rsil w=0.5u l=329u b=0
-XR4_16 r4_15 vbase avss rsil w=0.5u l=329u b=0
-XR5_1 vbase r5_1 avss rsil w=0.5u l=329u b=0 $ 126 large units, 560 kohm, 2 uA of divider current
-XR5_2 r5_1 r5_2 avss rsil w=0.5u l=329u b=0
-XR5_3 r5_2 r5_3 avss rsil w=0.5u l=329u b=0
-XR5_4 r5_3 r5_4 avss rsil w=0.5u l=329u b=0
-XR5_5 r5_4 r5_5 avss rsil w=0.5u l=329u b=0
-XR5_6 r5_5 r5_6 avss rsil w=0.5u l=329u b=0
-XR5_7 r5_6 r5_7 avss rsil w=0.5u l=329u b=0
-XR5_8 r5_7 r5_8 avss rsil w=0.5u l=329u b=0
-XR5_9 r5_8 r5_9 avss rsil w=0.5u l=329u b=0
-XR5_10 r5_9 r5_10 avss rsil w=0.5u l=329u b=0
-XR5_11 r5_10 r5_11 avss rsil w=0.5u l=329u b=0
-XR5_12 r5_11 r5_12 avss rsil w=0.5u l=329u b=0
-XR5_13 r5_12 r5_13 avss rsil w=0.5u l=329u b=0
-XR5_14 r5_13 r5_14 avss rsil w=0.5u l=329u b=0
-XR5_15 r5_14 r5_15 avss rsil w=0.5u l=329u b=0
-XR5_16 r5_15 r5_16 avss rsil w=0.5u l=329u b=0
-XR5_17 r5_16 r5_17 avss rsil w=0.5u l=329u b=0
-XR5_18 r5_17 r5_18 avss rsil w=0.5u l=329u b=0
-XR5_19 r5_18 r5_19 avss rsil w=0.5u l=329u b=0
-XR5_20 r5_19 r5_20 avss rsil w=0.5u l=329u b=0
-XR5_21 r5_20 r5_21 avss rsil w=0.5u l=329u b=0
-XR5_22 r5_21 r5_22 avss rsil w=0.5u l=329u b=0
-XR5_23 r5_22 r5_23 avss rsil w=0.5u l=329u b=0
-XR5_24 r5_23 r5_24 avss rsil w=0.5u l=329u b=0
-XR5_25 r5_24 r5_25 avss rsil w=0.5u l=329u b=0
-XR5_26 r5_25 r5_26 avss rsil w=0.5u l=329u b=0
-XR5_27 r5_26 r5_27 avss rsil w=0.5u l=329u b=0
-XR5_28 r5_27 r5_28 avss rsil w=0.5u l=329u b=0
-XR5_29 r5_28 r5_29 avss rsil w=0.5u l=329u b=0
-XR5_30 r5_29 r5_30 avss rsil w=0.5u l=329u b=0
-XR5_31 r5_30 r5_31 avss rsil w=0.5u l=329u b=0
-XR5_32 r5_31 r5_32 avss rsil w=0.5u l=329u b=0
-XR5_33 r5_32 r5_33 avss rsil w=0.5u l=329u b=0
-XR5_34 r5_33 r5_34 avss rsil w=0.5u l=329u b=0
-XR5_35 r5_34 r5_35 avss rsil w=0.5u l=329u b=0
-XR5_36 r5_35 r5_36 avss rsil w=0.5u l=329u b=0
-XR5_37 r5_36 r5_37 avss rsil w=0.5u l=329u b=0
-XR5_38 r5_37 r5_38 avss rsil w=0.5u l=329u b=0
-XR5_39 r5_38 r5_39 avss rsil w=0.5u l=329u b=0
-XR5_40 r5_39 r5_40 avss rsil w=0.5u l=329u b=0
-XR5_41 r5_40 r5_41 avss rsil w=0.5u l=329u b=0
-XR5_42 r5_41 r5_42 avss rsil w=0.5u l=329u b=0
-XR5_43 r5_42 r5_43 avss rsil w=0.5u l=329u b=0
-XR5_44 r5_43 r5_44 avss rsil w=0.5u l=329u b=0
-XR5_45 r5_44 r5_45 avss rsil w=0.5u l=329u b=0
-XR5_46 r5_45 r5_46 avss rsil w=0.5u l=329u b=0
-XR5_47 r5_46 r5_47 avss rsil w=0.5u l=329u b=0
-XR5_48 r5_47 r5_48 avss rsil w=0.5u l=329u b=0
-XR5_49 r5_48 r5_49 avss rsil w=0.5u l=329u b=0
-XR5_50 r5_49 r5_50 avss rsil w=0.5u l=329u b=0
-XR5_51 r5_50 r5_51 avss rsil w=0.5u l=329u b=0
-XR5_52 r5_51 r5_52 avss rsil w=0.5u l=329u b=0
-XR5_53 r5_52 r5_53 avss rsil w=0.5u l=329u b=0
-XR5_54 r5_53 r5_54 avss rsil w=0.5u l=329u b=0
-XR5_55 r5_54 r5_55 avss rsil w=0.5u l=329u b=0
-XR5_56 r5_55 r5_56 avss rsil w=0.5u l=329u b=0
-XR5_57 r5_56 r5_57 avss rsil w=0.5u l=329u b=0
-XR5_58 r5_57 r5_58 avss rsil w=0.5u l=329u b=0
-XR5_59 r5_58 r5_59 avss rsil w=0.5u l=329u b=0
-XR5_60 r5_59 r5_60 avss rsil w=0.5u l=329u b=0
-XR5_61 r5_60 r5_61 avss rsil w=0.5u l=329u b=0
-XR5_62 r5_61 r5_62 avss rsil w=0.5u l=329u b=0
-XR5_63 r5_62 r5_63 avss rsil w=0.5u l=329u b=0
-XR5_64 r5_63 r5_64 avss rsil w=0.5u l=329u b=0
-XR5_65 r5_64 r5_65 avss rsil w=0.5u l=329u b=0
-XR5_66 r5_65 r5_66 avss rsil w=0.5u l=329u b=0
-XR5_67 r5_66 r5_67 avss rsil w=0.5u l=329u b=0
-XR5_68 r5_67 r5_68 avss rsil w=0.5u l=329u b=0
-XR5_69 r5_68 r5_69 avss rsil w=0.5u l=329u b=0
-XR5_70 r5_69 r5_70 avss rsil w=0.5u l=329u b=0
-XR5_71 r5_70 r5_71 avss rsil w=0.5u l=329u b=0
-XR5_72 r5_71 r5_72 avss rsil w=0.5u l=329u b=0
-XR5_73 r5_72 r5_73 avss rsil w=0.5u l=329u b=0
-XR5_74 r5_73 r5_74 avss rsil w=0.5u l=329u b=0
-XR5_75 r5_74 r5_75 avss rsil w=0.5u l=329u b=0
-XR5_76 r5_75 r5_76 avss rsil w=0.5u l=329u b=0
-XR5_77 r5_76 r5_77 avss rsil w=0.5u l=329u b=0
-XR5_78 r5_77 r5_78 avss rsil w=0.5u l=329u b=0
-XR5_79 r5_78 r5_79 avss rsil w=0.5u l=329u b=0
-XR5_80 r5_79 r5_80 avss rsil w=0.5u l=329u b=0
-XR5_81 r5_80 r5_81 avss rsil w=0.5u l=329u b=0
-XR5_82 r5_81 r5_82 avss rsil w=0.5u l=329u b=0
-XR5_83 r5_82 r5_83 avss rsil w=0.5u l=329u b=0
-XR5_84 r5_83 r5_84 avss rsil w=0.5u l=329u b=0
-XR5_85 r5_84 r5_85 avss rsil w=0.5u l=329u b=0
-XR5_86 r5_85 r5_86 avss rsil w=0.5u l=329u b=0
-XR5_87 r5_86 r5_87 avss rsil w=0.5u l=329u b=0
-XR5_88 r5_87 r5_88 avss rsil w=0.5u l=329u b=0
-XR5_89 r5_88 r5_89 avss rsil w=0.5u l=329u b=0
-XR5_90 r5_89 r5_90 avss rsil w=0.5u l=329u b=0
-XR5_91 r5_90 r5_91 avss rsil w=0.5u l=329u b=0
-XR5_92 r5_91 r5_92 avss rsil w=0.5u l=329u b=0
-XR5_93 r5_92 r5_93 avss rsil w=0.5u l=329u b=0
-XR5_94 r5_93 r5_94 avss rsil w=0.5u l=329u b=0
-XR5_95 r5_94 r5_95 avss rsil w=0.5u l=329u b=0
-XR5_96 r5_95 r5_96 avss rsil w=0.5u l=329u b=0
-XR5_97 r5_96 r5_97 avss rsil w=0.5u l=329u b=0
-XR5_98 r5_97 r5_98 avss rsil w=0.5u l=329u b=0
-XR5_99 r5_98 r5_99 avss rsil w=0.5u l=329u b=0
-XR5_100 r5_99 r5_100 avss rsil w=0.5u l=329u b=0
-XR5_101 r5_100 r5_101 avss rsil w=0.5u l=329u b=0
-XR5_102 r5_101 r5_102 avss rsil w=0.5u l=329u b=0
-XR5_103 r5_102 r5_103 avss rsil w=0.5u l=329u b=0
-XR5_104 r5_103 r5_104 avss rsil w=0.5u l=329u b=0
-XR5_105 r5_104 r5_105 avss rsil w=0.5u l=329u b=0
-XR5_106 r5_105 r5_106 avss rsil w=0.5u l=329u b=0
-XR5_107 r5_106 r5_107 avss rsil w=0.5u l=329u b=0
-XR5_108 r5_107 r5_108 avss rsil w=0.5u l=329u b=0
-XR5_109 r5_108 r5_109 avss rsil w=0.5u l=329u b=0
-XR5_110 r5_109 r5_110 avss rsil w=0.5u l=329u b=0
-XR5_111 r5_110 r5_111 avss rsil w=0.5u l=329u b=0
-XR5_112 r5_111 r5_112 avss rsil w=0.5u l=329u b=0
-XR5_113 r5_112 r5_113 avss rsil w=0.5u l=329u b=0
-XR5_114 r5_113 r5_114 avss rsil w=0.5u l=329u b=0
-XR5_115 r5_114 r5_115 avss rsil w=0.5u l=329u b=0
-XR5_116 r5_115 r5_116 avss rsil w=0.5u l=329u b=0
-XR5_117 r5_116 r5_117 avss rsil w=0.5u l=329u b=0
-XR5_118 r5_117 r5_118 avss rsil w=0.5u l=329u b=0
-XR5_119 r5_118 r5_119 avss rsil w=0.5u l=329u b=0
-XR5_120 r5_119 r5_120 avss rsil w=0.5u l=329u b=0
-XR5_121 r5_120 r5_121 avss rsil w=0.5u l=329u b=0
-XR5_122 r5_121 r5_122 avss rsil w=0.5u l=329u b=0
-XR5_123 r5_122 r5_123 avss rsil w=0.5u l=329u b=0
-XR5_124 r5_123 r5_124 avss rsil w=0.5u l=329u b=0
-XR5_125 r5_124 r5_125 avss rsil w=0.5u l=329u b=0
-XR5_126 r5_125 avss avss rsil w=0.5u l=329u b=0
+* Draw the divider in rppd, whose few squares carry about 0.1 pF. The 560 kohm of rsil that it
+* replaced carried 4 pF, and charging that line held vref_core high for microseconds after each
+* wake-up, which made VREF overshoot by up to 80 mV.
+XR4_1 divider_top r4_1 avss rppd w=1u l=34.3u b=0 $ 8 rppd units of 8.88 kohm, R4/R5 = 8/63 = 1.200/1.0648 - 1
+XR4_2 r4_1 r4_2 avss rppd w=1u l=34.3u b=0
+XR4_3 r4_2 r4_3 avss rppd w=1u l=34.3u b=0
+XR4_4 r4_3 r4_4 avss rppd w=1u l=34.3u b=0
+XR4_5 r4_4 r4_5 avss rppd w=1u l=34.3u b=0
+XR4_6 r4_5 r4_6 avss rppd w=1u l=34.3u b=0
+XR4_7 r4_6 r4_7 avss rppd w=1u l=34.3u b=0
+XR4_8 r4_7 vbase avss rppd w=1u l=34.3u b=0
+XR5_1 vbase r5_1 avss rppd w=1u l=34.3u b=0 $ 63 rppd units, 560 kohm, 2 uA of divider current
+XR5_2 r5_1 r5_2 avss rppd w=1u l=34.3u b=0
+XR5_3 r5_2 r5_3 avss rppd w=1u l=34.3u b=0
+XR5_4 r5_3 r5_4 avss rppd w=1u l=34.3u b=0
+XR5_5 r5_4 r5_5 avss rppd w=1u l=34.3u b=0
+XR5_6 r5_5 r5_6 avss rppd w=1u l=34.3u b=0
+XR5_7 r5_6 r5_7 avss rppd w=1u l=34.3u b=0
+XR5_8 r5_7 r5_8 avss rppd w=1u l=34.3u b=0
+XR5_9 r5_8 r5_9 avss rppd w=1u l=34.3u b=0
+XR5_10 r5_9 r5_10 avss rppd w=1u l=34.3u b=0
+XR5_11 r5_10 r5_11 avss rppd w=1u l=34.3u b=0
+XR5_12 r5_11 r5_12 avss rppd w=1u l=34.3u b=0
+XR5_13 r5_12 r5_13 avss rppd w=1u l=34.3u b=0
+XR5_14 r5_13 r5_14 avss rppd w=1u l=34.3u b=0
+XR5_15 r5_14 r5_15 avss rppd w=1u l=34.3u b=0
+XR5_16 r5_15 r5_16 avss rppd w=1u l=34.3u b=0
+XR5_17 r5_16 r5_17 avss rppd w=1u l=34.3u b=0
+XR5_18 r5_17 r5_18 avss rppd w=1u l=34.3u b=0
+XR5_19 r5_18 r5_19 avss rppd w=1u l=34.3u b=0
+XR5_20 r5_19 r5_20 avss rppd w=1u l=34.3u b=0
+XR5_21 r5_20 r5_21 avss rppd w=1u l=34.3u b=0
+XR5_22 r5_21 r5_22 avss rppd w=1u l=34.3u b=0
+XR5_23 r5_22 r5_23 avss rppd w=1u l=34.3u b=0
+XR5_24 r5_23 r5_24 avss rppd w=1u l=34.3u b=0
+XR5_25 r5_24 r5_25 avss rppd w=1u l=34.3u b=0
+XR5_26 r5_25 r5_26 avss rppd w=1u l=34.3u b=0
+XR5_27 r5_26 r5_27 avss rppd w=1u l=34.3u b=0
+XR5_28 r5_27 r5_28 avss rppd w=1u l=34.3u b=0
+XR5_29 r5_28 r5_29 avss rppd w=1u l=34.3u b=0
+XR5_30 r5_29 r5_30 avss rppd w=1u l=34.3u b=0
+XR5_31 r5_30 r5_31 avss rppd w=1u l=34.3u b=0
+XR5_32 r5_31 r5_32 avss rppd w=1u l=34.3u b=0
+XR5_33 r5_32 r5_33 avss rppd w=1u l=34.3u b=0
+XR5_34 r5_33 r5_34 avss rppd w=1u l=34.3u b=0
+XR5_35 r5_34 r5_35 avss rppd w=1u l=34.3u b=0
+XR5_36 r5_35 r5_36 avss rppd w=1u l=34.3u b=0
+XR5_37 r5_36 r5_37 avss rppd w=1u l=34.3u b=0
+XR5_38 r5_37 r5_38 avss rppd w=1u l=34.3u b=0
+XR5_39 r5_38 r5_39 avss rppd w=1u l=34.3u b=0
+XR5_40 r5_39 r5_40 avss rppd w=1u l=34.3u b=0
+XR5_41 r5_40 r5_41 avss rppd w=1u l=34.3u b=0
+XR5_42 r5_41 r5_42 avss rppd w=1u l=34.3u b=0
+XR5_43 r5_42 r5_43 avss rppd w=1u l=34.3u b=0
+XR5_44 r5_43 r5_44 avss rppd w=1u l=34.3u b=0
+XR5_45 r5_44 r5_45 avss rppd w=1u l=34.3u b=0
+XR5_46 r5_45 r5_46 avss rppd w=1u l=34.3u b=0
+XR5_47 r5_46 r5_47 avss rppd w=1u l=34.3u b=0
+XR5_48 r5_47 r5_48 avss rppd w=1u l=34.3u b=0
+XR5_49 r5_48 r5_49 avss rppd w=1u l=34.3u b=0
+XR5_50 r5_49 r5_50 avss rppd w=1u l=34.3u b=0
+XR5_51 r5_50 r5_51 avss rppd w=1u l=34.3u b=0
+XR5_52 r5_51 r5_52 avss rppd w=1u l=34.3u b=0
+XR5_53 r5_52 r5_53 avss rppd w=1u l=34.3u b=0
+XR5_54 r5_53 r5_54 avss rppd w=1u l=34.3u b=0
+XR5_55 r5_54 r5_55 avss rppd w=1u l=34.3u b=0
+XR5_56 r5_55 r5_56 avss rppd w=1u l=34.3u b=0
+XR5_57 r5_56 r5_57 avss rppd w=1u l=34.3u b=0
+XR5_58 r5_57 r5_58 avss rppd w=1u l=34.3u b=0
+XR5_59 r5_58 r5_59 avss rppd w=1u l=34.3u b=0
+XR5_60 r5_59 r5_60 avss rppd w=1u l=34.3u b=0
+XR5_61 r5_60 r5_61 avss rppd w=1u l=34.3u b=0
+XR5_62 r5_61 r5_62 avss rppd w=1u l=34.3u b=0
+XR5_63 r5_62 avss avss rppd w=1u l=34.3u b=0
 
 * R2 trim
 Xtrim trim_top avss avss short5 short4 short3 short2 short1 short0 lw_trim

@@ -53,6 +53,10 @@ XMpd_fold_b fold_b pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch
 XMpd_out out pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ vref_core to AVSS
 XMpd_start start pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ kick gate to AVSS
 XMpd_tail tail_gate pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ tail gate to AVSS
+* Discharge the mirror and both plates of the Miller capacitor, so every wake-up starts alike
+XMpd_mirror_gate mirror_gate pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size
+XMpd_mirror_a mirror_a pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size
+XMpd_mirror_b mirror_b pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size
 
 
 .ends lw_ea

@@ -15,11 +15,11 @@ proc npn_units {name collector emitter count {reason ""}} {
 }
 
 # Print a chain of equal rsil units from top to bottom, the first with its reason
-proc resistor_chain {name top bottom count length reason} {
+proc resistor_chain {name top bottom count length reason {kind "rsil w=0.5u"}} {
     set previous $top
     for {set unit 1} {$unit <= $count} {incr unit} {
         set next [expr {$unit == $count ? $bottom : "[string tolower $name]_$unit"}]
-        set line "X${name}_$unit $previous $next avss rsil w=0.5u l=$length b=0"
+        set line "X${name}_$unit $previous $next avss $kind l=$length b=0"
         if {$unit == 1} {
             append line " \$ $reason"
         }
@@ -56,8 +56,11 @@ proc core_lists {} {
 
     puts ""
     puts "* Divider"
-    resistor_chain R4 divider_top vbase 16 $large_unit "16 large units, R4/R5 = 1.200/1.0648 - 1"
-    resistor_chain R5 vbase avss 126 $large_unit "126 large units, 560 kohm, 2 uA of divider current"
+    puts "* Draw the divider in rppd, whose few squares carry about 0.1 pF. The 560 kohm of rsil that it"
+    puts "* replaced carried 4 pF, and charging that line held vref_core high for microseconds after each"
+    puts "* wake-up, which made VREF overshoot by up to 80 mV."
+    resistor_chain R4 divider_top vbase 8 34.3u "8 rppd units of 8.88 kohm, R4/R5 = 8/63 = 1.200/1.0648 - 1" "rppd w=1u"
+    resistor_chain R5 vbase avss 63 34.3u "63 rppd units, 560 kohm, 2 uA of divider current" "rppd w=1u"
 }
 
 proc trim_lists {} {

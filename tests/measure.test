@@ -201,6 +201,69 @@ test rejection_no_band {a record above fmax fails} -body {
     measure::rejection_db {1e5 1e6} {0.001 0.001} 1e4
 } -returnCodes error -match glob -result {*no frequency*}
 
+# Overshoot
+
+# Sample the step response of a second-order loop of damping zeta from 1 us.
+proc ringing_record {zeta final} {
+    set omega [expr {2 * acos(-1) * 1e6}]
+    set damped [expr {$omega * sqrt(1 - $zeta * $zeta)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 8000} {incr i} {
+        set t [expr {20e-6 * $i / 8000.0}]
+        set v 0.0
+        if {$t > 1e-6} {
+            set x [expr {$t - 1e-6}]
+            set v [expr {$final * (1 - exp(-$zeta * $omega * $x) * (cos($damped * $x) + $zeta / sqrt(1 - $zeta * $zeta) * sin($damped * $x)))}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+test overshoot_ringing {a loop with a damping of 0.5 rises 16.3 % above final} -body {
+    lassign [ringing_record 0.5 1.2] times values
+    set expected [expr {1.2 * exp(-acos(-1) * 0.5 / sqrt(0.75))}]
+    near [measure::overshoot $times $values 1e-6 20e-6 1.2] $expected 1e-4
+} -result 1
+
+test overshoot_none {a first-order rise has no overshoot} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    measure::overshoot $times $values 1e-6 20e-6 1.2
+} -result 0.0
+
+test overshoot_final_matters {the figure is the peak less the final value} -body {
+    lassign [ringing_record 0.5 1.2] times values
+    set high [measure::overshoot $times $values 1e-6 20e-6 1.2]
+    set low [measure::overshoot $times $values 1e-6 20e-6 1.1]
+    near [expr {$low - $high}] 0.1 1e-9
+} -result 1
+
+test overshoot_window {a peak outside the window is not counted} -body {
+    set times {0 1 2 3 4 5}
+    set values {1.5 1.0 1.21 1.2 1.3 1.2}
+    list [format %.3f [measure::overshoot $times $values 1 3.5 1.2]] [format %.3f [measure::overshoot $times $values 1 5 1.2]]
+} -result {0.010 0.100}
+
+test overshoot_orders {the higher of two peaks wins in either order} -body {
+    set first [measure::overshoot {0 1 2 3 4} {1.2 1.25 1.2 1.22 1.2} 0 4 1.2]
+    set second [measure::overshoot {0 1 2 3 4} {1.2 1.22 1.2 1.25 1.2} 0 4 1.2]
+    list [format %.3f $first] [format %.3f $second]
+} -result {0.050 0.050}
+
+test overshoot_garbled {a garbled sample fails} -body {
+    measure::overshoot {0 1 2} {0 nan 1.2} 0 2 1.2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test overshoot_lengths {unequal columns fail} -body {
+    measure::overshoot {0 1 2} {0 1.2} 0 2 1.2
+} -returnCodes error -match glob -result {*against*}
+
+test overshoot_outside {a window beyond the record fails} -body {
+    measure::overshoot {0 1 2} {0 1.2 1.2} 0 3 1.2
+} -returnCodes error -match glob -result {*outside the record*}
+
 # Averages and extremes
 
 test window_ramp {the mean of a ramp is its midpoint} -body {
