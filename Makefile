@@ -1,16 +1,17 @@
 # lampwake
 
 SIGNOFF ?= signoff
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff v0 clean
+.PHONY: sim test unit signoff layout extracted picture v0 clean
 
 # Wake the whole macro at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/lampwake.toml wake --corner tt --samples 0
 
-# Run the unit tests, then every configuration
-test: unit signoff
+# Draw and extract the core, run the unit tests, then every configuration
+test: extracted unit signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -21,6 +22,20 @@ signoff:
 		$(SIGNOFF) run $$configuration || exit 1; \
 	done
 
+# Draw the core from the kit's PCells
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -rd output=build/gds/lw_core.gds -r layout/lw_core.py
+
+# Extract the core and write its simulation netlist
+extracted: layout
+	$(SIGNOFF) extract -D core_netlist= --to build/extracted/magic signoff/lampwake_core.toml lw_core
+	tclsh layout/extracted.tcl build/extracted/magic/lw_core.spice build/extracted/lw_core_sim.spice lw_core
+
+# Picture the drawn core for the documents
+picture: layout
+	$(KLAYOUT) -rd gds=build/gds/lw_core.gds -rd png=doc/lw_core.png -r layout/picture.py
+
 # Find the zero-TC cell voltage at the typical corner
 v0:
 	mkdir -p build/v0
@@ -30,3 +45,20 @@ v0:
 
 clean:
 	rm -rf build
+
+# Run every block's benches at the corner crossings, outside CI
+CROSSINGS := ss_wcs_cold_high ff_bcs_hot_low ss_bcs_mid ss_bcs_cold_low ff_wcs_mid ff_wcs_hot_high
+CROSSING_BENCHES := wake line stab ctl psrr
+
+crossings:
+	mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in $(CROSSING_BENCHES); do \
+			echo "signoff sim bench/crossings.toml $$bench --corner $$corner"; \
+			$(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+				--out build/crossings/$$corner/$$bench > build/crossings/$$corner.$$bench.log 2>&1 || status=1; \
+			grep -E '^(row|no figure)' build/crossings/$$corner.$$bench.log; \
+		done; \
+	done; \
+	exit $$status

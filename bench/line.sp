@@ -11,6 +11,10 @@ Rsupply supply avdd 2
 Vlogic logic 0 {dvdd}
 Rlogic logic dvdd 10
 
+* Give the operating points the live state as their starting guess
+.nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v(xlampwake.xloops.xcore.vbase)=1.065
++ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)={vdd} v(xlampwake.xloops.xbias.enable_b)={vdd}
+
 * Awake, with the trim code set by the bit parameters
 .param b5 = 1 b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
 Vpd pd_drive 0 0
@@ -37,57 +41,83 @@ Cload vref 0 20p
 set wr_vecnames
 set wr_singlescale
 
-* Sweep code 16
+* Solve a separate operating point at each supply step
+* A DC sweep of vsupply fell back to a transient operating point at ff_hot and then landed on a
+* false solution with VREF at 1.77 V, while each operating point on its own converged.
+let supply = vector(10)
+let vref = vector(10)
+let drop1 = vector(10)
+let drop2 = vector(10)
+let vce1 = vector(10)
+let vce2 = vector(10)
+let vce3 = vector(10)
+
+* Step code 16
 alterparam b5 = 0
 alterparam b4 = 1
 reset
-op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
-wrdata op_code16.dat drop1 drop2
-dc vsupply 2.7 3.6 0.05
-let vref = v(vref)
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
-let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
-let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
-let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
+let k = 0
+while k < 10
+  let point = 2.7 + 0.1 * const.k
+  alter vsupply dc = $&point
+  op
+  let const.supply[const.k] = point
+  let const.vref[const.k] = v(vref)
+  let const.drop1[const.k] = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+  let const.drop2[const.k] = v(avdd) - v(xlampwake.xloops.xcore.sense2)
+  let const.vce1[const.k] = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
+  let const.vce2[const.k] = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
+  let const.vce3[const.k] = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
+  setplot const
+  let k = k + 1
+end
+setscale supply
 wrdata line_code16.dat vref drop1 drop2 vce1 vce2 vce3
 
-* Sweep code 32
+* Step code 32
 alterparam b5 = 1
 alterparam b4 = 0
 reset
-op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
-wrdata op_code32.dat drop1 drop2
-dc vsupply 2.7 3.6 0.05
-let vref = v(vref)
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
-let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
-let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
-let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
+let k = 0
+while k < 10
+  let point = 2.7 + 0.1 * const.k
+  alter vsupply dc = $&point
+  op
+  let const.supply[const.k] = point
+  let const.vref[const.k] = v(vref)
+  let const.drop1[const.k] = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+  let const.drop2[const.k] = v(avdd) - v(xlampwake.xloops.xcore.sense2)
+  let const.vce1[const.k] = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
+  let const.vce2[const.k] = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
+  let const.vce3[const.k] = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
+  setplot const
+  let k = k + 1
+end
+setscale supply
 wrdata line_code32.dat vref drop1 drop2 vce1 vce2 vce3
 
-* Sweep code 47
+* Step code 47
 alterparam b3 = 1
 alterparam b2 = 1
 alterparam b1 = 1
 alterparam b0 = 1
 reset
-op
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
-wrdata op_code47.dat drop1 drop2
-dc vsupply 2.7 3.6 0.05
-let vref = v(vref)
-let drop1 = v(avdd) - v(xlampwake.xloops.xcore.sense1)
-let drop2 = v(avdd) - v(xlampwake.xloops.xcore.sense2)
-let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
-let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
-let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
+let k = 0
+while k < 10
+  let point = 2.7 + 0.1 * const.k
+  alter vsupply dc = $&point
+  op
+  let const.supply[const.k] = point
+  let const.vref[const.k] = v(vref)
+  let const.drop1[const.k] = v(avdd) - v(xlampwake.xloops.xcore.sense1)
+  let const.drop2[const.k] = v(avdd) - v(xlampwake.xloops.xcore.sense2)
+  let const.vce1[const.k] = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
+  let const.vce2[const.k] = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
+  let const.vce3[const.k] = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
+  setplot const
+  let k = k + 1
+end
+setscale supply
 wrdata line_code47.dat vref drop1 drop2 vce1 vce2 vce3
 .endc
 

@@ -330,6 +330,27 @@ proc measure::rejection_db {frequencies magnitudes fmax} {
     return [expr {-20.0 * log10($worst)}]
 }
 
+# Simulator log
+
+# Fail when ngspice had to fall back to a transient operating point, which can leave a latch or
+# a bias loop unsettled and still give numbers.
+proc measure::require_converged {path} {
+    if {![file exists $path]} {
+        error "require_converged: missing log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "require_converged: empty log $path"
+    }
+    foreach marker {"Transient op started" "source stepping failed"} {
+        if {[string first $marker $text] >= 0} {
+            error "require_converged: the operating point did not converge ('$marker' in [file tail $path])"
+        }
+    }
+}
+
 # Live cell
 
 # Fail unless the collector current lies within half of nominal either way.

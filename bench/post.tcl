@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 # Nominal collector current and load resistance of the cell
 set nominal_collector 2e-6
-set nominal_load 100e3
+set nominal_load 97.8e3
 
 proc table {name} {
     global env
@@ -54,16 +54,16 @@ proc post_line {} {
     set vces {}
     foreach code {16 32 47} {
         set record [table line_code$code.dat]
-        check_cell op_code$code.dat
         foreach drop {drop1 drop2} {
             foreach value [measure::column $record $drop] {
                 measure::require_live_cell [expr {$value / $::nominal_load}] $::nominal_collector
             }
         }
+        puts "live cell at every supply step of code $code"
+        lappend vces [largest_vce $record]
         set span [measure::span [measure::column $record vref]]
         puts "code $code: VREF moves [format %.3f [expr {1e3 * $span}]] mV over the sweep"
         lappend spans $span
-        lappend vces [largest_vce $record]
     }
     figure dvref_mv [expr {1e3 * [measure::peak $spans]}]
     figure vce_max_v [measure::peak $vces]
@@ -208,7 +208,11 @@ if {[info commands post_$bench] eq ""} {
     puts stderr "post.tcl: unknown bench '$bench'"
     exit 1
 }
-if {[catch {post_$bench} message]} {
+if {[catch {
+    measure::require_converged [file join $env(SIGNOFF_DIR) run.log]
+    puts "every operating point converged"
+    post_$bench
+} message]} {
     puts stderr "post.tcl $bench: $message"
     exit 1
 }

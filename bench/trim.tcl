@@ -16,13 +16,13 @@ set dvdd $env(SIGNOFF_DVDD)
 
 # Nominal collector current and load resistance of the cell
 set nominal_collector 2e-6
-set nominal_load 100e3
+set nominal_load 97.8e3
 set cell xlampwake.xloops.xcore
 
 # Let ngspice load the kit's compact models from the run folder
 file copy -force [file join $root bench spiceinit] [file join $folder .spiceinit]
 
-proc deck {name code analysis} {
+proc deck {name code {temperatures {}}} {
     global env root vdd dvdd cell
     set lines {}
     lappend lines "* lampwake trim reading $name"
@@ -43,14 +43,38 @@ proc deck {name code analysis} {
     }
     lappend lines "Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake"
     lappend lines "Cload vref 0 20p"
+    lappend lines ".nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v($cell.vbase)=1.065"
+    lappend lines "+ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)=$vdd v(xlampwake.xloops.xbias.enable_b)=$vdd"
     lappend lines ".control"
     lappend lines "set wr_vecnames"
     lappend lines "set wr_singlescale"
-    lappend lines $analysis
-    lappend lines "let vref = v(vref)"
-    lappend lines "let drop1 = v(avdd) - v($cell.sense1)"
-    lappend lines "let drop2 = v(avdd) - v($cell.sense2)"
-    lappend lines "wrdata $name.dat vref drop1 drop2"
+
+    # Read at 27 C alone, or solve one operating point at each temperature
+    if {$temperatures eq ""} {
+        lappend lines "op"
+        lappend lines "let vref = v(vref)"
+        lappend lines "let drop1 = v(avdd) - v($cell.sense1)"
+        lappend lines "let drop2 = v(avdd) - v($cell.sense2)"
+        lappend lines "wrdata $name.dat vref drop1 drop2"
+    } else {
+        set count [llength $temperatures]
+        foreach vector {temperature vref drop1 drop2} {
+            lappend lines "let $vector = vector($count)"
+        }
+        lappend lines "let k = 0"
+        foreach temperature $temperatures {
+            lappend lines "option temp = $temperature"
+            lappend lines "op"
+            lappend lines "let const.temperature\[const.k\] = $temperature"
+            lappend lines "let const.vref\[const.k\] = v(vref)"
+            lappend lines "let const.drop1\[const.k\] = v(avdd) - v($cell.sense1)"
+            lappend lines "let const.drop2\[const.k\] = v(avdd) - v($cell.sense2)"
+            lappend lines "setplot const"
+            lappend lines "let k = k + 1"
+        }
+        lappend lines "setscale temperature"
+        lappend lines "wrdata $name.dat vref drop1 drop2"
+    }
     lappend lines ".endc"
     lappend lines ".end"
 
@@ -73,6 +97,7 @@ proc simulate {name} {
     if {[regexp -line {^.*(Error|error:|aborted|Timestep too small).*$} $text line]} {
         error "ngspice reported on $name.sp: $line"
     }
+    measure::require_converged $log
     set record [measure::read_table [file join $folder $name.dat]]
     foreach drop {drop1 drop2} {
         foreach value [measure::column $record $drop] {
@@ -84,7 +109,7 @@ proc simulate {name} {
 
 proc read_code {code} {
     set name reading_$code
-    deck $name $code op
+    deck $name $code
     set vref [lindex [measure::column [simulate $name] vref] 0]
     puts "code $code reads [format %.5f $vref] V"
     return $vref
@@ -100,15 +125,23 @@ if {[catch {
     set vref [dict get $result vref]
     puts "chosen code $code at [format %.5f $vref] V"
 
-    # Sweep temperature at the chosen code
-    deck temperature $code "op\nlet check = v(vref)\nwrdata check.dat check\ndc temp -20 85 5"
+    # Step temperature at the chosen code
+    # Solve a separate operating point at each temperature. A DC sweep of temperature fell back to
+    # a transient operating point on one mismatch sample and then wandered by 14 mV.
+    set steps {}
+    for {set temperature -20} {$temperature <= 85} {incr temperature 5} {
+        lappend steps $temperature
+    }
+    lappend steps 27
+    deck temperature $code $steps
     set record [simulate temperature]
-    set check [lindex [measure::column [measure::read_table check.dat] check] 0]
+    set temperatures [lrange [measure::column $record temperature] 0 end-1]
+    set values [lrange [measure::column $record vref] 0 end-1]
+    set check [lindex [measure::column $record vref] end]
     if {abs($check - $vref) > 50e-6} {
         error "the temperature run reads [format %.5f $check] V at 27 C against [format %.5f $vref] V in the trim run"
     }
-    set temperatures [measure::column $record temp-sweep]
-    set tc [measure::box_tc $temperatures [measure::column $record vref] $vref]
+    set tc [measure::box_tc $temperatures $values $vref]
 
 } message]} {
     puts stderr "trim: $message"

@@ -191,14 +191,60 @@ def metal_space_violations(regions, dbu):
     return total
 
 
+def netlist_ports(path, cell_name):
+    if not os.path.isfile(path):
+        raise LayoutError(f"no such netlist: {path}")
+    with open(path) as stream:
+        lines = stream.read().splitlines()
+
+    # Join the continuation lines of the subcircuit header
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell_name:
+            ports = fields[2:]
+            for following in lines[number + 1:]:
+                if not following.startswith("+"):
+                    break
+                ports += following[1:].split()
+            if not ports:
+                raise LayoutError(f"subcircuit {cell_name} in {path} has no ports")
+            return ports
+    raise LayoutError(f"no subcircuit {cell_name} in {path}")
+
+
+def check_labels(layout, cell, ports):
+    # Read the port labels, which sit on the metals' pin datatype 25 in the top cell
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != 25:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    missing = [port for port in ports if port not in labels]
+    extra = sorted(labels - set(ports))
+    if missing or extra:
+        raise LayoutError(f"the GDS is not the layout of the netlist: ports without a label {missing}, "
+                          f"labels that are no port {extra}")
+    print(f"every one of the {len(ports)} ports of the netlist is labelled in the GDS")
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 layout/rules.py GDS CELL", file=sys.stderr)
+    if len(arguments) == 4 and arguments[2] == "--netlist":
+        path, cell_name, _, netlist = arguments
+    elif len(arguments) == 2:
+        path, cell_name = arguments
+        netlist = None
+    else:
+        print("usage: python3 layout/rules.py GDS CELL [--netlist NETLIST]", file=sys.stderr)
         return 2
-    path, cell_name = arguments
 
     try:
         layout, cell = load_cell(path, cell_name)
+
+        # Tie the measured GDS to the netlist that the benches simulate
+        if netlist is not None:
+            check_labels(layout, cell, netlist_ports(netlist, cell_name))
         regions = read_layers(layout, cell)
         lu_b = lu_b_violations(regions, cell, layout.dbu)
         metal = metal_space_violations(regions, layout.dbu)

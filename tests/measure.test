@@ -264,6 +264,27 @@ test overshoot_outside {a window beyond the record fails} -body {
     measure::overshoot {0 1 2} {0 1.2 1.2} 0 3 1.2
 } -returnCodes error -match glob -result {*outside the record*}
 
+# Simulator log
+
+test converged_clean {a log whose gmin stepping completed passes} -body {
+    set path [makeFile "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nNo. of Data Rows : 1\n" clean.log]
+    measure::require_converged $path
+} -result {}
+
+test converged_fallback {a log with a transient operating point fails} -body {
+    set path [makeFile "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" fallback.log]
+    measure::require_converged $path
+} -returnCodes error -match glob -result {*did not converge*}
+
+test converged_missing {a missing log fails} -body {
+    measure::require_converged [file join [temporaryDirectory] no_such.log]
+} -returnCodes error -match glob -result {*missing log*}
+
+test converged_empty {an empty log fails} -body {
+    set path [makeFile "" empty.log]
+    measure::require_converged $path
+} -returnCodes error -match glob -result {*empty log*}
+
 # Averages and extremes
 
 test window_ramp {the mean of a ramp is its midpoint} -body {

@@ -4,9 +4,9 @@ set rules_script [file join $root layout rules.py]
 set rules_cases [file join $root build tests rules]
 
 # Run rules.py and return its exit status and output.
-proc rules_run {path cell} {
+proc rules_run {path cell args} {
     set status 0
-    if {[catch {exec python3 $::rules_script $path $cell 2>@1} output options]} {
+    if {[catch {exec python3 $::rules_script $path $cell {*}$args 2>@1} output options]} {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] ne "CHILDSTATUS"} {
             return -code error $output
@@ -49,7 +49,7 @@ file delete -force $rules_cases
 test rules_cases_written {the cases script writes every case} -body {
     exec python3 [file join $root tests cases rules_cases.py] $rules_cases
     llength [glob -directory $rules_cases *.gds]
-} -result 51
+} -result 52
 
 # Known answers as case, LU.b violations and metal space violations
 set rules_expected {
@@ -143,3 +143,34 @@ test rules_empty_cell {an empty cell fails} -body {
     lassign [rules_run [file join $rules_cases empty.gds] case] status output
     list [expr {$status != 0}] [rules_figure_lines $output] [string match "*is empty*" $output]
 } -result {1 {} 1}
+
+# Netlist ports against labels
+
+test rules_netlist_match {a netlist whose ports are the labels passes and prints the figures} -body {
+    set netlist [makeFile ".subckt case in\n+ out\nR1 in out 1k\n.ends case\n" labelled.spice]
+    lassign [rules_run [file join $::rules_cases labelled.gds] case --netlist $netlist] status output
+    list $status [rules_figure_lines $output]
+} -result {0 {{lu_b_violations = 0} {metal_space_violations = 0}}}
+
+test rules_netlist_port_missing {a netlist port without a label fails} -body {
+    set netlist [makeFile ".subckt case in out bias\n.ends case\n" extra_port.spice]
+    lassign [rules_run [file join $::rules_cases labelled.gds] case --netlist $netlist] status output
+    list $status [rules_figure_lines $output] [expr {[string first {without a label ['bias']} $output] >= 0}]
+} -result {1 {} 1}
+
+test rules_netlist_label_extra {a label that is no port fails} -body {
+    set netlist [makeFile ".subckt case in\n.ends case\n" short_ports.spice]
+    lassign [rules_run [file join $::rules_cases labelled.gds] case --netlist $netlist] status output
+    list $status [expr {[string first {no port ['out']} $output] >= 0}]
+} -result {1 1}
+
+test rules_netlist_missing {a missing netlist fails} -body {
+    lassign [rules_run [file join $::rules_cases labelled.gds] case --netlist [file join [temporaryDirectory] none.spice]] status output
+    list $status [rules_figure_lines $output]
+} -result {1 {}}
+
+test rules_netlist_no_cell {a netlist without the cell fails} -body {
+    set netlist [makeFile ".subckt other in out\n.ends other\n" other.spice]
+    lassign [rules_run [file join $::rules_cases labelled.gds] case --netlist $netlist] status output
+    list $status [string match {*no subcircuit case*} $output]
+} -result {1 1}

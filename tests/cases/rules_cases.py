@@ -256,6 +256,17 @@ def empty():
     return case
 
 
+# Label two pins on Metal1, as a drawn block labels its ports
+def labelled():
+    case = Case("labelled")
+    case.box(METAL1, 0, 0, 2, 0.5)
+    case.box(METAL1, 0, 2, 2, 2.5)
+    for name, y in (("in", 0.25), ("out", 2.25)):
+        index = case.layout.layer(8, 25)
+        case.top.shapes(index).insert(db.DText(name, db.DTrans(db.DVector(1, y))))
+    return case
+
+
 def build_cases():
     cases = [
         lu_axis(19.8), lu_axis(20.2),
@@ -292,7 +303,7 @@ def build_cases():
         wide_pair("tm2_width_5p0", TOPMETAL2, 5.0, 4.9, 60.0, neighbour=2.0),
         wide_pair("tm2_width_5p1", TOPMETAL2, 5.1, 4.9, 60.0, neighbour=2.0),
         tm2_ind(),
-        metal_hierarchy(), mixed(), empty(),
+        metal_hierarchy(), mixed(), empty(), labelled(),
     ]
     return cases
 
