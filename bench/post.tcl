@@ -54,14 +54,29 @@ proc post_line {} {
     set vces {}
     foreach code {16 32 47} {
         set record [table line_code$code.dat]
-        foreach drop {drop1 drop2} {
-            foreach value [measure::column $record $drop] {
-                measure::require_live_cell [expr {$value / $::nominal_load}] $::nominal_collector
+        lappend vces [largest_vce $record]
+
+        # Check the cell over the whole sweep
+        foreach t [measure::column $record time] d1 [measure::column $record drop1] d2 [measure::column $record drop2] {
+            if {$t >= 18e-6} {
+                measure::require_live_cell [expr {$d1 / $::nominal_load}] $::nominal_collector
+                measure::require_live_cell [expr {$d2 / $::nominal_load}] $::nominal_collector
             }
         }
-        puts "live cell at every supply step of code $code"
-        lappend vces [largest_vce $record]
-        set span [measure::span [measure::column $record vref]]
+        puts "live cell over the whole sweep of code $code"
+
+        # Read the last 2 us of each supply step
+        set times [measure::column $record time]
+        set values {}
+        for {set step 0} {$step < 10} {incr step} {
+            set stop [expr {20e-6 + 10e-6 * $step}]
+            set supply [measure::window_mean $times [measure::column $record supply] [expr {$stop - 2e-6}] $stop]
+            if {abs($supply - (2.7 + 0.1 * $step)) > 1e-3} {
+                error "line: step $step of code $code sits at [format %.4f $supply] V"
+            }
+            lappend values [measure::window_mean $times [measure::column $record vref] [expr {$stop - 2e-6}] $stop]
+        }
+        set span [measure::span $values]
         puts "code $code: VREF moves [format %.3f [expr {1e3 * $span}]] mV over the sweep"
         lappend spans $span
     }

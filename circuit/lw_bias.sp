@@ -48,22 +48,37 @@ XMPBB bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 XMPC bias_ctl vp avdd avdd sg13_hv_pmos w=0.5u l=10u $ 36 to 60 nA, lifts dvdd_low in about 2 us and costs nothing asleep
 
 * Mirror the core sense current
+* Copy the sense current four times over, so that the detector node swings four times faster.
+* With a 1:1 copy the kick ended 0.2 us late at ff, -20 C on the extracted core, and VREF
+* overshot by 33 mV.
 XMPSD sense sense avdd avdd sg13_hv_pmos w=1u l=4u $ holds sense 0.7 to 1 V below AVDD at 250 nA
-XMPSC detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ 1:1 copy
+XMPSC1 detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ four units copy 4:1
+XMPSC2 detect sense avdd avdd sg13_hv_pmos w=1u l=4u
+XMPSC3 detect sense avdd avdd sg13_hv_pmos w=1u l=4u
+XMPSC4 detect sense avdd avdd sg13_hv_pmos w=1u l=4u
 
 * Bleed 78 nA from the sense diode
 * Bias the diode within about 0.6 us of a wake-up, so that the detector follows the core current
 * while the cell comes up instead of waiting for that current to pull sense down from AVDD.
-* The threshold below carries the same bleed.
+* The threshold below carries four times the same bleed.
 XMNBL sense vn avss avss sg13_hv_nmos w=2.5u l=4u $ 78 nA, one threshold unit
 
-* Compare against about 90 nA, about 78 nA once released
+* Compare against about 90 nA of sense current, about 78 nA once released
 * Size the sinks by simulation, because narrow devices and the drain voltage move their
 * currents well away from the width ratio.
-XMNT1 detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ release threshold, 78 nA
-XMNT1B detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ matches the bleed unit
-XMNT2 hold vn avss avss sg13_hv_nmos w=1u l=10u $ hysteresis, about 30 nA
-XMNH detect dead hold avss sg13_hv_nmos w=1u l=1u $ switch
+XMNT1A detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ eight units of 78 nA, four for the bleed and four for the release
+XMNT1B detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT1C detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT1D detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT1E detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT1F detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT1G detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT1H detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT2A hold vn avss avss sg13_hv_nmos w=1u l=10u $ hysteresis, four units of about 13 nA
+XMNT2B hold vn avss avss sg13_hv_nmos w=1u l=10u
+XMNT2C hold vn avss avss sg13_hv_nmos w=1u l=10u
+XMNT2D hold vn avss avss sg13_hv_nmos w=1u l=10u
+XMNH detect dead hold avss sg13_hv_nmos w=4u l=1u $ switch, wide for the 4:1 copy
 
 * Decide on start-up
 * Keep the inverters long, their inputs move slowly

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry records a failure met while designing lampwake, its cause and its fix. Every figure here is a schematic figure. A block-level figure comes from a scratch schematic simulation of that block alone, a run outside the project whose deck is not kept. A whole-macro figure names the project bench run that made it.
+Each entry records a failure met while designing lampwake, its cause and its fix. Every figure says whether it is a schematic figure or comes from the extracted core. A block-level figure comes from a scratch simulation of that block alone, and a scratch run is a run outside the project whose deck is not kept. A whole-macro figure names the project bench run that made it.
 
 ## Core PSRR with the Miller capacitor on the folding node
 
@@ -24,7 +24,7 @@ At ss_cold every kind of stepping failed on the power-down operating point, and 
 
 ## Noise analysis without an AC source
 
-The noise bench stopped with "too many iterations without convergence" in the operating point of the noise analysis, although the preceding operating point had converged. With an AC value on the AVDD source, which the noise analysis names as its input, the analysis ran at every corner. The cause inside ngspice was not investigated further. Note that the noise analysis solves its own operating point, while the live-cell check reads the operating point solved just before it, so a noise analysis that landed on the dead cell would not be caught. The noise row is a stretch row and gates nothing.
+The noise bench stopped with "too many iterations without convergence" in the operating point of the noise analysis, although the preceding operating point had converged. With an AC value on the AVDD source, which the noise analysis names as its input, the analysis ran at every corner. The cause inside ngspice was not investigated further. The live-cell check of this bench then read the operating point solved before the analysis, which the entry "Noise check on the wrong operating point" below mends.
 
 ## Trim bench stopped on a recovered warning
 
@@ -56,7 +56,57 @@ The buffer's tail was raised from 4 to 4.6 uA to shorten its final settling at s
 
 ## Power-down missed after DVDD is lost
 
-lw_ctl sees PD as asserted only once leakage has charged its DVDD detector node. In a scratch schematic simulation of lw_ctl in which DVDD fell while AVDD stayed up, pd_h rose within 20 ms at ff_hot but not at tt or ss_cold. A missing DVDD at power-up is detected at every corner, through the coupling capacitor. The case is still open and is listed in the pending list.
+lw_ctl saw PD as asserted only once leakage had charged its DVDD detector node. In a scratch schematic simulation of lw_ctl in which DVDD fell while AVDD stayed up, pd_h rose within 20 ms at ff_hot but not at tt or ss_cold. lw_bias now sources 36 to 60 nA into that node while the macro is awake, and XMND sinks it while DVDD is up, so a falling DVDD forces the PD latch within 1.5 to 3.0 us (schematic, ctl bench and corner crossings). In the first sizing XMND tripped at 0.529 V at ff, 85 C, only about 36 mV below the level at which the PD input releases the latch again, so a slowly moving DVDD could make pd_h oscillate. XMND was widened to 1u/2u, which moved the trip point to 0.45 V (schematic, scratch simulation of lw_ctl with a 200 us DVDD ramp).
+
+## Supply current with DVDD missing at power-up
+
+With DVDD held at 0 V while AVDD ramped up, PD was held high, but the six trim level shifters had no input drive and their latches sat near mid-rail. Their output inverters then drew 451 uA at tt, 205 uA at ss_cold and 799 uA at ff_hot (schematic, scratch simulation of the whole macro). The trim latches now take the DVDD detector node as their force input, like the PD latch. The ctl bench ramps AVDD with DVDD missing and holds the current to 200 nA in the project row dvdd_missing_current.
+
+## Wake-up overshoot from the start-up kick
+
+Every wake-up overshot, VREF peaking at 1.30 to 1.45 V. The kick into the amplifier's folding node outlived the point where the cell came alive, because the sense diode in lw_bias first had to slew down from AVDD on the cell current alone, and a kick that is still on holds vref_core about 100 mV high. The sense diode now carries a 78 nA bleed that biases it within about 0.6 us of a release, the detector node shunts the kick directly, and a clamp holds the kick gate at AVSS once released (schematic, `signoff sim signoff/lampwake.toml wake --corner tt`).
+
+## Second wake-up unlike the first
+
+With the kick mended, the second wake-up of the wake bench still overshot by 45 mV at tt while the first did not. Comparing every node just before the two releases showed nodes left floating in power-down: the buffer's mirror source top2 had risen to 3.5 V, above AVDD, and the mirror and both plates of the error amplifier's Miller capacitor held whatever the last run had left (schematic, scratch run of the wake deck saving every node). The power-down switches of lw_ea and lw_buf now define these nodes, and both wake-ups are alike.
+
+## Divider capacitance held vref_core high
+
+After those repairs VREF still rose 26 mV above its final value at tt, 85 C and 78 mV at ff_hot, 85 C, on a slow hump after the kick ended. The 560 kohm of rsil in the divider carried about 4 pF of its own capacitance, and charging that line through R4 held vref_core high for microseconds while the loop regulated vbase. With ideal resistors in place of R4 and R5 the hump vanished in a scratch simulation. The divider is now rppd, whose 71 units carry about 0.1 pF, and no wake-up overshoots at any corner (schematic, wake bench at tt, ss_cold and ff_hot).
+
+## Early boost in the buffer
+
+At PD release the buffer lifted VREF to 0.5 V before vref_core had moved. The lag detector's reference came up with pb, while the detector pair had still to charge its tail, so the lag node rose first (schematic, scratch run of the wake deck at ss_cold). The lag and hold nodes are now clamped until vcn, the slowest bias node of the buffer, passes an NMOS threshold. The first boost after a release still ends about 0.1 us late at ss_cold, so VREF leads vref_core by up to 0.2 V near 0.5 V for about 0.2 us. It stays far below the final value, and a sink path tried against it did not help, because the boost is stronger than any sink that fits the budget.
+
+## DC decks on false operating points
+
+The line bench wandered by 4 mV from one supply step to the next at tt, and at ff_hot its sweep started on a false solution with VREF at 1.77 V. A mismatch sample of the trim bench read 96 ppm/C because its temperature sweep wandered by 14 mV. In both, ngspice had failed every kind of stepping and fallen back to a transient operating point, and the following points did not satisfy the cell's own relations (schematic, `signoff run signoff/lampwake.toml`, and scratch copies of both decks). The fix has three parts. Every bench now fails when its log shows that fallback. The trim bench solves a separate operating point at each temperature with a starting guess of the live state. The line bench steps AVDD in time from power-down, whose operating point converges everywhere, and reads each 0.1 V step once it has settled. A continuous ramp read 0.3 mV high from its ramp rate, so the steps are held for 10 us.
+
+## Noise check on the wrong operating point
+
+The noise bench checked the cell on an operating point solved before the noise analysis, while the analysis solves its own. In a scratch run the cell was live at the first operating point, PD was then asserted, and the noise analysis ran on a dead cell while the old check would still have passed. The bench now reads the collector currents of one Q1 and one Q2 unit from the device states that the noise analysis leaves, which read 1.5e-22 A in that scratch run.
+
+## Extracted core too slow to simulate
+
+The first extracted netlist of lw_core took about 16 minutes for the 22 us core bench, against 10 s for the schematic. Of its 4,608 capacitors, 2,900 are under 0.1 fF, most of them on the inner nodes of the resistor chains, and they forced tiny time steps. layout/extracted.tcl drops them, which removes 74 fF of the 5,814 fF that Magic extracted, and turns self-heating off on each npn13G2 unit, which the extraction leaves at the kit's default. The core bench then ran in 16 s and gave the same 1.200683 V with the drop threshold at 0.1 fF or at 1 fF (extracted, scratch runs of the core bench at tt). A run that kept every capacitor had reached 2.0 us after 3 minutes and was stopped.
+
+## Layout rule bench refused by signoff
+
+signoff refused the first rules bench, because a command bench must read the netlist it judges. rules.py now reads the core's simulation netlist as well and fails unless every port of the netlist is labelled in the GDS and every pin label is a port, so the figures belong to the layout that the benches simulate.
+
+## Drawing the core
+
+These DRC and LVS errors were met while drawing lw_core, each with its fix:
+
+| Error | Cause | Fix |
+|---|---|---|
+| LVS, short5 to short0 unlabelled | labels 0.3 um beside a track with only one stub | labels on the stub's pad |
+| DRC NW.e1 | 0.5 um of NWell around each ntap | 0.7 um |
+| DRC pSD.b, 91 places | 0.18 um pSD gaps between the npn tie columns and the units | pSD filled over each tie column |
+| DRC LU.a | middle folding-source units more than 20 um from an ntap | an ntap at the centre of the ABBA row |
+| DRC Act.b | the ties of the two rhigh strips 0.12 um apart | XRcas moved |
+| DRC V2.b | two avss stubs 0.4 um apart on one track | same-net stubs that land close together joined in Metal3 to one via |
+| DRC EXTB.b | rsil EXTBlock gaps too narrow at 0.9 um pitch | 0.7 um pitch, which merges them |
 
 ## Fault patch out of date
 
