@@ -6,12 +6,12 @@
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
 
 * Supplies through their source resistance
-* Step AVDD from 2.7 V to 3.6 V in 0.1 V steps of 10 us once the macro has woken at 2.7 V, and
-* read each step once it has settled. Operating points of the awake macro fell back to a
-* transient solution at some corners, and a DC sweep landed on a false solution with VREF at
+* Wake the macro at the corner's supply, then step AVDD from 2.7 V to 3.6 V in 0.1 V steps of
+* 10 us and read each step once it has settled. Operating points of the awake macro fell back to
+* a transient solution at some corners, and a DC sweep landed on a false solution with VREF at
 * 1.77 V, so the sweep runs in time from the power-down state, whose operating point converges
 * everywhere. A continuous ramp read 0.3 mV high, from the ramp rate and not the supply level.
-Vsupply supply 0 PWL(0 2.7 20u 2.7 21u 2.8 30u 2.8 31u 2.9 40u 2.9 41u 3.0 50u 3.0 51u 3.1 60u 3.1 61u 3.2 70u 3.2 71u 3.3 80u 3.3 81u 3.4 90u 3.4 91u 3.5 100u 3.5 101u 3.6 110u 3.6)
+Vsupply supply 0 PWL(0 {vdd} 20u {vdd} 21u 2.7 30u 2.7 31u 2.8 40u 2.8 41u 2.9 50u 2.9 51u 3.0 60u 3.0 61u 3.1 70u 3.1 71u 3.2 80u 3.2 81u 3.3 90u 3.3 91u 3.4 100u 3.4 101u 3.5 110u 3.5 111u 3.6 120u 3.6)
 Rsupply supply avdd 2
 Vlogic logic 0 {dvdd}
 Rlogic logic dvdd 10
@@ -38,7 +38,7 @@ Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 * ADC input load
 Cload vref 0 20p
 
-.tran 20n 110u 0 200n
+.tran 20n 120u 0 200n
 
 .control
 set wr_vecnames

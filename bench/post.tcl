@@ -58,7 +58,7 @@ proc post_line {} {
 
         # Check the cell over the whole sweep
         foreach t [measure::column $record time] d1 [measure::column $record drop1] d2 [measure::column $record drop2] {
-            if {$t >= 18e-6} {
+            if {$t >= 28e-6} {
                 measure::require_live_cell [expr {$d1 / $::nominal_load}] $::nominal_collector
                 measure::require_live_cell [expr {$d2 / $::nominal_load}] $::nominal_collector
             }
@@ -69,7 +69,7 @@ proc post_line {} {
         set times [measure::column $record time]
         set values {}
         for {set step 0} {$step < 10} {incr step} {
-            set stop [expr {20e-6 + 10e-6 * $step}]
+            set stop [expr {30e-6 + 10e-6 * $step}]
             set supply [measure::window_mean $times [measure::column $record supply] [expr {$stop - 2e-6}] $stop]
             if {abs($supply - (2.7 + 0.1 * $step)) > 1e-3} {
                 error "line: step $step of code $code sits at [format %.4f $supply] V"
