@@ -332,22 +332,29 @@ proc measure::rejection_db {frequencies magnitudes fmax} {
 
 # Simulator log
 
-# Fail when ngspice had to fall back to a transient operating point, which can leave a latch or
-# a bias loop unsettled and still give numbers.
-proc measure::require_converged {path} {
+# Return 1 when ngspice had to fall back to a transient operating point, which can leave a latch
+# or a bias loop unsettled and still give numbers.
+proc measure::fell_back {path} {
     if {![file exists $path]} {
-        error "require_converged: missing log $path"
+        error "fell_back: missing log $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     if {[string trim $text] eq ""} {
-        error "require_converged: empty log $path"
+        error "fell_back: empty log $path"
     }
     foreach marker {"Transient op started" "source stepping failed"} {
         if {[string first $marker $text] >= 0} {
-            error "require_converged: the operating point did not converge ('$marker' in [file tail $path])"
+            return 1
         }
+    }
+    return 0
+}
+
+proc measure::require_converged {path} {
+    if {[fell_back $path]} {
+        error "require_converged: the operating point did not converge (transient fallback in [file tail $path])"
     }
 }
 

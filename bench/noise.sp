@@ -25,6 +25,11 @@ Rtrim0 trim_low trim0 1k
 
 Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
+* Give the operating point the live state as its starting guess
+* Without it the operating point fell back to a transient solution at ss, -20 C and 3.6 V.
+.nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v(xlampwake.xloops.xcore.vbase)=1.065
++ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)={vdd} v(xlampwake.xloops.xbias.enable_b)={vdd}
+
 * ADC input load
 Cload vref 0 20p
 

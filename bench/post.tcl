@@ -39,6 +39,18 @@ proc check_cell {name} {
     puts "live cell in $name"
 }
 
+# Check that an operating point is the awake macro: kick released, PD low, VREF near 1.2 V.
+proc check_awake {name} {
+    set record [table $name]
+    set start [lindex [measure::column $record start] 0]
+    set pd_h [lindex [measure::column $record pd_h] 0]
+    set vref [lindex [measure::column $record vref] 0]
+    if {$start > 0.1 || $pd_h > 0.1 || $vref < 1.1 || $vref > 1.3} {
+        error "not the awake state in $name: start [format %.3g $start] V, pd_h [format %.3g $pd_h] V, VREF [format %.4g $vref] V"
+    }
+    puts "awake state in $name: start and pd_h low, VREF [format %.4f $vref] V"
+}
+
 proc largest_vce {record} {
     set peaks {}
     foreach column {vce1 vce2 vce3} {
@@ -224,8 +236,14 @@ if {[info commands post_$bench] eq ""} {
     exit 1
 }
 if {[catch {
-    measure::require_converged [file join $env(SIGNOFF_DIR) run.log]
-    puts "every operating point converged"
+    set log [file join $env(SIGNOFF_DIR) run.log]
+    if {$bench in {psrr stab} && [measure::fell_back $log]} {
+        puts "the operating point came from a transient solution, so its state is checked"
+        check_awake op.dat
+    } else {
+        measure::require_converged $log
+        puts "every operating point converged"
+    }
     post_$bench
 } message]} {
     puts stderr "post.tcl $bench: $message"

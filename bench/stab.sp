@@ -31,6 +31,11 @@ Icore_probe 0 core_feedback DC 0 AC 0
 Vbuffer_probe buffer_feedback vref DC 0 AC 0
 Ibuffer_probe 0 buffer_feedback DC 0 AC 0
 
+* Give the operating point the live state as its starting guess
+* Without it the operating point fell back to a transient solution at ss, -20 C and 3.6 V.
+.nodeset v(core_drive)=1.2 v(vref)=1.2 v(xlampwake.xcore.vbase)=1.065
++ v(xlampwake.xbias.flag)=0 v(xlampwake.xbias.detect)={vdd} v(xlampwake.xbias.enable_b)={vdd}
+
 * ADC input load
 Cload vref 0 {cload}
 
@@ -40,7 +45,10 @@ set wr_singlescale
 op
 let drop1 = v(avdd) - v(xlampwake.xcore.sense1)
 let drop2 = v(avdd) - v(xlampwake.xcore.sense2)
-wrdata op.dat drop1 drop2
+let start = v(xlampwake.start)
+let pd_h = v(xlampwake.pd_h)
+let vref = v(vref)
+wrdata op.dat drop1 drop2 start pd_h vref
 
 * Inject voltage into the core loop
 alter vcore_probe acmag = 1

@@ -91,3 +91,81 @@ The plan of lampwake was reviewed by reading it against the specification before
      - Not built yet. The rule for each trim reading (drop the request, write the code, request again, wait for READY, read) is written into the pending entry of lampwake_seq.
      - the logic bench, once built
      - open, listed in the pending list
+   * - 14
+     - Every wake-up overshot, VREF peaking at 1.30 to 1.45 V. The start-up kick outlived the point where the cell came alive, and while it lasts it holds vref_core about 100 mV high.
+     - serious
+     - A 78 nA bleed biases the sense diode within about 0.6 us of a release, the detector copies the sense current four times over, its node shunts the kick directly, and a clamp holds the kick gate at AVSS once released.
+     - project row overshoot, every corner and temperature end
+     - @R14@
+   * - 15
+     - After a run, nodes that power-down left floating differed from one sleep to the next. The buffer's mirror source rose to 3.5 V over a 20 us sleep, and the second wake-up overshot by 45 mV where the first did not.
+     - serious
+     - Power-down switches define the amplifier's mirror and both plates of its Miller capacitor, the buffer's mirror sources, folding nodes and tails, and the start-up feed.
+     - overshoot, which the wake bench takes over a release from power-up and a release after a run
+     - @R15@
+   * - 16
+     - The 560 kohm divider in rsil carried about 4 pF of its own capacitance. Charging it through R4 held vref_core high for microseconds, and VREF overshot by up to 78 mV at ff_hot, 85 C.
+     - serious
+     - The divider is rppd, 8 and 63 units of one length, with about 0.1 pF.
+     - overshoot, tc_trimmed and the trim rows
+     - @R16@
+   * - 17
+     - At PD release the buffer lifted VREF to 0.4 to 0.6 V before vref_core had moved (a false boost).
+     - minor
+     - The lag detector is held off until vcn, the buffer's slowest bias node, passes an NMOS threshold. The first boost still ends about 0.1 us late at ss_cold, so VREF leads vref_core by up to 0.2 V near 0.5 V, far below its final value.
+     - the wake waveform at each corner, and overshoot
+     - @R17@
+   * - 18
+     - After the macro has run, a DVDD that falls while AVDD stays up was seen only through leakage, so PD did not read as high at tt or ss_cold.
+     - serious
+     - lw_bias sources 36 to 60 nA into the DVDD detector node while the macro is awake, and a falling DVDD forces the PD latch.
+     - project row dvdd_loss at every corner and temperature end
+     - @R18@
+   * - 19
+     - With DVDD missing at power-up, the trim level shifters sat near mid-rail and drew 0.2 to 0.8 mA.
+     - serious
+     - The trim latches take the DVDD detector node as their force input.
+     - project row dvdd_missing_current at every corner and temperature end
+     - @R19@
+   * - 20
+     - The noise bench checked the cell on an operating point solved before the noise analysis, which solves its own.
+     - minor
+     - The bench reads the collector currents from the device states that the noise analysis leaves. In a scratch run with PD asserted between the two, the old check passed a dead cell and the new one read 1.5e-22 A.
+     - noise
+     - @R20@
+   * - 21
+     - The review of case 3 asked for a wake-up at ss, -20 C with the amplifier offset at +3 and -3 sigma.
+     - fatal if it parks
+     - The offset sigma is 1.36 mV (400-sample mismatch run of lw_ea alone at ss, -20 C, 1.27 mV by hand from the kit's parameters), so the runs used +4.08 mV and -4.08 mV in series with the non-inverting input, at -20 C and 85 C.
+     - recorded runs in the design notes
+     - @R21@
+   * - 22
+     - Once lw_core is drawn, benches simulate its extracted netlist, so a fault patched into the core's schematic alone no longer reaches the simulation. With the power-down nodes defined, the floating output gate also no longer raised the sleep current (4.97 nA), and the cut start-up no longer failed function_tt, because the cell starts late without it.
+     - serious
+     - float_output_gate patches layout/lw_core.py as well and rebuilds the extracted netlist, and is held to overshoot, which it fails by 1.1 to 1.5 V. cut_startup is held to wake_time, which it fails with 18.7 us. The layout fault trim_ties_missing removes the trim row's substrate ties and fails lu_b.
+     - the faults check of both configurations
+     - @R22@
+   * - 23
+     - signoff writes each extracted npn13G2 with the kit's default selft=1, and 2,900 extracted capacitors under 0.1 fF slowed the core bench from 16 s to about 16 minutes.
+     - serious
+     - layout/extracted.tcl writes the simulation netlist from Magic's extraction with selft=0 on every unit and without the capacitors under 0.1 fF (74 fF of 5,814 fF), and refuses a unit without selft=0. Its tests cover a known case, a unit without selft=0, and garbled or missing input.
+     - make unit, and every bench of both configurations
+     - @R23@
+   * - 24
+     - DC decks landed on false operating points after ngspice fell back to a transient solution. The line sweep started at VREF 1.77 V at ff_hot, and a trim mismatch sample read 96 ppm/C.
+     - serious
+     - Every bench fails on that fallback. The trim bench solves one operating point a temperature, and the line bench steps AVDD in time from power-down.
+     - line_regulation, npn_vce, the trim rows
+     - @R24@
+   * - 25
+     - On the extracted core the kick ended 0.2 us late at ff, -20 C, and VREF overshot by 33 mV.
+     - serious
+     - The detector's 4:1 copy of the sense current, under case 14.
+     - overshoot at ff_hot, -20 C
+     - @R25@
+   * - 26
+     - The corner crossings (ss at -20 C and 3.6 V, ff at 85 C and 2.7 V, ss with bcs passives, ff with wcs passives) had not been run.
+     - serious
+     - Every block's benches were run at six crossing points outside CI (`make crossings`). No block stopped working and no figure missed its limit, so no project row was added.
+     - the crossings table in the design notes
+     - @R26@

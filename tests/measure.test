@@ -276,6 +276,13 @@ test converged_fallback {a log with a transient operating point fails} -body {
     measure::require_converged $path
 } -returnCodes error -match glob -result {*did not converge*}
 
+test fell_back_orders {the fallback is found whichever marker comes first} -body {
+    set first [makeFile "Note: Transient op started\n" first.log]
+    set second [makeFile "Warning: source stepping failed\n" second.log]
+    set clean [makeFile "Note: Dynamic gmin stepping completed\n" plain.log]
+    list [measure::fell_back $first] [measure::fell_back $second] [measure::fell_back $clean]
+} -result {1 1 0}
+
 test converged_missing {a missing log fails} -body {
     measure::require_converged [file join [temporaryDirectory] no_such.log]
 } -returnCodes error -match glob -result {*missing log*}
