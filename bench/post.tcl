@@ -51,6 +51,19 @@ proc check_awake {name} {
     puts "awake state in $name: start and pd_h low, VREF [format %.4f $vref] V"
 }
 
+# Check that a wake record starts in power-down: pd_h high and the kick off before the release.
+proc check_asleep {name} {
+    set record [table $name]
+    set times [measure::column $record time]
+    set pd_h [measure::window_mean $times [measure::column $record pd_h] 1.5e-6 1.9e-6]
+    set start [measure::window_mean $times [measure::column $record start] 1.5e-6 1.9e-6]
+    set level [measure::peak [measure::column $record pd_h]]
+    if {$pd_h < 0.9 * $level || $start > 0.1} {
+        error "not the power-down state in $name before the release: pd_h [format %.3g $pd_h] V, start [format %.3g $start] V"
+    }
+    puts "power-down state in $name before the release: pd_h [format %.3f $pd_h] V, start [format %.3g $start] V"
+}
+
 proc largest_vce {record} {
     set peaks {}
     foreach column {vce1 vce2 vce3} {
@@ -240,6 +253,9 @@ if {[catch {
     if {$bench in {psrr stab} && [measure::fell_back $log]} {
         puts "the operating point came from a transient solution, so its state is checked"
         check_awake op.dat
+    } elseif {$bench eq "wake" && [measure::fell_back $log]} {
+        puts "the power-down operating point came from a transient solution, so its state is checked"
+        check_asleep wake.dat
     } else {
         measure::require_converged $log
         puts "every operating point converged"

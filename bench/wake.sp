@@ -36,7 +36,7 @@ Cload vref 0 20p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vref) v(pd) i(vsupply) v(xlampwake.xloops.xcore.collector1) v(xlampwake.xloops.xcore.emitter1) v(xlampwake.xloops.xcore.collector2) v(xlampwake.xloops.xcore.emitter2) v(xlampwake.xloops.xcore.collector_sense)
+save v(vref) v(pd) i(vsupply) v(xlampwake.xloops.pd_h) v(xlampwake.xloops.start) v(xlampwake.xloops.xcore.collector1) v(xlampwake.xloops.xcore.emitter1) v(xlampwake.xloops.xcore.collector2) v(xlampwake.xloops.xcore.emitter2) v(xlampwake.xloops.xcore.collector_sense)
 run
 let vref = v(vref)
 let pd = v(pd)
@@ -44,7 +44,9 @@ let iavdd = -i(vsupply)
 let vce1 = v(xlampwake.xloops.xcore.collector1) - v(xlampwake.xloops.xcore.emitter1)
 let vce2 = v(xlampwake.xloops.xcore.collector2) - v(xlampwake.xloops.xcore.emitter2)
 let vce3 = v(xlampwake.xloops.xcore.collector_sense) - v(xlampwake.xloops.xcore.emitter1)
-wrdata wake.dat vref iavdd pd vce1 vce2 vce3
+let pd_h = v(xlampwake.xloops.pd_h)
+let start = v(xlampwake.xloops.start)
+wrdata wake.dat vref iavdd pd vce1 vce2 vce3 pd_h start
 .endc
 
 .end

@@ -2,7 +2,11 @@
 
 lampwake is a duty-cycled 1.200 V bandgap reference, delivered as a hard macro for IHP SG13G2. It wakes from power-down to within 2 mV of its final value in less than 10 us, so a sensor ADC can switch it off between conversion bursts. It runs from 2.7 to 3.6 V over -20 to 85 C and drives 5 to 50 pF.
 
-The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives a divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer switches on a separate output pull-up. In a scratch schematic simulation of the buffer alone at ss_cold, a run outside the project, the pull-up sourced 30 uA at 50 mV of lag and drew nothing at rest. This wake boost lets the buffer slew into 20 pF quickly without raising its quiescent current.
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier until the cell's own sense units carry about a third of their current, and it ends on that current, so the core approaches its final value from below. A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer switches on a separate output pull-up, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.3 to 5.5 us without overshoot (extracted core, see Results).
+
+The core (lw_core with its trim and error amplifier) is drawn in KLayout from the kit's PCells, and every bench simulates its extracted netlist. It measures 168.5 um by 371.9 um.
+
+![The drawn core](doc/lw_core.png)
 
 ## Block diagram
 
@@ -69,9 +73,18 @@ You set up and run the main job on a fresh machine with these two commands:
 make sim
 ```
 
-`.ci/run` installs the packages that the project uses, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, and prints the open items. `make sim` wakes the whole macro at the typical corner and prints its figures. `make v0` repeats the zero-TC sweep of the cell.
+`.ci/run` installs the packages that the project uses, draws and extracts the core, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, and prints the open items. `make sim` wakes the whole macro at the typical corner and prints its figures. You can also run these targets on their own:
 
-The project needs the `signoff` command, the project's sign-off tool, as well as ngspice 45 and the ihp-sg13g2 kit under `$PDK_ROOT`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Every part of the specification that is not met or not built yet is listed in signoff/pending with its reason.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core into build/gds/lw_core.gds |
+| `make extracted` | extracts the core and writes its simulation netlist, build/extracted/lw_core_sim.spice |
+| `make picture` | writes doc/lw_core.png from the drawn core |
+| `make unit` | runs the unit tests |
+| `make crossings` | runs every block's benches at the corner crossings, outside CI |
+| `make v0` | repeats the zero-TC sweep of the cell |
+
+The project needs the `signoff` command, the project's sign-off tool, as well as ngspice 45, KLayout with its Python module, Magic, Netgen and the ihp-sg13g2 kit under `$PDK_ROOT`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Every part of the specification that is not met or not built yet is listed in signoff/pending with its reason.
 
 ## Files
 
@@ -80,6 +93,7 @@ The project needs the `signoff` command, the project's sign-off tool, as well as
 | circuit/ | one SPICE subcircuit a block, and the top level lampwake.sp |
 | bench/ | the ngspice decks, the trim bench, and the Tcl measurements that turn their records into figures |
 | trim/ | the production trim procedure |
-| tests/ | the unit tests (`make unit`) and the planted faults |
+| layout/ | the drawing script of the core, the project's measurement of LU.b and the wide-metal spacing rules, the writer of the core's simulation netlist, and the picture script |
+| tests/ | the unit tests (`make unit`), their inputs in tests/cases/, and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design notes and the record of design failures |
+| doc/ | the design review table, the design notes, the record of design failures and the picture of the core |
