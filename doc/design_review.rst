@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13. Results are schematic figures from the CI run of ``.ci/run`` on a clean clone of commit b0f5c46, at the worst corner of the row, unless the entry says otherwise. A scratch schematic simulation is a run of one block alone outside the project, whose deck is not kept.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, and the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26. Results come from the CI run of ``.ci/run`` on a clean clone of commit 0588d08, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +18,31 @@ The plan of lampwake was reviewed by reading it against the specification before
      - fatal
      - A lag detector in lw_buf drives a separate output pull-up whenever VREF lags vref_core, giving about 30 uA at ss_cold in a scratch schematic simulation of lw_buf.
      - wake_time at every corner and both temperature ends
-     - met, 6.09 us at most
+     - met, 5.50 us at most
    * - 2
      - The kit draws a 10 % IS sigma for every npn13G2 instance whatever its Nx, so one unit per centroid position leaves about 25 mV of untrimmed sigma.
      - fatal
      - Q1 is 16 and Q2 is 128 separate Nx=1 instances, the trim LSB is 460 ohm, and the amplifier input pair is 100 um2 a side.
      - vref_trimmed_mismatch, trim_reach_mismatch
-     - met, 1.13 mV and 24 codes of margin at worst over 10 samples
+     - met, 0.80 mV and 28 codes of margin at worst over 10 samples
    * - 3
      - A start-up released on a vbase threshold can leave the cell parked at -20 C with less signal than the amplifier offset.
      - fatal
-     - lw_bias releases the start current only when the mirrored sense current of two extra npn units passes about 75 nA. The start current enters the amplifier's folding node, so it drives vref_core up whatever the offset.
+     - lw_bias releases the start current only when the mirrored sense current of two extra npn units passes about 90 nA, 36 % of their 250 nA. The start current enters the amplifier's folding node, so it drives vref_core up whatever the offset.
      - startup_cold_mismatch, and the planted fault cut_startup
-     - met, 1.1905 V at worst over 10 samples at ss_cold, and the fault is caught
+     - met, 1.1973 to 1.2101 V over 10 samples at ss_cold, and the fault is caught by wake_time (case 22)
    * - 4
      - The npn13G2 card's TNF puts V0 near 1.065 V, so a divider sized for 1.11 V needs many codes and leaves a large TC.
      - serious
-     - V0 was found by the R2 sweep (``make v0``) and the divider set to R4/R5 = 0.1270.
+     - V0 was found by the R2 sweep (``make v0``) and the divider set to R4/R5 = 8/63 = 0.1270.
      - tc_trimmed, trim_reach, function_tt, and the V0 record in the design notes
-     - met, 10.9 ppm/C and 30 codes of margin at worst
+     - met, 9.4 ppm/C and 29 codes of margin at worst
    * - 5
      - A buffer that follows the base node would give 1.06 to 1.12 V.
      - serious
      - lw_buf follows vref_core, the amplifier output.
      - function_tt, function
-     - met, 1.2006 V at tt
+     - met, 1.2007 V at tt
    * - 6
      - Trim switches with gates at AVDD change their Ron with the supply and move VREF by more than the line limit.
      - serious
@@ -54,19 +54,19 @@ The plan of lampwake was reviewed by reading it against the specification before
      - serious
      - The Miller capacitor returns to the source of the output-side NMOS cascode. Returning it to the upper folding node, as first planned, gave 32 dB at 10 kHz in a scratch schematic simulation of the core alone.
      - psrr
-     - met, 57.5 dB at worst
+     - met, 53.0 dB at worst
    * - 8
      - A vcas from lw_bias rises before the core runs and lets VCE reach about 1.5 V at each wake-up.
      - serious
      - vcas comes from a PMOS follower of vbase inside lw_core and sits at AVSS in power-down.
      - npn_vce, npn_vce_wake, npn_vce_ramp
-     - met, 0.83 V at worst in any transient
+     - met, 0.80 V at worst in any transient
    * - 9
      - The trim procedure rejected one slope sign, accepted a garbled pair and never checked its result.
      - minor
      - Signed slope, a magnitude window of 0.1 to 3 times nominal, and an error for a final reading more than 1.5 codes off.
      - trim tests in ``make unit``
-     - 64 passed, 0 failed
+     - 147 passed, 0 failed
    * - 10
      - A DC or AC deck can converge on the dead cell and report perfect line regulation.
      - serious
@@ -78,13 +78,13 @@ The plan of lampwake was reviewed by reading it against the specification before
      - serious
      - A PMOS pulls that gate to AVDD in power-down. The wake bench releases PD, asserts it after a running state, measures the power-down current in that sleep, and releases PD again. With the pull-up removed, as the planted fault does, the sleep current was 415 uA (schematic, wake bench at ff_hot on a copy with the pull-up removed, a run outside CI).
      - pd_current, and the planted fault float_output_gate
-     - met, 3.5 nA at ff_hot
+     - met, 3.5 nA at ff_hot. The fault now fails overshoot instead (case 22)
    * - 12
      - VCE is limited only in a DC sweep, and trapped collector charge in power-down could exceed 1.2 V.
      - serious
      - NMOS switches discharge every npn collector in power-down. Two rows of the project hold the largest transient VCE to 1.2 V over the wake bench (release, assertion, release) and over both AVDD ramps. With the switches removed, VCE stayed at 0.81 V (schematic, wake bench at ss_cold on a copy without the switches, a run outside CI), so trapped charge alone did not break the limit in this design.
      - npn_vce_wake, npn_vce_ramp
-     - met, 0.83 V and 0.78 V at worst
+     - met, 0.80 V and 0.80 V at worst
    * - 13
      - The sequencer latches TRIM only while the macro sleeps, so a trim procedure that writes the second code while the macro stays awake reads the first code twice and fails every part.
      - serious
@@ -96,76 +96,76 @@ The plan of lampwake was reviewed by reading it against the specification before
      - serious
      - A 78 nA bleed biases the sense diode within about 0.6 us of a release, the detector copies the sense current four times over, its node shunts the kick directly, and a clamp holds the kick gate at AVSS once released.
      - project row overshoot, every corner and temperature end
-     - @R14@
+     - met, 0.06 mV at worst (ff_hot, 85 C), wake time 2.27 to 5.50 us
    * - 15
      - After a run, nodes that power-down left floating differed from one sleep to the next. The buffer's mirror source rose to 3.5 V over a 20 us sleep, and the second wake-up overshot by 45 mV where the first did not.
      - serious
      - Power-down switches define the amplifier's mirror and both plates of its Miller capacitor, the buffer's mirror sources, folding nodes and tails, and the start-up feed.
      - overshoot, which the wake bench takes over a release from power-up and a release after a run
-     - @R15@
+     - met, both wake-ups alike in every run
    * - 16
      - The 560 kohm divider in rsil carried about 4 pF of its own capacitance. Charging it through R4 held vref_core high for microseconds, and VREF overshot by up to 78 mV at ff_hot, 85 C.
      - serious
      - The divider is rppd, 8 and 63 units of one length, with about 0.1 pF.
      - overshoot, tc_trimmed and the trim rows
-     - @R16@
+     - met, with tc_trimmed at 9.4 ppm/C
    * - 17
      - At PD release the buffer lifted VREF to 0.4 to 0.6 V before vref_core had moved (a false boost).
      - minor
      - The lag detector is held off until vcn, the buffer's slowest bias node, passes an NMOS threshold. The first boost still ends about 0.1 us late at ss_cold, so VREF leads vref_core by up to 0.2 V near 0.5 V, far below its final value.
      - the wake waveform at each corner, and overshoot
-     - @R17@
+     - met as far as the wake waveforms at tt, ss_cold and ff_hot show. The late end of the first boost remains and is described in the design failures
    * - 18
      - After the macro has run, a DVDD that falls while AVDD stays up was seen only through leakage, so PD did not read as high at tt or ss_cold.
      - serious
      - lw_bias sources 36 to 60 nA into the DVDD detector node while the macro is awake, and a falling DVDD forces the PD latch.
      - project row dvdd_loss at every corner and temperature end
-     - @R18@
+     - met, 3.05 us at worst (ss_cold, -20 C)
    * - 19
      - With DVDD missing at power-up, the trim level shifters sat near mid-rail and drew 0.2 to 0.8 mA.
      - serious
      - The trim latches take the DVDD detector node as their force input.
      - project row dvdd_missing_current at every corner and temperature end
-     - @R19@
+     - met, 2.9 nA at worst (ff_hot, 85 C)
    * - 20
      - The noise bench checked the cell on an operating point solved before the noise analysis, which solves its own.
      - minor
      - The bench reads the collector currents from the device states that the noise analysis leaves. In a scratch run with PD asserted between the two, the old check passed a dead cell and the new one read 1.5e-22 A.
      - noise
-     - @R20@
+     - met, live cell in every noise run, 42.1 uVrms at worst (stretch)
    * - 21
      - The review of case 3 asked for a wake-up at ss, -20 C with the amplifier offset at +3 and -3 sigma.
      - fatal if it parks
      - The offset sigma is 1.36 mV (400-sample mismatch run of lw_ea alone at ss, -20 C, 1.27 mV by hand from the kit's parameters), so the runs used +4.08 mV and -4.08 mV in series with the non-inverting input, at -20 C and 85 C.
      - recorded runs in the design notes
-     - @R21@
+     - met, VREF 1.1925 to 1.2179 V and wake time 4.5 to 4.9 us with no parking (schematic, runs recorded in the design notes)
    * - 22
      - Once lw_core is drawn, benches simulate its extracted netlist, so a fault patched into the core's schematic alone no longer reaches the simulation. With the power-down nodes defined, the floating output gate also no longer raised the sleep current (4.97 nA), and the cut start-up no longer failed function_tt, because the cell starts late without it.
      - serious
      - float_output_gate patches layout/lw_core.py as well and rebuilds the extracted netlist, and is held to overshoot, which it fails by 1.1 to 1.5 V. cut_startup is held to wake_time, which it fails with 18.7 us. The layout fault trim_ties_missing removes the trim row's substrate ties and fails lu_b.
      - the faults check of both configurations
-     - @R22@
+     - met, each of the three faults fails its row
    * - 23
      - signoff writes each extracted npn13G2 with the kit's default selft=1, and 2,900 extracted capacitors under 0.1 fF slowed the core bench from 16 s to about 16 minutes.
      - serious
      - layout/extracted.tcl writes the simulation netlist from Magic's extraction with selft=0 on every unit and without the capacitors under 0.1 fF (74 fF of 5,814 fF), and refuses a unit without selft=0. Its tests cover a known case, a unit without selft=0, and garbled or missing input.
      - make unit, and every bench of both configurations
-     - @R23@
+     - met, every bench ran on the project netlist, and the CI run took 20 min 55 s
    * - 24
      - DC decks landed on false operating points after ngspice fell back to a transient solution. The line sweep started at VREF 1.77 V at ff_hot, and a trim mismatch sample read 96 ppm/C.
      - serious
      - Every bench fails on that fallback. The trim bench solves one operating point a temperature, and the line bench steps AVDD in time from power-down.
      - line_regulation, npn_vce, the trim rows
-     - @R24@
+     - met, no bench fell back to a transient operating point in the CI run
    * - 25
      - On the extracted core the kick ended 0.2 us late at ff, -20 C, and VREF overshot by 33 mV.
      - serious
      - The detector's 4:1 copy of the sense current, under case 14.
      - overshoot at ff_hot, -20 C
-     - @R25@
+     - met, 0.05 mV at ff_hot, -20 C
    * - 26
      - The corner crossings (ss at -20 C and 3.6 V, ff at 85 C and 2.7 V, ss with bcs passives, ff with wcs passives) had not been run.
      - serious
      - Every block's benches were run at six crossing points outside CI (`make crossings`). No block stopped working and no figure missed its limit, so no project row was added.
      - the crossings table in the design notes
-     - @R26@
+     - met at every crossing, schematic, `make crossings` on the circuits of commit a691110

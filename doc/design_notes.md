@@ -17,7 +17,7 @@ The result agrees with the hand estimate of about 1.065 V from the npn13G2 card'
 
 ## Trim step
 
-The R2 trim has six binary rsil segments with an LSB of 460 ohm at the ground end of R2. The step measured at codes 16 and 48 in a scratch schematic simulation of the core alone is 2.33 mV a code at tt, 1.94 mV at ss_cold and 2.82 mV at ff_hot (schematic). The trim bench of the whole macro read 1.16466 V at code 16 and 1.23636 V at code 48 at tt, a step of 2.24 mV (schematic, `signoff sim signoff/lampwake.toml trim --corner tt`). The trim procedure uses 2.33 mV a code as its nominal slope, and its window of 0.1 to 3 times nominal covers every corner.
+The R2 trim has six binary rsil segments with an LSB of 460 ohm at the ground end of R2. The trim bench of the whole macro read 1.16496 V at code 16 and 1.23635 V at code 48 at tt, a step of 2.23 mV a code, and the same step to within 0.01 mV at ss_cold and ff_hot (extracted core, CI run of commit 0588d08). The trim procedure uses 2.33 mV a code as its nominal slope, and its window of 0.1 to 3 times nominal covers every corner.
 
 ## Resistor units
 

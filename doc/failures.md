@@ -94,6 +94,14 @@ The first extracted netlist of lw_core took about 16 minutes for the 22 us core 
 
 signoff refused the first rules bench, because a command bench must read the netlist it judges. rules.py now reads the core's simulation netlist as well and fails unless every port of the netlist is labelled in the GDS and every pin label is a port, so the figures belong to the layout that the benches simulate.
 
+## Planted faults that stopped failing their rows
+
+After the power-down repairs, the floating output gate of float_output_gate drew only 4.97 nA in the sleep after a run, against 3.5 nA without it, so pd_current no longer caught it. Without the start-up switch of cut_startup the cell still woke in 9.1 us at tt, so function_tt no longer caught it either (first full sign-off run of this work, schematic). float_output_gate now fails overshoot, by 1.1 to 1.5 V, and cut_startup fails wake_time, with 18.7 us at ff_hot, -20 C. In the first CI run on a clean clone, the fault copy of float_output_gate also failed to converge on its power-down operating point at ss_cold, 85 C, and the bench refused that run, which made the whole row an error rather than a catch. The wake bench now accepts a transient operating point when the record shows pd_h high and the kick off before the release.
+
+## AC decks at a corner crossing
+
+At ss MOS, wcs passives, -20 C and 3.6 V, the operating point of the stab bench fell back to a transient solution even with a starting guess of the live state, and the bench refused the run (schematic, `make crossings`). The psrr and stab benches now accept such an operating point when it is the awake state, with the kick released, pd_h low and VREF between 1.1 and 1.3 V, and they fail otherwise. The noise, line, ramp and trim benches still fail on any fallback. The ctl bench has no figure script and does not look for one.
+
 ## Drawing the core
 
 These DRC and LVS errors were met while drawing lw_core, each with its fix:
