@@ -93,19 +93,25 @@ proc measure::span {values} {
     return [expr {$high - $low}]
 }
 
-# Return the time average of values between t0 and t1 by the trapezoid rule.
-proc measure::window_mean {times values t0 t1} {
-    require_numbers window_mean $times 2
-    require_numbers window_mean $values 2
+# Fail unless times and values are a record of equal length that holds the window t0 to t1.
+proc measure::require_window {name times values t0 t1} {
+    require_numbers $name $times 2
+    require_numbers $name $values 2
+    require_numbers $name [list $t0 $t1]
     if {[llength $times] != [llength $values]} {
-        error "window_mean: [llength $times] times against [llength $values] values"
+        error "$name: [llength $times] times against [llength $values] values"
     }
     if {$t1 <= $t0} {
-        error "window_mean: empty window $t0 to $t1"
+        error "$name: empty window $t0 to $t1"
     }
     if {$t0 < [lindex $times 0] || $t1 > [lindex $times end]} {
-        error "window_mean: window $t0 to $t1 lies outside the record"
+        error "$name: window $t0 to $t1 lies outside the record"
     }
+}
+
+# Return the time average of values between t0 and t1 by the trapezoid rule.
+proc measure::window_mean {times values t0 t1} {
+    require_window window_mean $times $values $t0 $t1
 
     set area 0.0
     for {set i 1} {$i < [llength $times]} {incr i} {
@@ -169,18 +175,8 @@ proc measure::settle_time {times values t_start final band} {
 
 # Return how far the signal rises above final between t_start and t_stop, or zero if it never does.
 proc measure::overshoot {times values t_start t_stop final} {
-    require_numbers overshoot $times 2
-    require_numbers overshoot $values 2
-    require_numbers overshoot [list $t_start $t_stop $final]
-    if {[llength $times] != [llength $values]} {
-        error "overshoot: [llength $times] times against [llength $values] values"
-    }
-    if {$t_stop <= $t_start} {
-        error "overshoot: empty window $t_start to $t_stop"
-    }
-    if {$t_start < [lindex $times 0] || $t_stop > [lindex $times end]} {
-        error "overshoot: window $t_start to $t_stop lies outside the record"
-    }
+    require_window overshoot $times $values $t_start $t_stop
+    require_numbers overshoot [list $final]
     set highest {}
     foreach t $times v $values {
         if {$t >= $t_start && $t <= $t_stop && ($highest eq "" || $v > $highest)} {

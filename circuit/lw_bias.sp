@@ -53,9 +53,9 @@ XMPC bias_ctl vp avdd avdd sg13_hv_pmos w=0.5u l=10u $ 36 to 60 nA, lifts dvdd_l
 * overshot by 33 mV.
 XMPSD sense sense avdd avdd sg13_hv_pmos w=1u l=4u $ holds sense 0.7 to 1 V below AVDD at 250 nA
 XMPSC1 detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ four units copy 4:1
-XMPSC2 detect sense avdd avdd sg13_hv_pmos w=1u l=4u
-XMPSC3 detect sense avdd avdd sg13_hv_pmos w=1u l=4u
-XMPSC4 detect sense avdd avdd sg13_hv_pmos w=1u l=4u
+XMPSC2 detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ same copy unit
+XMPSC3 detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ same copy unit
+XMPSC4 detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ same copy unit
 
 * Bleed 78 nA from the sense diode
 * Bias the diode within about 0.6 us of a wake-up, so that the detector follows the core current
@@ -67,17 +67,17 @@ XMNBL sense vn avss avss sg13_hv_nmos w=2.5u l=4u $ 78 nA, one threshold unit
 * Size the sinks by simulation, because narrow devices and the drain voltage move their
 * currents well away from the width ratio.
 XMNT1A detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ eight units of 78 nA, four for the bleed and four for the release
-XMNT1B detect vn avss avss sg13_hv_nmos w=2.5u l=4u
-XMNT1C detect vn avss avss sg13_hv_nmos w=2.5u l=4u
-XMNT1D detect vn avss avss sg13_hv_nmos w=2.5u l=4u
-XMNT1E detect vn avss avss sg13_hv_nmos w=2.5u l=4u
-XMNT1F detect vn avss avss sg13_hv_nmos w=2.5u l=4u
-XMNT1G detect vn avss avss sg13_hv_nmos w=2.5u l=4u
-XMNT1H detect vn avss avss sg13_hv_nmos w=2.5u l=4u
+XMNT1B detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ same threshold unit
+XMNT1C detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ same threshold unit
+XMNT1D detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ same threshold unit
+XMNT1E detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ same threshold unit
+XMNT1F detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ same threshold unit
+XMNT1G detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ same threshold unit
+XMNT1H detect vn avss avss sg13_hv_nmos w=2.5u l=4u $ same threshold unit
 XMNT2A hold vn avss avss sg13_hv_nmos w=1u l=10u $ hysteresis, four units of about 13 nA
-XMNT2B hold vn avss avss sg13_hv_nmos w=1u l=10u
-XMNT2C hold vn avss avss sg13_hv_nmos w=1u l=10u
-XMNT2D hold vn avss avss sg13_hv_nmos w=1u l=10u
+XMNT2B hold vn avss avss sg13_hv_nmos w=1u l=10u $ same hysteresis unit
+XMNT2C hold vn avss avss sg13_hv_nmos w=1u l=10u $ same hysteresis unit
+XMNT2D hold vn avss avss sg13_hv_nmos w=1u l=10u $ same hysteresis unit
 XMNH detect dead hold avss sg13_hv_nmos w=4u l=1u $ switch, wide for the 4:1 copy
 
 * Decide on start-up

@@ -21,7 +21,7 @@ The R2 trim has six binary rsil segments with an LSB of 460 ohm at the ground en
 
 ## Resistor units
 
-Each matched set of resistors is drawn from one unit, so that the schematic and the layout hold the same units. circuit/units.tcl types out the unit lists of lw_core and lw_trim.
+Each matched set of resistors is drawn from one unit, so that the schematic and the layout hold the same units. circuit/units.tcl types out the unit lists of lw_core and lw_trim. The unit values are typical figures, from the rsil figure of 13.46 ohm/um plus 18 ohm of heads used for the first cut and from a scratch simulation of one rppd unit at tt (schematic).
 
 | Set | Unit | Units |
 |---|---|---|
@@ -33,7 +33,7 @@ The divider is rppd, not rsil. In rsil its 560 kohm carried about 4 pF of its ow
 
 ## Start-up and wake-up
 
-lw_bias releases the start-up kick once the two sense units carry about 90 nA, 36 % of their 250 nA. The sense diode carries a 78 nA bleed, so that it is biased within about 0.6 us of a release, and the detector copies the sense current four times over, so that its node swings fast. The detector node shunts the kick directly as soon as it moves, ahead of the inverters, and a clamp holds the kick gate at AVSS once released. In the buffer, the lag detector and its hold are clamped until vcn, the buffer's slowest bias node, passes an NMOS threshold. Every node of the amplifier and the buffer that the bias clamps left floating has its own power-down switch, so every wake-up starts from the same state.
+lw_bias releases the start-up kick once the two sense units carry about 90 nA, 36 % of their 250 nA. The sink currents behind these figures (78 nA a threshold unit, 13 nA a hysteresis unit) come from a scratch operating point of lw_bias at tt (schematic). The sense diode carries a 78 nA bleed, so that it is biased within about 0.6 us of a release (scratch run of the wake deck at tt, schematic), and the detector copies the sense current four times over, so that its node swings fast. The detector node shunts the kick directly as soon as it moves, ahead of the inverters, and a clamp holds the kick gate at AVSS once released. In the buffer, the lag detector and its hold are clamped until vcn, the buffer's slowest bias node, passes an NMOS threshold. Every node of the amplifier and the buffer that the bias clamps left floating has its own power-down switch, so every wake-up starts from the same state.
 
 ## Extracted core
 
