@@ -5,14 +5,14 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff layout extracted picture v0 clean
+.PHONY: sim test unit signoff layout extracted cosim logic flow sweeps plots picture v0 clean
 
 # Wake the whole macro at the typical corner
 sim:
 	$(SIGNOFF) sim signoff/lampwake.toml wake --corner tt --samples 0
 
-# Draw and extract the core, run the unit tests, then every configuration
-test: extracted unit signoff
+# Draw and extract the core, compile the co-simulated sequencer, run the unit tests, then every configuration
+test: extracted cosim unit signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -32,6 +32,34 @@ layout:
 extracted: layout
 	$(SIGNOFF) extract -D core_netlist= --to build/extracted/magic signoff/lampwake_core.toml lw_core
 	tclsh layout/extracted.tcl build/extracted/magic/lw_core.spice build/extracted/lw_core_sim.spice lw_core
+
+# Compile the sequencer for the READY co-simulation
+cosim: build/cosim/ready_seq
+
+build/cosim/ready_seq: bench/ready_seq.sv rtl/lampwake_seq.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -o $@ bench/ready_seq.sv rtl/lampwake_seq.sv
+
+# Run the sequencer's logic bench and reset test
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic tclsh bench/logic.tcl
+
+# Take the sequencer through the OpenROAD flow
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
+
+# Sweep the wake-up load and the trim code at the typical corner, outside CI
+sweeps:
+	$(SIGNOFF) sim bench/sweeps.toml sweep_wake sweep_code --corner tt --samples 0 -j 2 --out build/sweeps
+
+# Draw the datasheet plots from a full run and the sweeps
+RUN ?= build/signoff/lampwake
+SWEEPS ?= build/sweeps
+PLOTS ?= doc/plots
+plots:
+	tclsh doc/plots.tcl --run $(RUN) --sweeps $(SWEEPS) --out $(PLOTS)
 
 # Picture the drawn core for the documents
 picture: layout

@@ -189,6 +189,22 @@ proc measure::overshoot {times values t_start t_stop final} {
     return [expr {max(0.0, $highest - $final)}]
 }
 
+# Return the time from VREF settling within band of final to the first rise of ready after release.
+# A negative margin means that READY rose before VREF had settled.
+proc measure::ready_margin {times vref ready release final band level} {
+    set settled [expr {$release + [settle_time $times $vref $release $final $band]}]
+    set rises {}
+    foreach t [crossings $times $ready $level rise] {
+        if {$t > $release} {
+            lappend rises $t
+        }
+    }
+    if {[llength $rises] == 0} {
+        error "ready_margin: READY never rises after the release"
+    }
+    return [expr {[lindex $rises 0] - $settled}]
+}
+
 # Temperature coefficient
 
 # Return the box-method coefficient in ppm per kelvin.
@@ -413,4 +429,288 @@ proc measure::value_at {times values t} {
         }
     }
     return [lindex $values end]
+}
+
+# Model fits
+
+# Return the intercept and slope of the least-squares line through the points.
+proc measure::line_fit {xs ys} {
+    require_numbers line_fit $xs 2
+    require_numbers line_fit $ys 2
+    if {[llength $xs] != [llength $ys]} {
+        error "line_fit: [llength $xs] abscissae against [llength $ys] values"
+    }
+    set count [llength $xs]
+    set xmean 0.0
+    set ymean 0.0
+    foreach x $xs y $ys {
+        set xmean [expr {$xmean + double($x) / $count}]
+        set ymean [expr {$ymean + double($y) / $count}]
+    }
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $xmean) * ($x - $xmean)}]
+        set sxy [expr {$sxy + ($x - $xmean) * ($y - $ymean)}]
+    }
+    if {$sxx <= 0} {
+        error "line_fit: every point has the same abscissa"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$ymean - $slope * $xmean}] $slope]
+}
+
+# Return a, b and c of the least-squares parabola y = a + b x + c x^2 through the points.
+proc measure::parabola_fit {xs ys} {
+    require_numbers parabola_fit $xs 3
+    require_numbers parabola_fit $ys 3
+    if {[llength $xs] != [llength $ys]} {
+        error "parabola_fit: [llength $xs] abscissae against [llength $ys] values"
+    }
+    if {[llength [lsort -real -unique $xs]] < 3} {
+        error "parabola_fit: fewer than three distinct abscissae"
+    }
+
+    # Build the normal equations
+    set rows {}
+    for {set i 0} {$i < 3} {incr i} {
+        set row {}
+        for {set j 0} {$j < 3} {incr j} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + pow($x, $i + $j)}]
+            }
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * pow($x, $i)}]
+        }
+        lappend row $sum
+        lappend rows $row
+    }
+
+    # Eliminate with partial pivoting
+    for {set column 0} {$column < 3} {incr column} {
+        set pivot $column
+        for {set i [expr {$column + 1}]} {$i < 3} {incr i} {
+            if {abs([lindex $rows $i $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $i
+            }
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        set head [lindex $rows $column $column]
+        for {set i [expr {$column + 1}]} {$i < 3} {incr i} {
+            set factor [expr {[lindex $rows $i $column] / $head}]
+            for {set j $column} {$j < 4} {incr j} {
+                lset rows $i $j [expr {[lindex $rows $i $j] - $factor * [lindex $rows $column $j]}]
+            }
+        }
+    }
+
+    # Substitute back
+    set result {0.0 0.0 0.0}
+    for {set i 2} {$i >= 0} {incr i -1} {
+        set sum [lindex $rows $i 3]
+        for {set j [expr {$i + 1}]} {$j < 3} {incr j} {
+            set sum [expr {$sum - [lindex $rows $i $j] * [lindex $result $j]}]
+        }
+        lset result $i [expr {$sum / [lindex $rows $i $i]}]
+    }
+    return $result
+}
+
+# Return the times and values from t_start to t_stop.
+proc measure::window {times values t_start t_stop} {
+    require_window window $times $values $t_start $t_stop
+    set kept_times {}
+    set kept_values {}
+    foreach t $times v $values {
+        if {$t >= $t_start && $t <= $t_stop} {
+            lappend kept_times $t
+            lappend kept_values $v
+        }
+    }
+    return [list $kept_times $kept_values]
+}
+
+# Return the first time after t_start at which values cross level in direction rise or fall.
+proc measure::first_crossing {times values t_start level direction} {
+    foreach t [crossings $times $values $level $direction] {
+        if {$t >= $t_start} {
+            return $t
+        }
+    }
+    error "first_crossing: no $direction through $level after $t_start"
+}
+
+# Return the mean slope between the first crossing of from and the next crossing of to after t_start.
+proc measure::crossing_slope {times values t_start from to} {
+    require_numbers crossing_slope [list $t_start $from $to]
+    if {$from == $to} {
+        error "crossing_slope: both levels are $from"
+    }
+    set direction [expr {$to > $from ? "rise" : "fall"}]
+    set t_from [first_crossing $times $values $t_start $from $direction]
+    set t_to [first_crossing $times $values $t_from $to $direction]
+    if {$t_to <= $t_from} {
+        error "crossing_slope: the levels are crossed at the same time"
+    }
+    return [expr {double($to - $from) / ($t_to - $t_from)}]
+}
+
+# Return the time constant of the approach to final, fitted to ln|v - final| from the time the
+# signal last enters the band high until it last leaves the band low.
+proc measure::approach_tau {times values t_start final high low} {
+    require_numbers approach_tau [list $t_start $final $high $low]
+    if {$low <= 0 || $high <= $low} {
+        error "approach_tau: bands must satisfy 0 < low < high, not $low and $high"
+    }
+    set t_high [expr {$t_start + [settle_time $times $values $t_start $final $high]}]
+    set t_low [expr {$t_start + [settle_time $times $values $t_start $final $low]}]
+    set kept_times {}
+    set logs {}
+    foreach t $times v $values {
+        set error [expr {abs($v - $final)}]
+        if {$t >= $t_high && $t <= $t_low && $error > 0} {
+            lappend kept_times $t
+            lappend logs [expr {log($error)}]
+        }
+    }
+    if {[llength $kept_times] < 3} {
+        error "approach_tau: only [llength $kept_times] samples between the bands"
+    }
+    set slope [lindex [line_fit $kept_times $logs] 1]
+    if {$slope >= 0} {
+        error "approach_tau: the signal does not approach its final value"
+    }
+    return [expr {-1.0 / $slope}]
+}
+
+# Return the threshold and time constant of a boost, fitted to a step response toward target
+# as rate = lag / tau + (lag - threshold) / boost_tau. Only the samples after the rate last
+# exceeds high_rate count, while it stays above low_rate, which leaves out the edge of the step,
+# the slew limit and the soft knee near the threshold.
+proc measure::boost_fit {times values t_start target tau low_rate high_rate} {
+    require_numbers boost_fit [list $t_start $target $tau $low_rate $high_rate]
+    require_numbers boost_fit $times 3
+    require_numbers boost_fit $values 3
+    if {[llength $times] != [llength $values]} {
+        error "boost_fit: [llength $times] times against [llength $values] values"
+    }
+    if {$tau <= 0 || $low_rate <= 0 || $high_rate <= $low_rate} {
+        error "boost_fit: need a positive tau and 0 < low_rate < high_rate"
+    }
+
+    # Take the rate toward target by central differences
+    set first {}
+    foreach t $times v $values {
+        if {$t >= $t_start} {
+            set first $v
+            break
+        }
+    }
+    if {$first eq ""} {
+        error "boost_fit: no sample after $t_start"
+    }
+    set sign [expr {$target >= $first ? 1.0 : -1.0}]
+    set lags {}
+    set rates {}
+    for {set i 1} {$i < [llength $times] - 1} {incr i} {
+        set ta [lindex $times [expr {$i - 1}]]
+        set tb [lindex $times [expr {$i + 1}]]
+        if {[lindex $times $i] < $t_start || $tb <= $ta} {
+            continue
+        }
+        lappend rates [expr {$sign * ([lindex $values [expr {$i + 1}]] - [lindex $values [expr {$i - 1}]]) / ($tb - $ta)}]
+        lappend lags [expr {$sign * ($target - [lindex $values $i])}]
+    }
+
+    # Keep the falling branch between the two rates
+    set last -1
+    for {set i 0} {$i < [llength $rates]} {incr i} {
+        if {[lindex $rates $i] > $high_rate} {
+            set last $i
+        }
+    }
+    if {$last < 0} {
+        error "boost_fit: the rate never exceeds $high_rate"
+    }
+    set kept_lags {}
+    set excesses {}
+    for {set i [expr {$last + 1}]} {$i < [llength $rates]} {incr i} {
+        set rate [lindex $rates $i]
+        if {$rate < $low_rate} {
+            break
+        }
+        set lag [lindex $lags $i]
+        lappend kept_lags $lag
+        lappend excesses [expr {$rate - double($lag) / $tau}]
+    }
+    if {[llength $kept_lags] < 3} {
+        error "boost_fit: only [llength $kept_lags] samples between the rates"
+    }
+    lassign [line_fit $kept_lags $excesses] intercept slope
+    if {$slope <= 1.0 / $tau} {
+        error "boost_fit: the rate grows with the lag no faster than the follower's own lag / tau"
+    }
+    return [list [expr {-$intercept / $slope}] [expr {1.0 / $slope}]]
+}
+
+# Return the time and value of the highest (max) or lowest (min) sample between t0 and t1.
+proc measure::extreme {times values t0 t1 which} {
+    require_window extreme $times $values $t0 $t1
+    if {$which ni {max min}} {
+        error "extreme: which must be max or min, not '$which'"
+    }
+    set best {}
+    set at {}
+    foreach t $times v $values {
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        if {$best eq "" || ($which eq "max" ? $v > $best : $v < $best)} {
+            set best $v
+            set at $t
+        }
+    }
+    if {$best eq ""} {
+        error "extreme: no sample between $t0 and $t1"
+    }
+    return [list $at $best]
+}
+
+# Return the time constant and the starting distance of an exponential approach to final,
+# fitted to ln|v - final| between t0 and t1, where the signal must stay on one side of final.
+proc measure::exponential_fit {times values t0 t1 final} {
+    require_window exponential_fit $times $values $t0 $t1
+    require_numbers exponential_fit [list $final]
+    set kept_times {}
+    set logs {}
+    set sides {}
+    foreach t $times v $values {
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        set distance [expr {$v - $final}]
+        if {$distance == 0} {
+            error "exponential_fit: the signal reaches its final value at $t"
+        }
+        lappend sides [expr {$distance > 0}]
+        lappend kept_times [expr {$t - $t0}]
+        lappend logs [expr {log(abs($distance))}]
+    }
+    if {[llength $kept_times] < 3} {
+        error "exponential_fit: only [llength $kept_times] samples between $t0 and $t1"
+    }
+    if {[llength [lsort -unique $sides]] > 1} {
+        error "exponential_fit: the signal crosses its final value between $t0 and $t1"
+    }
+    lassign [line_fit $kept_times $logs] intercept slope
+    if {$slope >= 0} {
+        error "exponential_fit: the signal does not approach its final value"
+    }
+    return [list [expr {-1.0 / $slope}] [expr {exp($intercept)}]]
 }

@@ -38,6 +38,10 @@ set wr_vecnames
 set wr_singlescale
 noise v(vref) vsupply dec 20 0.1 10
 
+* Keep the output noise density
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
+
 * Read the collector currents of the operating point that the noise analysis solved
 * The analysis solves its own operating point, so an op run before it proves nothing. The device
 * states still hold that solution once the analysis ends.

@@ -168,6 +168,48 @@ proc post_wake {} {
     figure vce_max_v [largest_vce $record]
 }
 
+# READY against the transistor wake-up
+
+proc post_ready {} {
+    set record [table ready.dat]
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set pd [measure::column $record pd]
+    set ready [measure::column $record ready]
+    set trim5 [measure::column $record trim5]
+    set level [expr {0.5 * [measure::peak $pd]}]
+    set end [lindex $times end]
+
+    # Find the one release of PD
+    # Skip the first 0.1 us, because the co-simulation drives the sequencer's outputs low until its
+    # first event at time zero, a 2 ns pulse that the sequencer never makes.
+    set releases {}
+    foreach t [measure::crossings $times $pd $level fall] {
+        if {$t > 0.1e-6} {
+            lappend releases $t
+        }
+    }
+    if {[llength $releases] != 1} {
+        error "ready: expected one release of PD, found [llength $releases]"
+    }
+    set release [lindex $releases 0]
+    puts "the sequencer released PD at [format %.3f [expr {1e6 * $release}]] us"
+
+    # Check that the sequencer held the mid code
+    if {[measure::value_at $times $trim5 $end] < $level} {
+        error "ready: TRIM5 is low at the end, so the sequencer did not apply the mid code"
+    }
+
+    # Measure READY against VREF settling
+    set final [measure::window_mean $times $vref [expr {$end - 2e-6}] $end]
+    set settle [measure::settle_time $times $vref $release $final 0.002]
+    set margin [measure::ready_margin $times $vref $ready $release $final 0.002 $level]
+    puts "VREF settles [format %.3f [expr {1e6 * $settle}]] us after the release, READY follows [format %.3f [expr {1e6 * $margin}]] us later"
+    figure settle_us [expr {1e6 * $settle}]
+    figure ready_margin_us [expr {1e6 * $margin}]
+    figure vref_v $final
+}
+
 # Supply ramp
 
 proc post_ramp {} {
@@ -253,9 +295,9 @@ if {[catch {
     if {$bench in {psrr stab} && [measure::fell_back $log]} {
         puts "the operating point came from a transient solution, so its state is checked"
         check_awake op.dat
-    } elseif {$bench eq "wake" && [measure::fell_back $log]} {
+    } elseif {$bench in {wake ready} && [measure::fell_back $log]} {
         puts "the power-down operating point came from a transient solution, so its state is checked"
-        check_asleep wake.dat
+        check_asleep $bench.dat
     } else {
         measure::require_converged $log
         puts "every operating point converged"

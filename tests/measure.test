@@ -72,6 +72,55 @@ test settle_never {a signal that ends outside the band fails} -body {
     measure::settle_time $times $values 1e-6 1.2 0.002
 } -returnCodes error -match glob -result {*ends outside the band*}
 
+# READY margin
+
+# Sample a READY line that rises from 0 to 1.2 V at t_rise with a 10 ns edge.
+proc ready_record {times t_rise} {
+    set values {}
+    foreach t $times {
+        if {$t < $t_rise} {
+            lappend values 0.0
+        } elseif {$t < $t_rise + 10e-9} {
+            lappend values [expr {1.2 * ($t - $t_rise) / 10e-9}]
+        } else {
+            lappend values 1.2
+        }
+    }
+    return $values
+}
+
+test ready_margin_late {READY 2 us after VREF settles gives a 2 us margin} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set settled [expr {1e-6 + 1e-6 * log(1.2 / 0.002)}]
+    set ready [ready_record $times [expr {$settled + 2e-6}]]
+    near [measure::ready_margin $times $values $ready 1e-6 1.2 0.002 0.6] [expr {2e-6 + 5e-9}] 3e-8
+} -result 1
+
+test ready_margin_early {READY 2 us before VREF settles gives a negative margin} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set settled [expr {1e-6 + 1e-6 * log(1.2 / 0.002)}]
+    set ready [ready_record $times [expr {$settled - 2e-6}]]
+    near [measure::ready_margin $times $values $ready 1e-6 1.2 0.002 0.6] [expr {-2e-6 + 5e-9}] 3e-8
+} -result 1
+
+test ready_margin_before_release {a READY edge before the release does not count} -body {
+    lassign [step_record 3e-6 1e-6 0.0 1.2 20e-6] times values
+    set ready [ready_record $times 1e-6]
+    measure::ready_margin $times $values $ready 3e-6 1.2 0.002 0.6
+} -returnCodes error -match glob -result {*never rises after the release*}
+
+test ready_margin_never {a READY that never rises fails} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set ready [ready_record $times 1.0]
+    measure::ready_margin $times $values $ready 1e-6 1.2 0.002 0.6
+} -returnCodes error -match glob -result {*never rises*}
+
+test ready_margin_garbled {a garbled READY sample fails} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set ready [lreplace [ready_record $times 15e-6] 10 10 x]
+    measure::ready_margin $times $values $ready 1e-6 1.2 0.002 0.6
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test settle_garbled {a garbled sample fails} -body {
     measure::settle_time {0 1 2} {0 nan 1.2} 0 1.2 0.002
 } -returnCodes error -match glob -result {*not a finite number*}

@@ -119,3 +119,81 @@ test final_within {a final reading within 1.5 codes passes} -body {
 test clamped_code {a target beyond the range is clamped and then fails} -body {
     trim::solve {line_reader 0.002 90}
 } -returnCodes error -match glob -result {*code 63 is more than 1.5 codes*}
+
+# Readings through the sequencer
+
+# Emulate a macro behind the sequencer: a code written while awake is ignored until the next sleep.
+namespace eval sequenced {
+    variable awake 0
+    variable written 32
+    variable latched 32
+    variable calls {}
+}
+
+proc sequenced::reset {} {
+    variable awake 0
+    variable written 32
+    variable latched 32
+    variable calls {}
+}
+
+proc sequenced::macro {slope centre step args} {
+    variable awake
+    variable written
+    variable latched
+    variable calls
+    lappend calls [lindex $step 0]
+    switch -- $step {
+        drop_request {
+            set awake 0
+            set latched $written
+        }
+        write_code {
+            set written [lindex $args 0]
+            if {!$awake} {
+                set latched $written
+            }
+        }
+        request {
+            set awake 1
+        }
+        wait_ready {}
+        read {
+            if {!$awake} {
+                error "read while asleep"
+            }
+            return [line_reader $slope $centre $latched]
+        }
+        default {
+            error "unknown step $step"
+        }
+    }
+}
+
+# Read the way a careless reader does: write the code and read while the macro stays awake.
+proc sequenced::careless {slope centre code} {
+    macro $slope $centre write_code $code
+    macro $slope $centre request
+    return [macro $slope $centre read]
+}
+
+test sequence_right_code {readings through the sequencer give the right code} -body {
+    sequenced::reset
+    dict get [trim::solve {trim::read_in_sequence {sequenced::macro 0.002 30}}] code
+} -result 30
+
+test sequence_falling_line {a falling line through the sequencer gives its code} -body {
+    sequenced::reset
+    dict get [trim::solve {trim::read_in_sequence {sequenced::macro -0.0021 41}}] code
+} -result 41
+
+test sequence_order {each reading drops the request, writes, requests, waits and reads} -body {
+    sequenced::reset
+    trim::read_in_sequence {sequenced::macro 0.002 30} 16
+    set sequenced::calls
+} -result {drop_request write_code request wait_ready read}
+
+test sequence_careless_fails {a reader that keeps the macro awake never applies the new codes} -body {
+    sequenced::reset
+    trim::solve {sequenced::careless 0.002 30}
+} -returnCodes error -match glob -result {*slope*}

@@ -79,3 +79,13 @@ proc trim::solve {reader} {
     }
     return [dict create code $code vref $reading slope $slope intercept $intercept]
 }
+
+# Read VREF at a code through the wake-up sequencer, which latches TRIM only while the macro sleeps.
+# The macro is a command prefix that takes drop_request, write_code CODE, request, wait_ready and read.
+proc trim::read_in_sequence {macro code} {
+    {*}$macro drop_request
+    {*}$macro write_code $code
+    {*}$macro request
+    {*}$macro wait_ready
+    return [{*}$macro read]
+}

@@ -1,0 +1,513 @@
+# Model bench
+
+namespace eval model_bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Nominal collector current and load resistance of the cell
+    variable nominal_collector 2e-6
+    variable nominal_load 97.8e3
+
+    # Operating points of the static fit: temperature, AVDD and code
+    variable points {
+        {27 3.3 32} {-20 3.3 32} {85 3.3 32}
+        {27 3.3 16} {27 3.3 48}
+        {27 2.7 32} {27 3.6 32}
+    }
+
+    # Release of PD in every record and the settling band
+    variable release 2e-6
+    variable band 0.002
+    variable stop 20e-6
+
+    # Order of the model's parameters
+    variable parameters {
+        vref_27_v tempco_ppm_per_c curvature_ppm_per_c2 slope_mv_per_code line_mv_per_v
+        core_delay_us core_slew_v_per_us core_peak_mv core_dip_mv core_tau_us core_overshoot_mv core_overshoot_tau_us
+        buffer_tau_us buffer_boost_lag_mv buffer_boost_tau_us buffer_slew_v_per_us buffer_sink_v_per_us
+    }
+}
+source [file join $model_bench::root bench measure.tcl]
+
+proc model_bench::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Decks
+
+# Return a deck of the given lines that includes the kit header, the blocks and, when asked, the top.
+proc model_bench::deck_text {title lines {top 0}} {
+    global env
+    variable root
+    set text "$title\n"
+    append text ".include $env(SIGNOFF_HEADER)\n"
+    append text ".include $env(SIGNOFF_NETLIST)\n"
+    if {$top} {
+        append text ".include [file join $root circuit lampwake.sp]\n"
+    }
+    append text [join $lines \n]
+    append text \n
+    return $text
+}
+
+# Write bench/NAME.sp into the run folder with the includes after its title line.
+proc model_bench::template {name {top 0}} {
+    variable root
+    set path [file join $root bench $name.sp]
+    if {![file exists $path]} {
+        error "missing deck template $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trimright [read $channel]] \n]
+    close $channel
+    write_file $name.sp [deck_text [lindex $lines 0] [lrange $lines 1 end] $top]
+}
+
+# Write the operating points of the static fit at 3.3 V and its steps, one op each.
+proc model_bench::static_deck {dvdd} {
+    variable points
+    set cell xlampwake.xloops.xcore
+    set lines {}
+    lappend lines ".option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14"
+    lappend lines "Vsupply supply 0 3.3"
+    lappend lines "Rsupply supply avdd 2"
+    lappend lines "Vlogic logic 0 $dvdd"
+    lappend lines "Rlogic logic dvdd 10"
+    lappend lines "Vpd pd_drive 0 0"
+    lappend lines "Rpd pd_drive pd 1k"
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend lines "Vtrim$bit trim${bit}_drive 0 0"
+        lappend lines "Rtrim$bit trim${bit}_drive trim$bit 1k"
+    }
+    lappend lines "Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake"
+    lappend lines "Cload vref 0 20p"
+    lappend lines ".nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v($cell.vbase)=1.065"
+    lappend lines "+ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)=3.3 v(xlampwake.xloops.xbias.enable_b)=3.3"
+    lappend lines ".control"
+    lappend lines "set wr_vecnames"
+    lappend lines "set wr_singlescale"
+    set count [llength $points]
+    foreach vector {point temperature avdd code vref drop1 drop2} {
+        lappend lines "let $vector = vector($count)"
+    }
+    set index 0
+    foreach point $points {
+        lassign $point temperature supply code
+        lappend lines "option temp = $temperature"
+        lappend lines "alter vsupply dc = $supply"
+        for {set bit 5} {$bit >= 0} {incr bit -1} {
+            lappend lines "alter vtrim$bit dc = [expr {($code >> $bit) & 1 ? $dvdd : 0}]"
+        }
+        lappend lines "op"
+        lappend lines "let const.point\[$index\] = $index"
+        lappend lines "let const.temperature\[$index\] = $temperature"
+        lappend lines "let const.avdd\[$index\] = $supply"
+        lappend lines "let const.code\[$index\] = $code"
+        lappend lines "let const.vref\[$index\] = v(vref)"
+        lappend lines "let const.drop1\[$index\] = v(avdd) - v($cell.sense1)"
+        lappend lines "let const.drop2\[$index\] = v(avdd) - v($cell.sense2)"
+        lappend lines "setplot const"
+        incr index
+    }
+    lappend lines "setscale point"
+    lappend lines "wrdata model_static.dat temperature avdd code vref drop1 drop2"
+    lappend lines ".endc"
+    lappend lines ".end"
+    write_file model_static.sp [deck_text "* lampwake model bench, static operating points" $lines 1]
+}
+
+# Simulation
+
+# Run one deck and return its record, failing on any simulator error.
+proc model_bench::simulate {name} {
+    set log $name.log
+    file delete -force $name.dat
+    puts "simulating $name.sp"
+    if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
+        error "ngspice failed on $name.sp: $message"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small).*$} $text line]} {
+        error "ngspice reported on $name.sp: $line"
+    }
+    measure::require_converged $log
+    return [measure::read_table $name.dat]
+}
+
+proc model_bench::require_live {drops1 drops2} {
+    variable nominal_collector
+    variable nominal_load
+    foreach drop [concat $drops1 $drops2] {
+        measure::require_live_cell [expr {$drop / $nominal_load}] $nominal_collector
+    }
+}
+
+# Return the PD release of a record and check that the macro slept before it.
+proc model_bench::release_of {name record} {
+    set times [measure::column $record time]
+    set pd [measure::column $record pd]
+    set release [measure::first_crossing $times $pd 0 [expr {0.5 * [measure::peak $pd]}] fall]
+    if {[dict exists $record pd_h]} {
+        set pd_h [measure::column $record pd_h]
+        set asleep [measure::window_mean $times $pd_h [expr {$release - 0.5e-6}] [expr {$release - 0.1e-6}]]
+
+        # Expect pd_h at AVDD, so above half of the lowest AVDD
+        if {$asleep < 1.35} {
+            error "$name: pd_h sits at [format %.3g $asleep] V before the release, not in power-down"
+        }
+    }
+    if {[dict exists $record start]} {
+        set start [measure::window_mean $times [measure::column $record start] [expr {$release - 0.5e-6}] [expr {$release - 0.1e-6}]]
+        if {$start > 0.1} {
+            error "$name: the start-up kick sits at [format %.3g $start] V before the release"
+        }
+    }
+    return $release
+}
+
+# Return the mean of a column over the last 2 us of a record, and fail if it still moves by more
+# than tolerance there.
+proc model_bench::final_of {record column {tolerance {}}} {
+    set times [measure::column $record time]
+    set values [measure::column $record $column]
+    set end [lindex $times end]
+    set start [expr {$end - 2e-6}]
+    if {$tolerance ne ""} {
+        set movement [measure::span [lindex [measure::window $times $values $start $end] 1]]
+        if {$movement > $tolerance} {
+            error "$column still moves by [format %.3g [expr {1e3 * $movement}]] mV over the last 2 us"
+        }
+    }
+    return [measure::window_mean $times $values $start $end]
+}
+
+# Fits
+
+# Return VREF's dependence on temperature, code and AVDD from the static operating points.
+proc model_bench::static_fit {record} {
+    require_live [measure::column $record drop1] [measure::column $record drop2]
+    set temperatures [measure::column $record temperature]
+    set supplies [measure::column $record avdd]
+    set codes [measure::column $record code]
+    set values [measure::column $record vref]
+    foreach value $values {
+        if {$value < 0.5 || $value > 2.0} {
+            error "static: VREF reads [format %.4g $value] V, not a live reference"
+        }
+    }
+
+    # Sort the points by what they vary
+    set base {}
+    foreach {kind} {temperature code line} {
+        set xs($kind) {}
+        set ys($kind) {}
+    }
+    foreach temperature $temperatures supply $supplies code $codes value $values {
+        set nominal_temperature [expr {$temperature == 27}]
+        set nominal_supply [expr {abs($supply - 3.3) < 1e-9}]
+        set nominal_code [expr {$code == 32}]
+        if {$nominal_temperature && $nominal_supply && $nominal_code} {
+            set base $value
+        }
+        if {$nominal_supply && $nominal_code} {
+            lappend xs(temperature) [expr {$temperature - 27.0}]
+            lappend ys(temperature) $value
+        }
+        if {$nominal_temperature && $nominal_supply} {
+            lappend xs(code) $code
+            lappend ys(code) $value
+        }
+        if {$nominal_temperature && $nominal_code} {
+            lappend xs(line) $supply
+            lappend ys(line) $value
+        }
+    }
+    if {$base eq ""} {
+        error "static: no operating point at 27 C, 3.3 V and code 32"
+    }
+
+    lassign [measure::parabola_fit $xs(temperature) $ys(temperature)] level linear square
+    set slope [lindex [measure::line_fit $xs(code) $ys(code)] 1]
+    set line [lindex [measure::line_fit $xs(line) $ys(line)] 1]
+    return [dict create \
+        vref_27_v $base \
+        tempco_ppm_per_c [expr {1e6 * $linear / $level}] \
+        curvature_ppm_per_c2 [expr {1e6 * $square / $level}] \
+        slope_mv_per_code [expr {1e3 * $slope}] \
+        line_mv_per_v [expr {1e3 * $line}]]
+}
+
+# Return the figures of vref_core's rise after the release: the start-up kick's delay, slew,
+# peak and the dip that follows it, and the time constants of the loop that settles it.
+proc model_bench::core_fit {record} {
+    set times [measure::column $record time]
+    set core [measure::column $record core]
+    set start [measure::column $record start]
+    set release [release_of core $record]
+    require_live [final_of $record drop1] [final_of $record drop2]
+    set final [final_of $record core 0.001]
+    if {$final < 1.0 || $final > 1.4} {
+        error "core: vref_core ends at [format %.4g $final] V"
+    }
+
+    # Find the end of the kick, its peak and the dip after it
+    # The loop recovers from the kick within about 0.1 us at every corner, hence the windows.
+    set kick [measure::first_crossing $times $start $release [expr {0.5 * [measure::peak $start]}] fall]
+    lassign [measure::extreme $times $core [expr {$kick - 0.1e-6}] [expr {$kick + 0.2e-6}] max] t_peak peak
+    lassign [measure::extreme $times $core $t_peak [expr {$t_peak + 0.3e-6}] min] t_dip dip
+    if {$final - $dip < 0.005} {
+        error "core: the dip after the kick lies within 5 mV of the final value"
+    }
+
+    # Draw the ramp through 40 % of the final value and the peak
+    set t_ramp [measure::first_crossing $times $core $release [expr {0.4 * $final}] rise]
+    if {$peak <= 0.4 * $final || $t_peak <= $t_ramp} {
+        error "core: the kick peaks at [format %.4g $peak] V before the ramp reaches 40 %"
+    }
+    set slew [expr {($peak - 0.4 * $final) / ($t_peak - $t_ramp)}]
+    set delay [expr {$t_ramp - $release - 0.4 * $final / $slew}]
+    if {$delay < 0} {
+        error "core: the fitted ramp starts [format %.3g [expr {-1e6 * $delay}]] us before the release"
+    }
+
+    # Fit the loop's approach from the dip to 5 mV
+    set t_near [measure::first_crossing $times $core $t_dip [expr {$final - 0.005}] rise]
+    lassign [measure::exponential_fit $times $core $t_dip $t_near $final] tau distance
+
+    # Fit a slow overshoot where the loop passes its final value by more than 1 mV
+    # Take each part out of the record in turn and fit the other, three times over.
+    lassign [measure::extreme $times $core $t_dip [lindex $times end] max] t_over over
+    set slow 0.0
+    set slow_tau $tau
+    if {$over - $final > 0.001} {
+        lassign [measure::window $times $core $t_dip [lindex $times end]] tail_times tail
+        set t_fade [measure::first_crossing $tail_times $tail $t_over [expr {$final + 0.25 * ($over - $final)}] fall]
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set without_fast {}
+            foreach t $tail_times value $tail {
+                lappend without_fast [expr {$value + $distance * exp(-($t - $t_dip) / $tau)}]
+            }
+            lassign [measure::exponential_fit $tail_times $without_fast $t_over $t_fade $final] slow_tau slow
+            set slow [expr {$slow * exp(($t_over - $t_peak) / $slow_tau)}]
+            set without_slow {}
+            foreach t $tail_times value $tail {
+                lappend without_slow [expr {$value - $slow * exp(-($t - $t_peak) / $slow_tau)}]
+            }
+            set t_near [measure::first_crossing $tail_times $without_slow $t_dip [expr {$final - 0.005}] rise]
+            lassign [measure::exponential_fit $tail_times $without_slow $t_dip $t_near $final] tau distance
+        }
+        if {$slow_tau <= $tau} {
+            error "core: the overshoot fades faster than the loop settles"
+        }
+    }
+
+    # Refer both parts to the peak, where the model's loop takes over
+    # The overshoot becomes an offset of the loop's target that fades with its own time constant.
+    set dip_offset [expr {$slow - $distance * exp(($t_dip - $t_peak) / $tau)}]
+    set overshoot [expr {$slow * ($slow_tau - $tau) / $slow_tau}]
+
+    puts "core: kick ends [format %.3f [expr {1e6 * ($kick - $release)}]] us after the release, vref_core peaks at [format %.4f $peak] V, dips to [format %.4f $dip] V and ends at [format %.4f $final] V"
+    return [dict create \
+        core_delay_us [expr {1e6 * $delay}] \
+        core_slew_v_per_us [expr {1e-6 * $slew}] \
+        core_peak_mv [expr {1e3 * ($peak - $final)}] \
+        core_dip_mv [expr {1e3 * $dip_offset}] \
+        core_tau_us [expr {1e6 * $tau}] \
+        core_overshoot_mv [expr {1e3 * $overshoot}] \
+        core_overshoot_tau_us [expr {1e6 * $slow_tau}]]
+}
+
+# Return the buffer's time constant, boost, slew and sink rate from its steps.
+proc model_bench::buffer_fit {record} {
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set vin [measure::column $record vin]
+    set release [release_of buffer $record]
+    set t_up [measure::first_crossing $times $vin $release 0.6 rise]
+    set t_down [measure::first_crossing $times $vin $t_up 1.1 fall]
+
+    # Step up
+    lassign [measure::window $times $vref $t_up $t_down] up_times up_values
+    set bottom [measure::value_at $times $vref $t_up]
+    set top [measure::window_mean $times $vref [expr {$t_down - 1e-6}] $t_down]
+    set tau [measure::approach_tau $up_times $up_values $t_up $top 0.02 0.002]
+    set slew [measure::crossing_slope $up_times $up_values $t_up \
+        [expr {$bottom + 0.25 * ($top - $bottom)}] [expr {$bottom + 0.6 * ($top - $bottom)}]]
+    puts "buffer: steps up from [format %.4f $bottom] V to [format %.4f $top] V"
+
+    # Fit the boost where it starts
+    # The boost sets in softly and saturates well below the slew limit. A fit from 10 to 45 % of
+    # the slew rate puts its threshold where it begins, within a few millivolts, and that onset
+    # decides the last tens of millivolts of a wake-up.
+    lassign [measure::boost_fit $up_times $up_values $t_up $top $tau [expr {0.1 * $slew}] [expr {0.45 * $slew}]] threshold boost_tau
+
+    # Step down
+    set floor [final_of $record vref 0.001]
+    set sink [expr {-[measure::crossing_slope $times $vref $t_down \
+        [expr {$top - 0.2 * ($top - $floor)}] [expr {$top - 0.7 * ($top - $floor)}]]}]
+    puts "buffer: steps down to [format %.4f $floor] V"
+
+    return [dict create \
+        buffer_tau_us [expr {1e6 * $tau}] \
+        buffer_boost_lag_mv [expr {1e3 * $threshold}] \
+        buffer_boost_tau_us [expr {1e6 * $boost_tau}] \
+        buffer_slew_v_per_us [expr {1e-6 * $slew}] \
+        buffer_sink_v_per_us [expr {1e-6 * $sink}]]
+}
+
+# Return the transistors' wake time in seconds.
+proc model_bench::macro_wake {record} {
+    variable band
+    set times [measure::column $record time]
+    set release [release_of macro $record]
+    require_live [final_of $record drop1] [final_of $record drop2]
+    set final [final_of $record vref 0.001]
+    if {$final < 1.0 || $final > 1.4} {
+        error "macro: VREF ends at [format %.4g $final] V"
+    }
+    puts "macro: VREF ends at [format %.4f $final] V"
+    return [measure::settle_time $times [measure::column $record vref] $release $final $band]
+}
+
+# Model
+
+# Write the Icarus bench that releases PD at 2 us and records VREF every 10 ns.
+proc model_bench::model_bench_text {values avdd dvdd temperature} {
+    variable parameters
+    variable release
+    variable stop
+    set overrides {}
+    foreach name $parameters {
+        if {![dict exists $values $name]} {
+            error "model: no value for $name"
+        }
+        set value [dict get $values $name]
+        if {![measure::finite $value]} {
+            error "model: $name is not a finite number: '$value'"
+        }
+        lappend overrides "        .$name\([format %.9g $value]\)"
+    }
+    set release_ns [expr {1e9 * $release}]
+    set stop_ns [expr {1e9 * $stop}]
+    return "// lampwake model wake-up
+`timescale 1ns/1ps
+
+module lampwake_model_run;
+
+    real avdd = [format %.6g $avdd];
+    real dvdd = [format %.6g $dvdd];
+    real temperature = [format %.6g $temperature];
+    real vref;
+    logic pd = 1'b1;
+    logic \[5:0\] trim = 6'd32;
+    integer record;
+
+    lampwake_model #(
+[join $overrides ,\n]
+    ) model (
+        .avdd(avdd), .dvdd(dvdd), .pd(pd), .trim(trim), .temperature(temperature), .vref(vref)
+    );
+
+    // Release PD and record VREF between the model's steps
+    initial begin
+        record = \$fopen(\"model_run.dat\", \"w\");
+        \$fdisplay(record, \"time vref\");
+        #[format %.6g $release_ns] pd = 1'b0;
+        #[format %.6g [expr {$stop_ns - $release_ns}]] \$fclose(record);
+        \$finish;
+    end
+
+    initial begin
+        #5;
+        forever begin
+            \$fdisplay(record, \"%.6e %.9e\", \$realtime * 1e-9, vref);
+            #10;
+        end
+    end
+
+endmodule
+"
+}
+
+# Run the model in Icarus in the current folder and return its wake time in seconds.
+proc model_bench::run_model {values avdd dvdd temperature} {
+    variable root
+    variable release
+    variable band
+    write_file model_run.sv [model_bench_text $values $avdd $dvdd $temperature]
+    file delete -force model_run.vvp model_run.dat
+    puts "running the model in Icarus"
+    if {[catch {exec iverilog -g2012 -o model_run.vvp model_run.sv [file join $root model lampwake.sv] 2>@1} message]} {
+        error "iverilog failed: $message"
+    }
+    if {[catch {exec vvp -n model_run.vvp > model_run.log 2>@1} message]} {
+        error "vvp failed: $message"
+    }
+    set record [measure::read_table model_run.dat]
+    set final [final_of $record vref 0.001]
+    return [measure::settle_time [measure::column $record time] [measure::column $record vref] $release $final $band]
+}
+
+proc model_bench::figure {name value} {
+    puts "$name = [format %.6g $value]"
+}
+
+proc model_bench::main {} {
+    global env
+    variable root
+    variable parameters
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD SIGNOFF_TEMP} {
+        if {![info exists env($name)]} {
+            puts stderr "model: $name is not set"
+            exit 1
+        }
+    }
+    set vdd $env(SIGNOFF_VDD)
+    set dvdd $env(SIGNOFF_DVDD)
+    set temperature $env(SIGNOFF_TEMP)
+
+    # Let ngspice load the kit's compact models from the run folder
+    file copy -force [file join $root bench spiceinit] [file join $env(SIGNOFF_DIR) .spiceinit]
+    cd $env(SIGNOFF_DIR)
+
+    if {[catch {
+
+        # Fit the blocks
+        static_deck $dvdd
+        set values [static_fit [simulate model_static]]
+        template model_core
+        set values [dict merge $values [core_fit [simulate model_core]]]
+        template model_buffer
+        set values [dict merge $values [buffer_fit [simulate model_buffer]]]
+
+        # Keep the parameters beside the run
+        set lines {}
+        foreach name $parameters {
+            lappend lines "$name = [format %.6g [dict get $values $name]]"
+        }
+        write_file model_parameters.txt "[join $lines \n]\n"
+
+        # Wake the model and the transistors
+        set model [run_model $values $vdd $dvdd $temperature]
+        template model_wake 1
+        set transistor [macro_wake [simulate model_wake]]
+
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+
+    foreach name $parameters {
+        figure $name [dict get $values $name]
+    }
+    figure wake_model_us [expr {1e6 * $model}]
+    figure wake_transistor_us [expr {1e6 * $transistor}]
+    figure wake_error_pct [expr {100.0 * abs($model - $transistor) / $transistor}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    model_bench::main
+}

@@ -1,0 +1,111 @@
+// Sequencer reset test
+`timescale 1ns/1ps
+
+module reset_tb;
+
+    localparam real HALF_PERIOD = 500.0;
+
+    logic       clock;
+    logic       reset_n;
+    logic       request;
+    logic [9:0] ready_cycles;
+    logic [5:0] trim_code;
+    logic       pd;
+    logic       ready;
+    logic [5:0] trim;
+
+    logic [7:0] unknown_bits = 8'b0;
+    int         samples = 0;
+    logic       clock_running = 1'b0;
+
+    lampwake_seq sequencer (
+        .clock        (clock),
+        .reset_n      (reset_n),
+        .request      (request),
+        .ready_cycles (ready_cycles),
+        .trim_code    (trim_code),
+        .pd           (pd),
+        .ready        (ready),
+        .trim         (trim)
+    );
+
+    // Mark each output bit that is ever unknown
+    task automatic sample(input string moment);
+        logic [7:0] outputs;
+        string      name;
+        outputs = {pd, ready, trim};
+        samples++;
+        for (int bit_index = 0; bit_index < 8; bit_index++) begin
+            if ((outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) && !unknown_bits[bit_index]) begin
+                unknown_bits[bit_index] = 1'b1;
+                if (bit_index == 7) begin
+                    name = "pd";
+                end else if (bit_index == 6) begin
+                    name = "ready";
+                end else begin
+                    name = $sformatf("trim[%0d]", bit_index);
+                end
+                $display("unknown output bit %s at %0d ns, %s", name, $time, moment);
+            end
+        end
+    endtask
+
+    // Clock once started
+    always begin
+        wait (clock_running);
+        clock = 1'b0;
+        #HALF_PERIOD clock = 1'b1;
+        #HALF_PERIOD;
+    end
+
+    initial begin
+        $display("reset_tb: every input unknown");
+        #2000;
+
+        // Assert reset with the clock and every other input unknown
+        $display("reset_tb: reset asserted, clock stopped");
+        reset_n = 1'b0;
+        #100 sample("reset asserted, clock unknown");
+
+        // Clock the design in reset with the other inputs unknown
+        $display("reset_tb: clock started in reset");
+        clock_running = 1'b1;
+        repeat (4) begin
+            @(negedge clock) sample("in reset, inputs unknown");
+        end
+
+        // Define the inputs and release reset between edges
+        request      = 1'b0;
+        ready_cycles = 10'd3;
+        trim_code    = 6'd21;
+        @(negedge clock);
+        #200 reset_n = 1'b1;
+        $display("reset_tb: reset released");
+        repeat (6) begin
+            @(negedge clock) sample("after reset, asleep");
+        end
+
+        // Wake up once and go back to sleep
+        $display("reset_tb: one wake-up");
+        request = 1'b1;
+        repeat (8) begin
+            @(negedge clock) sample("waking");
+        end
+        request = 1'b0;
+        repeat (4) begin
+            @(negedge clock) sample("back asleep");
+        end
+
+        // Assert reset again while awake
+        $display("reset_tb: reset while awake");
+        request = 1'b1;
+        repeat (8) @(negedge clock);
+        #100 reset_n = 1'b0;
+        #100 sample("reset asserted while awake");
+        @(negedge clock) sample("in reset again");
+
+        $display("reset_tb summary: samples %0d unknown_outputs %0d", samples, $countones(unknown_bits));
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,441 @@
+# Datasheet plots
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench measure.tcl]
+
+set usage "usage: tclsh doc/plots.tcl ?--run FOLDER? ?--sweeps FOLDER? ?--only NAME,...? ?--out FOLDER?"
+set plots {temperature wake code psrr stab noise}
+set corners {tt ss_cold ff_hot}
+set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728" 5p "#2ca02c" 20p "#1f77b4" 50p "#d62728"}
+
+# Read the options
+set options [dict create --run "" --sweeps "" --only [join $plots ,] --out [file join $root doc plots]]
+if {[llength $argv] % 2 != 0} {
+    puts stderr $usage
+    exit 2
+}
+foreach {name value} $argv {
+    if {![dict exists $options $name]} {
+        puts stderr "plots: unknown option $name\n$usage"
+        exit 2
+    }
+    dict set options $name $value
+}
+set run [dict get $options --run]
+set sweeps [dict get $options --sweeps]
+set out [dict get $options --out]
+set chosen [split [dict get $options --only] ,]
+foreach name $chosen {
+    if {$name ni $plots} {
+        puts stderr "plots: unknown plot '$name', expected one of [join $plots {, }]"
+        exit 2
+    }
+}
+
+# Records
+
+# Return the folder of one run of a bench, failing when it is missing.
+proc record_folder {base bench run_name} {
+    if {$base eq ""} {
+        error "no run folder given for the $bench records"
+    }
+    set folder [file join $base spec $bench $run_name]
+    if {![file isdirectory $folder]} {
+        error "missing record folder $folder"
+    }
+    return $folder
+}
+
+proc record {folder name} {
+    return [measure::read_table [file join $folder $name]]
+}
+
+# Return the last number printed as "name = number" in a log, failing when there is none.
+proc printed {folder log name} {
+    set path [file join $folder $log]
+    if {![file exists $path]} {
+        error "missing log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set matches [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)" $text]
+    if {$matches eq ""} {
+        error "no $name in $path"
+    }
+    set value [lindex $matches end]
+    measure::require_numbers $name [list $value]
+    return $value
+}
+
+# Return how the core was simulated in a run, from the cell netlist that signoff wrote for it.
+proc core_view {folder} {
+    set path [file join $folder cells.spice]
+    if {![file exists $path]} {
+        error "missing cell netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^\* lw_core, extracted} $text]} {
+        return "extracted core"
+    }
+    if {[regexp -line {^\* lw_core$} $text]} {
+        return "schematic"
+    }
+    error "cannot tell from $path whether lw_core is extracted or schematic"
+}
+
+# Return the one view of a set of runs, failing when they differ.
+proc common_view {folders} {
+    set views {}
+    foreach folder $folders {
+        lappend views [core_view $folder]
+    }
+    set views [lsort -unique $views]
+    if {[llength $views] != 1} {
+        error "the runs mix views: [join $views {, }]"
+    }
+    return [lindex $views 0]
+}
+
+# Drawing
+
+# Return a gnuplot data block from columns of equal length.
+proc datablock {name args} {
+    set count [llength [lindex $args 0]]
+    foreach column $args {
+        if {[llength $column] != $count} {
+            error "data block $name: columns of unequal length"
+        }
+    }
+    set lines [list "\$$name << EOD"]
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        foreach column $args {
+            lappend row [lindex $column $i]
+        }
+        lappend lines [join $row " "]
+    }
+    lappend lines EOD
+    return [join $lines \n]
+}
+
+# Run gnuplot on one picture, and keep the picture only when gnuplot succeeds.
+proc draw {name title blocks body} {
+    global out
+    file mkdir $out
+    set path [file join $out $name.png]
+    set part $path.part
+    file delete -force $part
+    set program [join $blocks \n]
+    append program "
+set terminal pngcairo size 640,400 font 'Sans,9' noenhanced
+set output '$part'
+set title '$title'
+set grid
+$body
+unset output
+"
+    if {[catch {exec gnuplot << $program} message]} {
+        file delete -force $part
+        error "gnuplot failed: $message"
+    }
+    if {![file exists $part] || [file size $part] == 0} {
+        error "gnuplot wrote no picture"
+    }
+    file rename -force $part $path
+    puts "wrote $path"
+}
+
+proc style {key} {
+    return "linecolor rgb '[dict get $::colours $key]'"
+}
+
+# Unwrap a phase in degrees from real and imaginary parts, as the phase margin does.
+proc unwrapped_phase {real imaginary} {
+    set phases {}
+    set previous 0.0
+    set offset 0.0
+    foreach re $real im $imaginary {
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1) + $offset}]
+        while {$phase - $previous > 180.0} {
+            set phase [expr {$phase - 360.0}]
+            set offset [expr {$offset - 360.0}]
+        }
+        while {$phase - $previous < -180.0} {
+            set phase [expr {$phase + 360.0}]
+            set offset [expr {$offset + 360.0}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    return $phases
+}
+
+# VREF after trim against temperature
+
+proc plot_temperature {} {
+    global run corners
+    set blocks {}
+    set curves {}
+    set folders {}
+    foreach corner $corners {
+        set folder [record_folder $run trim ${corner}_temp_27_vdd_3.3]
+        lappend folders $folder
+        set table [record $folder temperature.dat]
+        set code [printed $folder command.log trim_code]
+        set tc [printed $folder command.log tc_ppm]
+
+        # Sort the points, since the 27 C check point comes last
+        set points {}
+        foreach temperature [measure::column $table temperature] value [measure::column $table vref] {
+            lappend points [list $temperature $value]
+        }
+        set points [lsort -real -index 0 $points]
+        set temperatures {}
+        set values {}
+        foreach point $points {
+            lappend temperatures [lindex $point 0]
+            lappend values [lindex $point 1]
+        }
+        if {[lindex $temperatures 0] > -20 || [lindex $temperatures end] < 85} {
+            error "$corner covers [lindex $temperatures 0] to [lindex $temperatures end] C, not -20 to 85 C"
+        }
+        puts "temperature: $corner at code $code, VREF [format %.5f [measure::peak $values]] V at most, span [format %.3f [expr {1e3 * [measure::span $values]}]] mV, [format %.1f $tc] ppm/C"
+
+        lappend blocks [datablock $corner $temperatures $values]
+        lappend curves "\$$corner using 1:2 with linespoints pointtype 7 pointsize 0.5 [style $corner] title '$corner, code $code, [format %.1f $tc] ppm/C'"
+    }
+    set view [common_view $folders]
+    draw temperature "VREF after trim against temperature at 3.3 V ($view, $run)" $blocks "
+set key bottom center
+set xlabel 'Temperature (C)'
+set ylabel 'VREF (V)'
+set format y '%.4f'
+set xrange \[-20:85\]
+plot [join $curves {, }]
+"
+}
+
+# Wake-up against load
+
+proc plot_wake {} {
+    global sweeps
+    set blocks {}
+    set curves {}
+    set folders {}
+    set releases {}
+    foreach load {5p 20p 50p} {
+        set folder [record_folder $sweeps sweep_wake tt_cload_$load]
+        lappend folders $folder
+        set table [record $folder sweep_wake.dat]
+        set times [measure::column $table time]
+        set pd [measure::column $table pd]
+
+        # Find the release
+        set release [lindex [measure::crossings $times $pd [expr {0.5 * [measure::peak $pd]}] fall] 0]
+        if {$release eq ""} {
+            error "PD is never released in $folder"
+        }
+        lappend releases $release
+
+        # Name the settling time, or say that there is none
+        set capacitance "[string range $load 0 end-1] pF"
+        if {[catch {printed $folder run.log settle_us} settle]} {
+            puts "wake: $capacitance has no settling time ($settle)"
+            set label "$capacitance, not settled"
+        } else {
+            puts "wake: $capacitance settles within 2 mV [format %.2f $settle] us after the release"
+            set label "$capacitance, within 2 mV after [format %.2f $settle] us"
+        }
+
+        set microseconds {}
+        foreach t $times {
+            lappend microseconds [expr {1e6 * $t}]
+        }
+        set name load_$load
+        lappend blocks [datablock $name $microseconds [measure::column $table vref]]
+        lappend curves "\$$name using 1:2 with lines linewidth 1.5 [style $load] title '$label'"
+    }
+    set view [common_view $folders]
+    set release [expr {1e6 * [lindex $releases 0]}]
+    draw wake "Wake-up of VREF at tt, 27 C, 3.3 V ($view, $sweeps)" $blocks "
+set key bottom right
+set xlabel 'Time (us)'
+set ylabel 'VREF (V)'
+set xrange \[0:14\]
+set yrange \[0:1.4\]
+set arrow from $release, graph 0 to $release, graph 1 nohead dashtype 2
+set label 'PD released' at $release, graph 0.92 offset 0.5, 0
+plot [join $curves {, }]
+"
+}
+
+# VREF against trim code
+
+proc plot_code {} {
+    global sweeps
+    set folder [record_folder $sweeps sweep_code tt]
+    set table [record $folder sweep_code.dat]
+    set codes [measure::column $table code]
+    set values [measure::column $table vref]
+    if {[llength $codes] != 64 || [lindex $codes 0] != 0 || [lindex $codes end] != 63} {
+        error "$folder holds [llength $codes] codes, not 0 to 63"
+    }
+    puts "code: VREF [format %.5f [lindex $values 0]] V at code 0, [format %.5f [lindex $values end]] V at code 63"
+    set view [core_view $folder]
+    draw code "VREF against trim code at tt, 27 C, 3.3 V ($view, $sweeps)" [list [datablock codes $codes $values]] "
+set key top left
+set xlabel 'Trim code'
+set ylabel 'VREF (V)'
+set format y '%.3f'
+set xrange \[0:63\]
+set xtics 8
+plot \$codes using 1:2 with linespoints pointtype 7 pointsize 0.5 [style tt] title 'VREF', 1.2 with lines dashtype 2 linecolor rgb 'black' title '1.200 V'
+"
+}
+
+# Supply rejection
+
+proc plot_psrr {} {
+    global run corners
+    set blocks {}
+    set curves {}
+    set folders {}
+    foreach corner $corners {
+        set folder [record_folder $run psrr $corner]
+        lappend folders $folder
+        set table [record $folder psrr.dat]
+        set frequencies [measure::column $table frequency]
+        set gains [measure::column $table gain]
+        set worst [measure::rejection_db $frequencies $gains 10e3]
+        puts "psrr: $corner rejects at least [format %.1f $worst] dB up to 10 kHz"
+
+        # Turn the supply-to-VREF gain into rejection
+        set rejections {}
+        foreach gain $gains {
+            if {$gain <= 0} {
+                error "gain $gain is not positive in $folder"
+            }
+            lappend rejections [expr {-20.0 * log10($gain)}]
+        }
+        lappend blocks [datablock $corner $frequencies $rejections]
+        lappend curves "\$$corner using 1:2 with lines linewidth 1.5 [style $corner] title '$corner, [format %.1f $worst] dB to 10 kHz'"
+    }
+    lappend blocks [datablock limit {0.1 10e3} {40 40}]
+    set view [common_view $folders]
+    draw psrr "Supply rejection of VREF, 20 pF ($view, $run)" $blocks "
+set key top right
+set logscale x
+set format x '%.0s%c'
+set xlabel 'Frequency (Hz)'
+set ylabel 'Rejection (dB)'
+plot [join $curves {, }], \$limit using 1:2 with lines dashtype 2 linewidth 1.5 linecolor rgb 'black' title 'specification, 40 dB'
+"
+}
+
+# Loop gains
+
+proc plot_stab {} {
+    global run
+    set folder [record_folder $run stab tt_cload_20p]
+    set blocks {}
+    set magnitude_curves {}
+    set phase_curves {}
+    foreach loop {core buffer} name {"error-amplifier loop" "buffer"} colour {tt ff_hot} {
+        set voltage [record $folder stab_${loop}_voltage.dat]
+        set current [record $folder stab_${loop}_current.dat]
+        set frequencies [measure::column $voltage frequency]
+        if {$frequencies ne [measure::column $current frequency]} {
+            error "the two $loop runs have different frequencies"
+        }
+
+        # Combine the two probe runs as the stability bench does
+        set real {}
+        set imaginary {}
+        foreach dr [measure::column $voltage drive_re] di [measure::column $voltage drive_im] \
+                fr [measure::column $voltage feedback_re] fi [measure::column $voltage feedback_im] \
+                cr [measure::column $current current_re] ci [measure::column $current current_im] {
+            lassign [measure::tian_loop_gain [list $dr $di] [list $fr $fi] [list $cr $ci]] re im
+            lappend real $re
+            lappend imaginary $im
+        }
+        set margin [measure::phase_margin $frequencies $real $imaginary]
+
+        # Check the margin against the bench's own figure
+        set printed_margin [printed $folder post.log pm_${loop}_deg]
+        if {abs($margin - $printed_margin) > 0.01} {
+            error "$loop phase margin [format %.2f $margin] deg differs from the bench's [format %.2f $printed_margin] deg"
+        }
+        puts "stab: $name has [format %.1f $margin] deg phase margin, as the bench printed"
+
+        set decibels {}
+        foreach re $real im $imaginary {
+            lappend decibels [expr {20.0 * log10(hypot($re, $im))}]
+        }
+        lappend blocks [datablock $loop $frequencies $decibels [unwrapped_phase $real $imaginary]]
+        lappend magnitude_curves "\$$loop using 1:2 with lines linewidth 1.5 [style $colour] title '$name, [format %.1f $margin] deg margin'"
+        lappend phase_curves "\$$loop using 1:3 with lines linewidth 1.5 [style $colour] notitle"
+    }
+    set view [core_view $folder]
+    draw stab "Loop gains at tt, 20 pF ($view, $run)" $blocks "
+unset title
+set multiplot layout 2,1 title 'Loop gains at tt, 20 pF ($view, $run)'
+set logscale x
+set format x '%.0s%c'
+set xrange \[1:1e9\]
+set lmargin 10
+set key top right
+set ylabel 'Gain (dB)'
+set format x ''
+plot [join $magnitude_curves {, }], 0 with lines dashtype 2 linecolor rgb 'black' notitle
+set xlabel 'Frequency (Hz)'
+set format x '%.0s%c'
+set ylabel 'Phase (deg)'
+set yrange \[-270:45\]
+set ytics 45
+plot [join $phase_curves {, }], -180 with lines dashtype 2 linecolor rgb 'black' notitle
+unset multiplot
+"
+}
+
+# Output noise density
+
+proc plot_noise {} {
+    global run
+    set folder [record_folder $run noise tt]
+    set table [record $folder noise_spectrum.dat]
+    set frequencies [measure::column $table frequency]
+    set densities {}
+    foreach density [measure::column $table onoise_spectrum] {
+        lappend densities [expr {1e6 * $density}]
+    }
+    set total [lindex [measure::column [record $folder noise.dat] onoise_total] 0]
+    measure::require_numbers "noise total" [list $total]
+    puts "noise: [format %.1f [lindex $densities 0]] uV/sqrt(Hz) at [format %g [lindex $frequencies 0]] Hz, [format %.1f [lindex $densities end]] uV/sqrt(Hz) at [format %g [lindex $frequencies end]] Hz, [format %.1f [expr {1e6 * $total}]] uVrms from 0.1 to 10 Hz"
+    set view [core_view $folder]
+    draw noise "Output noise density at tt, from .noise ($view, $run)" [list [datablock spectrum $frequencies $densities]] "
+set key top right
+set logscale xy
+set format x '%g'
+set xlabel 'Frequency (Hz)'
+set ylabel 'Noise density (uV/sqrt(Hz))'
+plot \$spectrum using 1:2 with lines linewidth 1.5 [style tt] title 'VREF, [format %.1f [expr {1e6 * $total}]] uVrms from 0.1 to 10 Hz'
+"
+}
+
+# Draw the chosen plots
+set failures 0
+foreach name $chosen {
+    puts "plotting $name"
+    if {[catch {plot_$name} message]} {
+        puts stderr "no $name plot: $message"
+        incr failures
+    }
+}
+if {$failures > 0} {
+    puts stderr "$failures of [llength $chosen] plots failed"
+    exit 1
+}
+puts "[llength $chosen] plots written to $out"

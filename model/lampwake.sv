@@ -1,0 +1,136 @@
+// lampwake real-number model
+`timescale 1ns/1ps
+
+module lampwake_model #(
+    // Static VREF at code 32, 27 C and 3.3 V
+    parameter real vref_27_v = 1.2007,
+    parameter real tempco_ppm_per_c = 0.0,
+    parameter real curvature_ppm_per_c2 = -0.3,
+    parameter real slope_mv_per_code = 2.23,
+    parameter real line_mv_per_v = 0.5,
+
+    // Supplies that the macro needs
+    parameter real avdd_minimum_v = 2.7,
+    parameter real dvdd_minimum_v = 0.5,
+
+    // Start-up kick of vref_core after PD release, then its loop
+    parameter real core_delay_us = 0.68,
+    parameter real core_slew_v_per_us = 0.91,
+    parameter real core_peak_mv = -8.0,
+    parameter real core_dip_mv = -73.0,
+    parameter real core_tau_us = 0.2,
+    parameter real core_overshoot_mv = 0.0,
+    parameter real core_overshoot_tau_us = 0.2,
+
+    // Buffer from vref_core to VREF, with its wake boost
+    parameter real buffer_tau_us = 0.42,
+    parameter real buffer_boost_lag_mv = 21.0,
+    parameter real buffer_boost_tau_us = 0.05,
+    parameter real buffer_slew_v_per_us = 2.3,
+    parameter real buffer_sink_v_per_us = 0.06,
+
+    // Time step of the model
+    parameter real step_ns = 10.0
+) (
+    input  real        avdd,
+    input  real        dvdd,
+    input  logic       pd,
+    input  logic [5:0] trim,
+    input  real        temperature,
+    output real        vref
+);
+
+    localparam real reference_temperature_c = 27.0;
+    localparam real reference_avdd_v = 3.3;
+    localparam integer mid_code = 32;
+    localparam real step_us = step_ns * 1e-3;
+
+    real core;
+    real overshoot;
+    real output_level;
+    real awake_us;
+    real target;
+    real lag;
+    real rate;
+    logic awake;
+    logic kicking;
+    logic warned;
+
+    function automatic real clamp(input real value, input real low, input real high);
+        if (value < low)
+            return low;
+        if (value > high)
+            return high;
+        return value;
+    endfunction
+
+    // Static VREF from temperature, code and supply
+    function automatic real static_vref(input real celsius, input integer code, input real supply);
+        real offset;
+        offset = celsius - reference_temperature_c;
+        return vref_27_v * (1.0 + 1e-6 * (tempco_ppm_per_c * offset + curvature_ppm_per_c2 * offset * offset))
+            + 1e-3 * slope_mv_per_code * (code - mid_code)
+            + 1e-3 * line_mv_per_v * (supply - reference_avdd_v);
+    endfunction
+
+    // Read PD as high while DVDD or AVDD is missing
+    // An unknown PD or TRIM holds VREF at 0 V, so that a bench which expects 1.2 V sees the fault.
+    always_comb
+        awake = avdd >= avdd_minimum_v && dvdd >= dvdd_minimum_v && pd === 1'b0 && !$isunknown(trim);
+
+    initial begin
+        core = 0.0;
+        overshoot = 0.0;
+        output_level = 0.0;
+        awake_us = 0.0;
+        kicking = 1'b1;
+        warned = 1'b0;
+    end
+
+    always begin
+        #(step_ns);
+
+        // Warn once about unknown controls
+        if (!warned && avdd >= avdd_minimum_v && dvdd >= dvdd_minimum_v && pd === 1'b0 && $isunknown(trim)) begin
+            $display("lampwake_model: TRIM is unknown while PD is low at %0t, VREF held at 0 V", $time);
+            warned = 1'b1;
+        end
+
+        if (!awake) begin
+            core = 0.0;
+            overshoot = 0.0;
+            output_level = 0.0;
+            awake_us = 0.0;
+            kicking = 1'b1;
+        end else begin
+            awake_us = awake_us + step_us;
+            target = static_vref(temperature, trim, avdd);
+
+            // Kick vref_core up at a fixed slew until it peaks
+            // The loop then takes over from the dip that follows the peak, first aiming above its
+            // target by an overshoot that fades slowly.
+            if (kicking && awake_us > core_delay_us) begin
+                core = core + step_us * core_slew_v_per_us;
+                if (core >= target + 1e-3 * core_peak_mv) begin
+                    kicking = 1'b0;
+                    core = target + 1e-3 * core_dip_mv;
+                    overshoot = 1e-3 * core_overshoot_mv;
+                end
+            end else if (!kicking) begin
+                overshoot = overshoot - step_us * overshoot / core_overshoot_tau_us;
+                core = core + step_us * (target + overshoot - core) / core_tau_us;
+            end
+
+            // Follow vref_core through the buffer
+            // The boost adds its own term once the lag passes its threshold, so VREF tracks a rising
+            // vref_core within tens of millivolts instead of lag / tau.
+            lag = core - output_level;
+            rate = lag / buffer_tau_us;
+            if (lag > 1e-3 * buffer_boost_lag_mv)
+                rate = rate + (lag - 1e-3 * buffer_boost_lag_mv) / buffer_boost_tau_us;
+            output_level = output_level + step_us * clamp(rate, -buffer_sink_v_per_us, buffer_slew_v_per_us);
+        end
+        vref = output_level;
+    end
+
+endmodule
