@@ -2,32 +2,35 @@
 `timescale 1ns/1ps
 
 module lampwake_model #(
+    // Defaults are the model bench's figures at tt on the extracted core. Override them with
+    // the figures of another corner from that bench's run folder.
+
     // Static VREF at code 32, 27 C and 3.3 V
     parameter real vref_27_v = 1.2007,
-    parameter real tempco_ppm_per_c = 0.0,
-    parameter real curvature_ppm_per_c2 = -0.3,
-    parameter real slope_mv_per_code = 2.23,
-    parameter real line_mv_per_v = 0.5,
+    parameter real tempco_ppm_per_c = 5.05,
+    parameter real curvature_ppm_per_c2 = -0.317,
+    parameter real slope_mv_per_code = 2.231,
+    parameter real line_mv_per_v = -0.048,
 
     // Supplies that the macro needs
     parameter real avdd_minimum_v = 2.7,
     parameter real dvdd_minimum_v = 0.5,
 
     // Start-up kick of vref_core after PD release, then its loop
-    parameter real core_delay_us = 0.68,
-    parameter real core_slew_v_per_us = 0.91,
-    parameter real core_peak_mv = -8.0,
-    parameter real core_dip_mv = -73.0,
-    parameter real core_tau_us = 0.2,
+    parameter real core_delay_us = 0.677,
+    parameter real core_slew_v_per_us = 0.912,
+    parameter real core_peak_mv = -7.5,
+    parameter real core_dip_mv = -102.5,
+    parameter real core_tau_us = 0.201,
     parameter real core_overshoot_mv = 0.0,
-    parameter real core_overshoot_tau_us = 0.2,
+    parameter real core_overshoot_tau_us = 0.201,
 
     // Buffer from vref_core to VREF, with its wake boost
-    parameter real buffer_tau_us = 0.42,
-    parameter real buffer_boost_lag_mv = 21.0,
-    parameter real buffer_boost_tau_us = 0.05,
-    parameter real buffer_slew_v_per_us = 2.3,
-    parameter real buffer_sink_v_per_us = 0.06,
+    parameter real buffer_tau_us = 0.427,
+    parameter real buffer_boost_lag_mv = 28.3,
+    parameter real buffer_boost_tau_us = 0.0334,
+    parameter real buffer_slew_v_per_us = 2.34,
+    parameter real buffer_sink_v_per_us = 0.0605,
 
     // Time step of the model
     parameter real step_ns = 10.0
