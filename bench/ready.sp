@@ -2,7 +2,7 @@
 
 .include circuit/lampwake.sp
 * Use the wake bench's options
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14 klu
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}

@@ -4,7 +4,8 @@
 * Tighten abstol and chgtol for the nanoamp currents of the cell and of power-down, and shunt
 * every node with 1e14 ohm so that the power-down operating point converges at ss, -20 C.
 * The shunts add at most a few tens of picoamps. KLU solves the deck a sixth faster than the
-* default solver, with the same figures at the typical corner.
+* default solver, with the same figures at the typical corner. The wake bench keeps the default
+* solver, because KLU met a singular matrix in the copy of a planted fault.
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14 klu
 .csparam half_dvdd = {dvdd/2}
 

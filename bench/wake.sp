@@ -3,9 +3,8 @@
 .include circuit/lampwake.sp
 * Tighten abstol and chgtol for the nanoamp currents of the cell and of power-down, and shunt
 * every node with 1e14 ohm so that the power-down operating point converges at ss, -20 C.
-* The shunts add at most a few tens of picoamps. KLU solves the deck a sixth faster than the
-* default solver, with the same figures at the typical corner.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14 klu
+* The shunts add at most a few tens of picoamps.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}

@@ -119,3 +119,19 @@ These DRC and LVS errors were met while drawing lw_core, each with its fix:
 ## Fault patch out of date
 
 After reasons were added beside the devices of lw_bias, the planted fault cut_startup no longer applied, because its context lines had changed, and the sign-off run on a fresh clone stopped with an error in its faults check. Both fault patches were made again from the current circuits, and both now apply without fuzz.
+
+## Clock edges counted twice in the co-simulation
+
+The first READY deck bridged the clock into Icarus through an adc_bridge with two thresholds, at 0.3 and 0.7 of DVDD. While the clock passed between them its digital state was unknown, and the sequencer took the step from unknown to high as a second rising edge, so READY rose before its count had passed (extracted core, scratch runs of the ready deck at tt). The bridges of the clock, reset and request now have one threshold at half of DVDD.
+
+## Power-down pulse at the start of the co-simulation
+
+The d_cosim outputs read low until Icarus has processed its first event, so PD was low at the operating point and in the first instant of the run, and the macro started awake. The ready deck now sets PD high as an initial condition, and the READY measurement ignores PD crossings in the first 0.1 us.
+
+## Boost step in the first microsecond of a wake-up
+
+The false boost of the schematic (see "Early boost in the buffer") is still there on the extracted core. About 0.45 us after PD falls, vcn passes its threshold and releases the lag detector while vref_core is only near 0.1 V, and the boost lifts VREF to 0.25, 0.38 or 0.60 V into 50, 20 or 5 pF for about 0.6 us, before vref_core catches up (extracted core, `make sweeps` at tt). It neither lengthens the wake-up nor raises the overshoot, so it is kept and documented in the datasheet. The model does not reproduce it, and its wake-up times still agree with the transistors' within 4 % at every corner.
+
+## KLU in the wake deck
+
+The wake and ready decks were first given the KLU solver, which ran them about a sixth faster with the same figures on the working circuit. In the CI run on a clean clone of commit b7e8967, the fault copy of float_output_gate then failed every operating-point method at ss_cold, 85 C, on a singular matrix, so its overshoot row gave no value and the fault was not caught. With the default solver the same copy solved and read 284.8 mV of overshoot (scratch run of `signoff sim signoff/lampwake.toml wake --corner ss_cold --at temp=85` on a patched copy). The wake and ready decks use the default solver again. The trim bench and the sweeps outside CI keep KLU.
