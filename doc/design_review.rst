@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, and the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26. Results come from the CI run of ``.ci/run`` on a clean clone of commit 0588d08, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, and the work that added the model, the sequencer and the datasheet added cases 27 to 31. Results come from the CI run of ``.ci/run`` on a clean clone of commit cfdd786, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan of lampwake was reviewed by reading it against the specification before
      - minor
      - Signed slope, a magnitude window of 0.1 to 3 times nominal, and an error for a final reading more than 1.5 codes off.
      - trim tests in ``make unit``
-     - 147 passed, 0 failed
+     - met, 230 unit tests passed and 0 failed
    * - 10
      - A DC or AC deck can converge on the dead cell and report perfect line regulation.
      - serious
@@ -88,9 +88,9 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 13
      - The sequencer latches TRIM only while the macro sleeps, so a trim procedure that writes the second code while the macro stays awake reads the first code twice and fails every part.
      - serious
-     - Not built yet. The rule for each trim reading (drop the request, write the code, request again, wait for READY, read) is written into the pending entry of lampwake_seq.
-     - the logic bench, once built
-     - open, listed in the pending list
+     - Every trim reading drops the request, writes the code, requests again, waits for READY and then reads (trim::read_in_sequence). The trim bench reads the macro through a stand-in of the sequencer that latches the code only while asleep, and the logic bench trims the model through lampwake_seq itself. A unit test gives the procedure a macro that ignores a code written while awake, and a careless reader that skips the request drop fails it.
+     - logic_bench, the trim rows, and the trim tests in ``make unit``
+     - met, 0 failed checks in logic_bench, which trims the model to its nearest code through lampwake_seq, and the trim rows as in case 2
    * - 14
      - Every wake-up overshot, VREF peaking at 1.30 to 1.45 V. The start-up kick outlived the point where the cell came alive, and while it lasts it holds vref_core about 100 mV high.
      - serious
@@ -150,7 +150,7 @@ The plan of lampwake was reviewed by reading it against the specification before
      - serious
      - layout/extracted.tcl writes the simulation netlist from Magic's extraction with selft=0 on every unit and without the capacitors under 0.1 fF (74 fF of 5,814 fF), and refuses a unit without selft=0. Its tests cover a known case, a unit without selft=0, and garbled or missing input.
      - make unit, and every bench of both configurations
-     - met, every bench ran on the project netlist, and the CI run took 20 min 55 s
+     - met, every bench ran on the project netlist, and the CI run took 21 min 46 s
    * - 24
      - DC decks landed on false operating points after ngspice fell back to a transient solution. The line sweep started at VREF 1.77 V at ff_hot, and a trim mismatch sample read 96 ppm/C.
      - serious
@@ -169,3 +169,33 @@ The plan of lampwake was reviewed by reading it against the specification before
      - Every block's benches were run at six crossing points outside CI (`make crossings`). No block stopped working and no figure missed its limit, so no project row was added.
      - the crossings table in the design notes
      - met at every crossing, schematic, `make crossings` on the circuits of commit a691110
+   * - 27
+     - The model's wake-up, built as a start-up delay plus the core's settling plus the buffer's slew, over-predicts the macro by more than half once the wake-up is near 3 us, because the buffer follows vref_core while it is still rising.
+     - serious
+     - The model steps vref_core's rise (delay, kick slew, dip and loop time constant) and VREF as the buffer's slew-limited first-order response to it in its own 10 ns loop. The model bench measures each of these from block simulations at the same corner.
+     - model_wake at every corner
+     - met, 0.95 % at tt, 2.19 % at ss_cold and 3.62 % at ff_hot
+   * - 28
+     - READY rises after a counted delay, while the transistors' wake-up moves with corner and temperature, and model_wake never runs at 85 C or -20 C.
+     - serious
+     - The ready deck co-simulates lampwake_seq in Icarus with the whole macro in ngspice, PD driven through 1 kohm, at every corner and both temperature ends. The datasheet recommends a 1 MHz clock and a READY count of 8.
+     - project row ready_margin
+     - met, 2.50 us at worst (ss_cold, -20 C), READY 8 us after PD falls against a wake-up of 5.50 us
+   * - 29
+     - A circuit slip that only slows the wake-up, such as a halved buffer tail, would fail no row, because the wake-up stays under 10 us and the model, measured from the same circuit, follows it.
+     - minor
+     - The planted circuit fault trim_segment_half draws segment 5 of the trim with half its units, in the schematic and in the drawn core, which moves VREF at code 32 by about 36 mV and shows in the model's vref_27_v.
+     - the faults check, trim_segment_half held to function_tt
+     - met, the fault reads 1.16496 V at tt against 1.188 to 1.212 V
+   * - 30
+     - The co-simulation bridge read the clock as unknown between two thresholds and counted an extra edge, and d_cosim held PD low before its first event.
+     - serious
+     - One threshold at half of DVDD on every input bridge, and PD held high as an initial condition.
+     - project row ready_margin
+     - met, READY 8 us after PD falls in every run of the ready deck
+   * - 31
+     - About 0.45 us after PD falls, the buffer's boost lifts VREF to 0.25 to 0.60 V for about 0.6 us while vref_core is near 0.1 V.
+     - minor
+     - None. It neither lengthens the wake-up nor overshoots the final value, and READY masks it. The datasheet states it.
+     - wake_time, overshoot, ready_margin
+     - open, kept and documented

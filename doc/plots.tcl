@@ -3,34 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 
-set usage "usage: tclsh doc/plots.tcl ?--run FOLDER? ?--sweeps FOLDER? ?--only NAME,...? ?--out FOLDER?"
 set plots {temperature wake code psrr stab noise}
 set corners {tt ss_cold ff_hot}
 set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728" 5p "#2ca02c" 20p "#1f77b4" 50p "#d62728"}
-
-# Read the options
-set options [dict create --run "" --sweeps "" --only [join $plots ,] --out [file join $root doc plots]]
-if {[llength $argv] % 2 != 0} {
-    puts stderr $usage
-    exit 2
-}
-foreach {name value} $argv {
-    if {![dict exists $options $name]} {
-        puts stderr "plots: unknown option $name\n$usage"
-        exit 2
-    }
-    dict set options $name $value
-}
-set run [dict get $options --run]
-set sweeps [dict get $options --sweeps]
-set out [dict get $options --out]
-set chosen [split [dict get $options --only] ,]
-foreach name $chosen {
-    if {$name ni $plots} {
-        puts stderr "plots: unknown plot '$name', expected one of [join $plots {, }]"
-        exit 2
-    }
-}
 
 # Records
 
@@ -425,17 +400,47 @@ plot \$spectrum using 1:2 with lines linewidth 1.5 [style tt] title 'VREF, [form
 "
 }
 
-# Draw the chosen plots
-set failures 0
-foreach name $chosen {
-    puts "plotting $name"
-    if {[catch {plot_$name} message]} {
-        puts stderr "no $name plot: $message"
-        incr failures
+# Read the options and draw the chosen plots
+proc main {argv} {
+    global root plots run sweeps out
+    set usage "usage: tclsh doc/plots.tcl ?--run FOLDER? ?--sweeps FOLDER? ?--only NAME,...? ?--out FOLDER?"
+    set options [dict create --run "" --sweeps "" --only [join $plots ,] --out [file join $root doc plots]]
+    if {[llength $argv] % 2 != 0} {
+        puts stderr $usage
+        exit 2
+    }
+    foreach {name value} $argv {
+        if {![dict exists $options $name]} {
+            puts stderr "plots: unknown option $name\n$usage"
+            exit 2
+        }
+        dict set options $name $value
+    }
+    set run [dict get $options --run]
+    set sweeps [dict get $options --sweeps]
+    set out [dict get $options --out]
+    set chosen [split [dict get $options --only] ,]
+    foreach name $chosen {
+        if {$name ni $plots} {
+            puts stderr "plots: unknown plot '$name', expected one of [join $plots {, }]"
+            exit 2
+        }
+    }
+
+    set failures 0
+    foreach name $chosen {
+        puts "plotting $name"
+        if {[catch {plot_$name} message]} {
+            puts stderr "no $name plot: $message"
+            incr failures
+        }
+    }
+    if {$failures > 0} {
+        puts stderr "$failures of [llength $chosen] plots failed"
+        exit 1
     }
 }
-if {$failures > 0} {
-    puts stderr "$failures of [llength $chosen] plots failed"
-    exit 1
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    main $argv
 }
-puts "[llength $chosen] plots written to $out"

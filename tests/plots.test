@@ -1,0 +1,115 @@
+# Datasheet plot tests
+
+source [file join $root doc plots.tcl]
+
+proc plots_phases {degrees} {
+    set real {}
+    set imaginary {}
+    foreach angle $degrees {
+        set radians [expr {$angle * acos(-1) / 180.0}]
+        lappend real [expr {cos($radians)}]
+        lappend imaginary [expr {sin($radians)}]
+    }
+    return [list $real $imaginary]
+}
+
+proc plots_close {values expected} {
+    foreach value $values want $expected {
+        if {abs($value - $want) > 1e-9} {
+            return 0
+        }
+    }
+    return [expr {[llength $values] == [llength $expected]}]
+}
+
+# Phase unwrapping
+test plots-phase-falling {a phase falling past -180 deg keeps falling} -body {
+    lassign [plots_phases {-10 -100 -170 -200 -260}] real imaginary
+    plots_close [unwrapped_phase $real $imaginary] {-10 -100 -170 -200 -260}
+} -result 1
+
+test plots-phase-rising {a phase rising past 180 deg keeps rising} -body {
+    lassign [plots_phases {10 100 170 200 260}] real imaginary
+    plots_close [unwrapped_phase $real $imaginary] {10 100 170 200 260}
+} -result 1
+
+test plots-phase-within {a phase within one turn is left alone} -body {
+    lassign [plots_phases {-45 -90 -135}] real imaginary
+    plots_close [unwrapped_phase $real $imaginary] {-45 -90 -135}
+} -result 1
+
+# Printed figures
+test plots-printed-last {the last printed value of a name is taken} -body {
+    set folder [file dirname [makeFile "tc_ppm = 9.4\ntrim_code = 29\ntc_ppm = 8.6\n" printed.log]]
+    printed $folder printed.log tc_ppm
+} -result 8.6
+
+test plots-printed-other {another name on the same log is not taken} -body {
+    set folder [file dirname [makeFile "tc_ppm_mismatch = 20.2\ntc_ppm = 9.0\n" other.log]]
+    printed $folder other.log tc_ppm
+} -result 9.0
+
+test plots-printed-missing-name {a name that is not printed fails} -body {
+    set folder [file dirname [makeFile "trim_code = 32\n" noname.log]]
+    printed $folder noname.log tc_ppm
+} -returnCodes error -match glob -result {no tc_ppm in *}
+
+test plots-printed-garbled {a garbled value fails} -body {
+    set folder [file dirname [makeFile "tc_ppm = nine\n" garbled.log]]
+    printed $folder garbled.log tc_ppm
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test plots-printed-missing-log {a missing log fails} -body {
+    printed [file join [temporaryDirectory] nowhere] command.log tc_ppm
+} -returnCodes error -match glob -result {missing log *}
+
+# Views of the core
+test plots-view-extracted {an extracted core is named as such} -body {
+    set folder [makeDirectory extracted_view]
+    makeFile "* lw_core, extracted\n.subckt lw_core a b\n.ends\n" cells.spice $folder
+    core_view $folder
+} -result {extracted core}
+
+test plots-view-schematic {a schematic core is named as such} -body {
+    set folder [makeDirectory schematic_view]
+    makeFile "* lw_core\n.subckt lw_core a b\n.ends\n" cells.spice $folder
+    core_view $folder
+} -result schematic
+
+test plots-view-unknown {a netlist without the core fails} -body {
+    set folder [makeDirectory unknown_view]
+    makeFile "* lw_buf\n.subckt lw_buf a b\n.ends\n" cells.spice $folder
+    core_view $folder
+} -returnCodes error -match glob -result {cannot tell *}
+
+test plots-view-missing {a run without a netlist fails} -body {
+    core_view [makeDirectory empty_view]
+} -returnCodes error -match glob -result {missing cell netlist *}
+
+test plots-view-mixed {runs that mix views fail in either order} -body {
+    set first [catch {common_view [list [file join [temporaryDirectory] extracted_view] [file join [temporaryDirectory] schematic_view]]} one]
+    set second [catch {common_view [list [file join [temporaryDirectory] schematic_view] [file join [temporaryDirectory] extracted_view]]} two]
+    list $first $second [string match {the runs mix views*} $one] [string match {the runs mix views*} $two]
+} -result {1 1 1 1}
+
+test plots-view-common {runs of one view give that view} -body {
+    set folder [file join [temporaryDirectory] extracted_view]
+    common_view [list $folder $folder]
+} -result {extracted core}
+
+# Records and data blocks
+test plots-folder-none {a plot without a run folder fails} -body {
+    record_folder "" trim tt_temp_27_vdd_3.3
+} -returnCodes error -match glob -result {no run folder given *}
+
+test plots-folder-missing {a missing bench folder fails} -body {
+    record_folder [temporaryDirectory] trim tt_temp_27_vdd_3.3
+} -returnCodes error -match glob -result {missing record folder *}
+
+test plots-block {a data block lists its rows in order} -body {
+    datablock curve {1 2 3} {0.5 0.25 0.125}
+} -result "\$curve << EOD\n1 0.5\n2 0.25\n3 0.125\nEOD"
+
+test plots-block-unequal {columns of unequal length fail} -body {
+    datablock curve {1 2 3} {0.5 0.25}
+} -returnCodes error -match glob -result {*unequal length}

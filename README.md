@@ -1,8 +1,8 @@
 # lampwake
 
-lampwake is a duty-cycled 1.200 V bandgap reference, delivered as a hard macro for IHP SG13G2. It wakes from power-down to within 2 mV of its final value in less than 10 us, so a sensor ADC can switch it off between conversion bursts. It runs from 2.7 to 3.6 V over -20 to 85 C and drives 5 to 50 pF.
+lampwake is a duty-cycled 1.200 V bandgap reference, delivered as a hard macro for IHP SG13G2. It wakes from power-down to within 2 mV of its final value in less than 10 us, so a sensor ADC can switch it off between conversion bursts. It runs from 2.7 to 3.6 V over -20 to 85 C and drives 5 to 50 pF. The [datasheet](doc/datasheet.md) gives its pins, characteristics, wake-up timing, trim procedure and model.
 
-The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier until the cell's own sense units carry about a third of their current, and it ends on that current, so the core approaches its final value from below. A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer switches on a separate output pull-up, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.3 to 5.5 us and rises at most 0.06 mV above it (extracted core, CI run of commit 0588d08).
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier until the cell's own sense units carry about a third of their current, and it ends on that current, so the core approaches its final value from below. A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer switches on a separate output pull-up, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.3 to 5.5 us and rises at most 0.06 mV above it (extracted core, CI run of commit cfdd786).
 
 The core (lw_core with its trim and error amplifier) is drawn in KLayout from the kit's PCells, and every bench simulates its extracted netlist. It measures 168.5 um by 371.9 um, 62,644 um2 (layout, the same run).
 
@@ -33,9 +33,47 @@ The core (lw_core with its trim and error amplifier) is drawn in KLayout from th
 | TRIM[5:0] | input | DVDD | static trim code, 32 at the centre, a higher code gives a higher VREF |
 | VREF | output | 1.200 V | buffered reference into 5 to 50 pF |
 
+## Wake-up sequencer
+
+lampwake_seq (rtl/lampwake_seq.sv) goes beside the macro on DVDD and drives its PD and TRIM pins. It releases PD on a request, raises READY a programmed number of clock cycles later, drops READY one edge before it asserts PD again, and takes a new trim code only while the macro sleeps. The request must be synchronous to the clock, because lampwake_seq does not synchronise it. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls, which covers the slowest wake-up of the transistors at every corner and both temperature ends. The [datasheet](doc/datasheet.md) gives the timing.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clock | input | 1 | sequencer clock, 1 MHz recommended |
+| reset_n | input | 1 | asynchronous reset, active low, released through two flip-flops |
+| request | input | 1 | high asks for the reference, low lets it sleep |
+| ready_cycles | input | 10 | clock cycles from PD release to READY, 8 recommended, 0 gives 1024 |
+| trim_code | input | 6 | trim code of the part |
+| pd | output | 1 | to the macro's PD pin |
+| ready | output | 1 | VREF is settled and the ADC may convert |
+| trim | output | 6 | to the macro's TRIM pins |
+
+| Register | Width | Reset | Function |
+|---|---|---|---|
+| reset_meta_n, reset_sync_n | 1 each | 0 | reset synchroniser |
+| state | 3 | ASLEEP | sequence state |
+| count | 10 | 0 | cycles left until READY |
+| pd | 1 | 1 | PD output |
+| ready | 1 | 0 | READY output |
+| trim | 6 | 32 | latched trim code |
+
+| State | PD | READY | Leaves for |
+|---|---|---|---|
+| ASLEEP | 1 | 0 | ARMING on a request, and follows trim_code on every edge |
+| ARMING | 1 | 0 | WAKING, releasing PD and loading the count, if the request is still high, or else ASLEEP |
+| WAKING | 0 | 0 | AWAKE with READY when the count runs out, or ASLEEP with PD if the request falls |
+| AWAKE | 0 | 1 | LEAVING, dropping READY, when the request falls |
+| LEAVING | 0 | 0 | ASLEEP, asserting PD, on the next edge whatever the request |
+
+Yosys maps the sequencer to 134 cells of the sg13g2 standard cells, 25 of them flip-flops, in 2,311 um2 (flow report of the CI run named under Results). flow/flow.tcl takes it through the kit's stock OpenROAD flow at 50 MHz with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell corners and a 5 % derate, in a 110 um by 110 um die whose size the platform's power grid sets. The flow uses the platform's one set of wire parasitics at both corners, and the sequencer's GDS is not checked by DRC or LVS in this project. An asynchronous reset asserts PD and drops READY on the same instant.
+
+## Model
+
+model/lampwake.sv is a real-number SystemVerilog model of the macro's pins. It gives VREF against temperature, AVDD, trim code and PD, and its timed wake-up after PD release or an AVDD ramp. The model bench measures its parameters from block simulations at each corner and compares its wake-up with the whole macro's. The datasheet lists the parameters.
+
 ## Results
 
-The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit 0588d08 with an empty HOME, which took 20 min 55 s on 8 cores. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because three of the four blocks are schematics. The rows that are not built yet are listed in signoff/pending, and `signoff run signoff/lampwake.toml` ends SIGNOFF OPEN.
+The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit cfdd786 with an empty HOME, which took 21 min 46 s on 8 cores. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because three of the four blocks are schematics. The model, logic and flow rows judge the model, the RTL and the routed sequencer. signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on both configurations.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -63,9 +101,13 @@ The table gives the worst figure of each row over the corners tt, ss_cold and ff
 | dvdd_missing_current (project) | at most 200 nA | 2.9 nA | ff_hot, 85 C | met, extracted core |
 | npn_vce_wake (project) | at most 1.2 V | 0.80 V | ff_hot, -20 C | met, extracted core |
 | npn_vce_ramp (project) | at most 1.2 V | 0.80 V | ss_cold, 1 us ramp | met, extracted core |
-| model_wake | at most 15 % |  |  | not built |
-| logic_bench, logic_reset | 0 |  |  | not built |
-| flow_slack_slow, flow_slack_fast, flow_route | 0 |  |  | not built |
+| ready_margin (project) | at least 0 us | 2.50 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
+| model_wake | at most 15 % | 3.62 % | ff_hot | met, model against extracted core |
+| logic_bench | 0 failed checks | 0 | Icarus | met, RTL around the model |
+| logic_reset | 0 unknown output bits | 0 | Icarus | met, RTL |
+| flow_slack_slow | at least 0 ns | 0.521 ns | slow corner, 5 % derate | met, routed sequencer |
+| flow_slack_fast | at least 0 ns | 0.156 ns | fast corner, 5 % derate | met, routed sequencer |
+| flow_route | 0 markers | 0 | detailed routing | met, routed sequencer |
 
 The drawn core has its own configuration, signoff/lampwake_core.toml, which ends SIGNOFF PASS in the same run.
 
@@ -78,7 +120,17 @@ The drawn core has its own configuration, signoff/lampwake_core.toml, which ends
 | metal_spacing, wide-metal space violations | 0 | 0 | layout |
 | lw_core.area_um2 | | 62,644 um2 | layout |
 
-Three planted faults are caught in that run. cut_startup fails wake_time (18.7 us at ff_hot, -20 C), float_output_gate fails overshoot (1.53 V at tt, -20 C, extracted core), and trim_ties_missing, the layout fault, fails lu_b with 5 regions.
+Five planted faults are caught in that run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cut_startup | the start-up switch of lw_bias wired to its own source node instead of the start pin | wake_time, 18.7 us at ff_hot, -20 C |
+| float_output_gate | the power-down pull-up of the amplifier's output gate left out, in the schematic and the drawn core | overshoot, 0.28 to 1.53 V at every corner and temperature end |
+| trim_segment_half | segment 5 of the trim drawn with half its units, in the schematic and the drawn core | function_tt, 1.16496 V at tt |
+| trim_ties_missing | the substrate ties of the trim row left out of the drawn core | lu_b, 5 regions |
+| ready_early | READY raised one clock cycle early in lampwake_seq | logic_bench, 2 failed checks |
+
+The first three are circuit faults, trim_ties_missing is the layout fault, and ready_early is the logic fault. trim_segment_half also moves the model's vref_27_v, which the model bench measures from the same circuit.
 
 ## Running it
 
@@ -89,7 +141,7 @@ You set up and run the main job on a fresh machine with these two commands:
 make sim
 ```
 
-`.ci/run` installs the packages that the project uses, draws and extracts the core, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, and prints the open items. `make sim` wakes the whole macro at the typical corner and prints its figures. You can also run these targets on their own:
+`.ci/run` installs the packages that the project uses, draws and extracts the core, compiles the sequencer for the co-simulation, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, draws the temperature, supply rejection, loop gain and noise plots from that run into build/plots, and prints the open items. `make sim` wakes the whole macro at the typical corner and prints its figures. You can also run these targets on their own:
 
 | Target | What it does |
 |---|---|
@@ -99,17 +151,25 @@ make sim
 | `make unit` | runs the unit tests |
 | `make crossings` | runs every block's benches at the corner crossings, outside CI |
 | `make v0` | repeats the zero-TC sweep of the cell |
+| `make cosim` | compiles lampwake_seq with its co-simulation wrapper for the ready deck |
+| `make logic` | runs the sequencer's logic bench and reset test in Icarus into build/logic |
+| `make flow` | takes the sequencer through the OpenROAD flow into build/flow |
+| `make sweeps` | sweeps the wake-up load and the trim code at tt into build/sweeps, outside CI |
+| `make plots` | draws the datasheet plots into doc/plots from build/signoff/lampwake and build/sweeps |
 
-The project needs the `signoff` command, the project's sign-off tool, as well as ngspice 45, KLayout with its Python module, Magic, Netgen and the ihp-sg13g2 kit under `$PDK_ROOT`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Every part of the specification that is not met or not built yet is listed in signoff/pending with its reason.
+The project needs the `signoff` command, the project's sign-off tool, as well as ngspice 45, KLayout with its Python module, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), gnuplot and the ihp-sg13g2 kit under `$PDK_ROOT`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Every part of the specification that is not met or not built yet is listed in signoff/pending with its reason.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top level lampwake.sp |
-| bench/ | the ngspice decks, the trim bench, and the Tcl measurements that turn their records into figures |
+| bench/ | the ngspice decks, the trim, model and logic benches, the sequencer's testbenches, and the Tcl measurements that turn their records into figures |
 | trim/ | the production trim procedure |
 | layout/ | the drawing script of the core, the project's measurement of LU.b and the wide-metal spacing rules, the writer of the core's simulation netlist, and the picture script |
+| model/ | the real-number SystemVerilog model of the macro |
+| rtl/ | the wake-up sequencer lampwake_seq |
+| flow/ | the OpenROAD flow script of the sequencer, its configuration, constraints and report readers |
 | tests/ | the unit tests (`make unit`), their inputs in tests/cases/, and the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table, the design notes, the record of design failures and the picture of the core |
+| doc/ | the datasheet with its plots and plot script, the design review table, the design notes, the record of design failures and the picture of the core |

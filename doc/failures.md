@@ -130,7 +130,7 @@ The d_cosim outputs read low until Icarus has processed its first event, so PD w
 
 ## Boost step in the first microsecond of a wake-up
 
-The false boost of the schematic (see "Early boost in the buffer") is still there on the extracted core. About 0.45 us after PD falls, vcn passes its threshold and releases the lag detector while vref_core is only near 0.1 V, and the boost lifts VREF to 0.25, 0.38 or 0.60 V into 50, 20 or 5 pF for about 0.6 us, before vref_core catches up (extracted core, `make sweeps` at tt). It neither lengthens the wake-up nor raises the overshoot, so it is kept and documented in the datasheet. The model does not reproduce it, and its wake-up times still agree with the transistors' within 4 % at every corner.
+The false boost of the schematic (see "Early boost in the buffer") is still there on the extracted core. About 0.45 us after PD falls, vcn passes its threshold and releases the lag detector while vref_core is only near 0.1 V, and the boost lifts VREF to 0.25, 0.38 or 0.60 V into 50, 20 or 5 pF for about 0.6 us, before vref_core catches up (extracted core, `make sweeps` at tt). It neither lengthens the wake-up nor raises the overshoot, so it is kept and documented in the datasheet. The model does not reproduce it, and its wake-up times still agree with the transistors' within 4 % at every corner (model bench, CI run of commit cfdd786).
 
 ## KLU in the wake deck
 

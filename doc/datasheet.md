@@ -1,0 +1,191 @@
+# lampwake datasheet
+
+## Design
+
+lampwake is a 1.200 V bandgap reference for IHP SG13G2, delivered as a hard macro with a buffered output. You switch it off between conversion bursts of a sensor ADC. After you release PD, VREF comes within 2 mV of its final value in less than 10 us into 20 pF, and in power-down the macro draws a few nanoamps from AVDD.
+
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage Miller error amplifier drives an rppd divider whose tap is the base node, so its output, vref_core, sits at 1.200 V. A folded-cascode follower buffers vref_core into the load. A lag detector in the buffer adds a separate output pull-up while VREF lags vref_core, which lets the buffer slew into the load without raising its quiescent current. A 6-bit trim switches binary rsil segments of the PTAT resistor.
+
+A small sequencer, lampwake_seq, goes beside the macro on DVDD. It releases PD on a request, raises READY a programmed number of clock cycles later, and latches the trim code only while the macro sleeps.
+
+Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean clone of commit cfdd786 (run folder build/signoff/lampwake). In that run the core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout and the other blocks (lw_ctl, lw_bias and lw_buf) from their schematics. Such figures are marked "extracted core".
+
+## Normal operation
+
+You hold PD high while AVDD comes up, and you write the trim code of the part on TRIM[5:0]. To wake the macro, you set PD low. The bias comes up and the start-up kick drives vref_core, which starts to rise 0.4 to 1.2 us after PD falls and approaches its final value from below, and VREF follows it through the buffer. Into 20 pF, VREF is within 2 mV of its final value 2.3 to 5.5 us after PD falls, depending on corner and temperature, and it rises at most 0.06 mV above that value (0.17 mV into 5 pF at tt). You can start conversions when READY from lampwake_seq rises.
+
+To put the macro to sleep, you set PD high. VREF then falls to 0 V within about 0.2 us (tt, 85 C, wake bench), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
+
+TRIM[5:0] is a static input. Change it only while PD is high, which lampwake_seq does for you.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| AVDD | supply | 2.7 to 3.6 V | analog supply |
+| AVSS | ground | 0 V | analog and substrate ground |
+| DVDD | supply | 1.08 to 1.32 V | logic supply of PD and TRIM |
+| PD | input | DVDD | high puts the macro in power-down, and it reads as high while DVDD is missing |
+| TRIM[5:0] | input | DVDD | trim code, 32 at the centre, a higher code gives a higher VREF |
+| VREF | output | 1.200 V | buffered reference into 5 to 50 pF |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| AVDD | 2.7 | 3.3 | 3.6 | V |
+| DVDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Load capacitance on VREF | 5 | 20 | 50 | pF |
+| Source resistance of PD and TRIM | | 1 | | kohm |
+
+## Electrical characteristics
+
+The typical figure is the one at tt, 27 C and 3.3 V. Minimum and maximum are taken over the corners tt, ss_cold and ff_hot and over the mismatch runs where the row has them. Every figure is from the extracted core in the run named above.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification |
+|---|---|---|---|---|---|---|
+| VREF, untrimmed | code 32, after wake-up, -20 and 85 C, and 27 C at tt | 1.1965 | 1.2007 | 1.2065 | V | 1.152 to 1.248, 1.188 to 1.212 at tt |
+| VREF, untrimmed, mismatch | code 32, ss_cold, 10 samples | 1.1973 | | 1.2101 | V | 1.152 to 1.248 |
+| VREF error after trim | 27 C, 3.3 V, corners and 10 mismatch samples | 0.11 | 0.70 | 0.80 | mV | at most 3 |
+| Trimmed code | corners and 10 mismatch samples | 28 | 32 | 35 | | |
+| Trim range left beyond the trimmed code | corners and 10 mismatch samples | 28 | 31 | 31 | codes | at least 16 |
+| Temperature coefficient after trim | box method, -20 to 85 C | 8.6 | 9.0 | 9.4 | ppm/C | at most 60 |
+| Temperature coefficient after trim, mismatch | tt, 20 samples | 8.8 | | 20.2 | ppm/C | at most 100 (stretch) |
+| Line regulation | AVDD 2.7 to 3.6 V | 0.029 | 0.045 | 0.062 | mV | at most 2 |
+| Supply rejection | worst from DC to 10 kHz | 53.0 | 54.2 | 55.1 | dB | at least 40 |
+| Wake-up time | PD release to 2 mV of final, 20 pF, -20 and 85 C | 2.27 | 3.50 to 4.02 | 5.50 | us | at most 10 |
+| Overshoot after wake-up | 20 pF, -20 and 85 C | 0.00 | 0.005 | 0.059 | mV | at most 20 |
+| VREF error after an AVDD ramp | 1 us and 1 ms ramps, 20 us after AVDD settles | | 1.4e-8 | 1.6e-7 | % | at most 1 |
+| AVDD current, awake | tt, 27 C, 3.3 V | | 21.3 | | uA | at most 40 |
+| AVDD current, power-down | ff_hot, 85 C, 3.6 V | | | 3.5 | nA | at most 200 |
+| Phase margin, error-amplifier loop | 5, 20 and 50 pF | 66.7 | 72.8 | 79.3 | deg | at least 50 |
+| Phase margin, buffer | 5, 20 and 50 pF | 82.1 | 88.5 | 89.5 | deg | at least 50 |
+| Output noise | 0.1 to 10 Hz, estimated from .noise | 35.8 | 38.4 | 42.1 | uVrms | at most 50 (stretch) |
+| Largest npn13G2 collector-emitter voltage | DC, wake-up and AVDD ramps | | | 0.80 | V | at most 1.2 |
+| PD asserted after DVDD is lost | -20 and 85 C | 1.77 | 2.06 to 2.50 | 3.05 | us | at most 10 |
+| AVDD current while DVDD is missing | -20 and 85 C | 0.10 | 0.10 to 0.65 | 2.87 | nA | at most 200 |
+
+The typical figures of the phase margins are at 20 pF.
+
+The noise figure is an estimate from the .noise analysis, because ngspice devices are silent in a transient.
+
+## Wake-up timing
+
+lampwake_seq releases PD on the second clock edge that sees request high and raises READY after the programmed number of further edges. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls. Use that clock and count, or any pair that gives at least 8 us. The request must be synchronous to the clock.
+
+When the request falls, READY falls on the next edge and PD rises one edge later, so the ADC never sees READY while the reference is off. A request that falls during the wake-up asserts PD on the next edge, without READY. A request that rises while PD is being asserted lets the power-down complete and then starts a full wake-up with a full count.
+
+The table gives the time from PD falling to VREF within 2 mV of its final value, and the margin from that point to READY, from the co-simulation of lampwake_seq in Icarus with the macro in ngspice (bench `ready`). PD is driven through 1 kohm from the sequencer's output.
+
+| Corner | Temperature | VREF within 2 mV | READY | Margin |
+|---|---|---|---|---|
+| tt | -20 C | 4.02 us | 8.0 us | 3.98 us |
+| tt | 85 C | 3.50 us | 8.0 us | 4.50 us |
+| ss_cold | -20 C | 5.50 us | 8.0 us | 2.50 us |
+| ss_cold | 85 C | 4.78 us | 8.0 us | 3.22 us |
+| ff_hot | -20 C | 2.72 us | 8.0 us | 5.28 us |
+| ff_hot | 85 C | 2.27 us | 8.0 us | 5.73 us |
+
+The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.059 mV above its final value (ff_hot, 85 C). The load sets the time of the last approach. At tt and 27 C, VREF is within 2 mV after 2.77 us into 5 pF, 3.72 us into 20 pF and 5.74 us into 50 pF, with at most 0.17 mV of overshoot (extracted core, `make sweeps`).
+
+A waveform detail to know about: about 0.5 us after PD falls, the buffer's wake boost fires while vref_core is still near 0.1 V, and VREF steps to between 0.25 V (50 pF) and 0.6 V (5 pF) for about 0.6 us before the main rise catches up. The step does not lengthen the wake-up and does not reach the final value, but do not read VREF before READY.
+
+## Trim procedure
+
+Production trim reads VREF at two codes, fits a line through the two readings, and solves for the code that gives 1.200 V at 27 C and 3.3 V. It then reads VREF at that code and steps one code if a neighbour is closer. The procedure is trim::solve in trim/trim.tcl.
+
+Take every reading through lampwake_seq, because the sequencer takes a new code only while the macro sleeps:
+
+1. Drop request and wait for ready to fall and PD to rise.
+2. Write the code to trim_code.
+3. Raise request.
+4. Wait for ready.
+5. Read VREF.
+
+trim::read_in_sequence does these steps for one reading. A code that you write while the macro is awake is ignored until its next wake-up, so a reader that skips the first step reads the previous code.
+
+One code moves VREF by 2.23 mV on average at tt, from 1.1293 V at code 0 to 1.2695 V at code 63, and every step lies between 2.15 and 2.57 mV, so the trim is monotonic (extracted core, `make sweeps`). The trimmed code lies between 28 and 35 over the corners and the 10 mismatch samples of the trim rows, which leaves at least 28 codes of range on either side. In the 20-sample run of the mismatch temperature coefficient, one sample trimmed to code 39, which still leaves 24 codes.
+
+## Layout
+
+The core (lw_core with lw_trim and lw_ea) is drawn in KLayout from the kit's PCells by layout/lw_core.py. It measures 168.5 um by 371.9 um, 62,644 um2, and passes the kit's DRC and LVS against its schematic in the same run. The npn units sit in a 3x3 common centroid with Q1 in the centre, the rsil units are interdigitated with dummies at the ends, and the amplifier's input pairs are drawn in common centroid. lw_ctl, lw_bias and lw_buf are not drawn yet, so the macro's final area is not known.
+
+![The drawn core](lw_core.png)
+
+## Model
+
+model/lampwake.sv is a real-number SystemVerilog model of the macro's pins (module lampwake_model), with the temperature as a real input. In power-down, or while AVDD is below 2.7 V or DVDD below 0.5 V, VREF is 0 V. An unknown PD or TRIM also holds VREF at 0 V, and the model prints a warning for an unknown TRIM, so that a bench which expects 1.2 V sees the fault. While the macro is awake, the static value of VREF is
+
+VREF = vref_27_v (1 + tempco (T - 27) + curvature (T - 27)^2) + slope (code - 32) + line (AVDD - 3.3).
+
+The wake-up is stepped in the model's own 10 ns time loop. After a delay, vref_core ramps at the start-up kick's slew until it peaks, jumps to the dip that follows the kick, and then approaches its static value with the loop's time constant, aiming above it by an overshoot that fades. VREF follows vref_core as the buffer's first-order response, with a boost term once the lag passes its threshold, limited to the buffer's slew and sink rates. VREF is not a sum of block times, because the buffer follows vref_core while it is still rising.
+
+The model bench (`model`) measures every parameter at each corner from simulations of the blocks, with the core extracted, and then compares the model's wake-up with the whole macro's at the same corner. The parameters and the wake-up times are these:
+
+| Parameter | Quantity | Unit | tt, 27 C | ss_cold, -20 C | ff_hot, 85 C |
+|---|---|---|---|---|---|
+| vref_27_v | VREF at code 32, 27 C and 3.3 V | V | 1.2007 | 1.2062 | 1.1980 |
+| tempco_ppm_per_c | linear temperature coefficient | ppm/C | 5.05 | 21.61 | -3.36 |
+| curvature_ppm_per_c2 | curvature | ppm/C2 | -0.317 | -0.314 | -0.320 |
+| slope_mv_per_code | trim slope | mV/code | 2.231 | 2.231 | 2.231 |
+| line_mv_per_v | line term | mV/V | -0.048 | -0.049 | -0.047 |
+| core_delay_us | delay before vref_core rises | us | 0.677 | 1.236 | 0.434 |
+| core_slew_v_per_us | vref_core slew under the kick | V/us | 0.912 | 0.615 | 1.364 |
+| core_peak_mv | kick peak from the final value | mV | -7.5 | -24.0 | 36.3 |
+| core_dip_mv | dip after the kick from the final value | mV | -102.5 | -102.2 | -78.8 |
+| core_tau_us | loop time constant | us | 0.201 | 0.297 | 0.145 |
+| core_overshoot_mv | fading overshoot of the loop target | mV | 0.0 | 0.0 | 25.6 |
+| core_overshoot_tau_us | time constant of that overshoot | us | 0.201 | 0.297 | 0.210 |
+| buffer_tau_us | buffer time constant | us | 0.427 | 0.501 | 0.377 |
+| buffer_boost_lag_mv | lag at which the boost starts | mV | 28.3 | 23.6 | 36.9 |
+| buffer_boost_tau_us | boost time constant | us | 0.0334 | 0.0402 | 0.0281 |
+| buffer_slew_v_per_us | buffer slew rate | V/us | 2.34 | 1.58 | 3.18 |
+| buffer_sink_v_per_us | buffer sink rate | V/us | 0.0605 | 0.0537 | 0.0654 |
+| wake_model_us | wake-up time of the model, 20 pF | us | 3.76 | 5.38 | 2.36 |
+| wake_transistor_us | wake-up time of the transistors, 20 pF | us | 3.72 | 5.50 | 2.28 |
+| wake_error_pct | difference as a share of the transistors' time | % | 0.95 | 2.19 | 3.62 |
+
+The defaults in model/lampwake.sv are the tt column. For another corner, override the parameters with that column.
+
+## Curves
+
+Every plot is drawn by doc/plots.tcl (`make plots`) from the records of a named run, which its title gives. The temperature, supply rejection, loop gain and noise plots come from the CI run above. The wake-up and trim code plots come from `make sweeps`, a run of bench/sweeps.toml at tt outside CI, whose figures are recorded here.
+
+### VREF against temperature after trim
+
+Each corner is trimmed at 27 C and 3.3 V and then swept from -20 to 85 C. The curves bow by 1.09 to 1.19 mV over the range, 8.6 to 9.4 ppm/C by the box method, at codes 32 (tt), 29 (ss_cold) and 33 (ff_hot) (extracted core, CI run).
+
+![VREF against temperature after trim](plots/temperature.png)
+
+### Wake-up into 5, 20 and 50 pF
+
+VREF after PD release at tt, 27 C and 3.3 V (extracted core, `make sweeps`). The step near 0.5 us after the release is the early boost described under the wake-up timing.
+
+![Wake-up of VREF](plots/wake.png)
+
+### VREF against trim code
+
+VREF at tt, 27 C and 3.3 V for every code (extracted core, `make sweeps`).
+
+![VREF against trim code](plots/code.png)
+
+### Supply rejection
+
+Rejection of AVDD ripple at VREF into 20 pF. It is 77 to 90 dB at low frequency and falls above about 1 kHz, to 53.0 dB at 10 kHz at worst (ss_cold) (extracted core, CI run).
+
+![Supply rejection against frequency](plots/psrr.png)
+
+### Loop gains
+
+The error-amplifier loop and the buffer loop at tt into 20 pF, each measured with a Tian probe in its own feedback path. The low-frequency gains are 114.8 dB and 95.9 dB, and the phase margins 72.8 and 88.5 degrees (extracted core, CI run).
+
+![Loop gains with phase](plots/stab.png)
+
+### Output noise density
+
+Output noise density of VREF at tt from the .noise analysis, 64.3 uV/sqrt(Hz) at 0.1 Hz falling to 5.0 uV/sqrt(Hz) at 10 Hz, 38.4 uVrms from 0.1 to 10 Hz (extracted core, CI run).
+
+![Output noise density](plots/noise.png)
+
+The sweeps of `make sweeps` met all of their own rows: the wake-up within 10 us and the overshoot within 20 mV at each load, both power-down states before the release, a monotonic trim whose largest step is under 6 mV, and live collector currents at every code. No sweep failed.
