@@ -56,7 +56,7 @@ The typical figure is the one at tt, 27 C and 3.3 V. Minimum and maximum are tak
 | Supply rejection | worst from DC to 10 kHz | 53.0 | 54.2 | 55.1 | dB | at least 40 |
 | Wake-up time | PD release to 2 mV of final, 20 pF, -20 and 85 C | 2.27 | 3.50 to 4.02 | 5.50 | us | at most 10 |
 | Overshoot after wake-up | 20 pF, -20 and 85 C | 0.00 | 0.005 | 0.059 | mV | at most 20 |
-| VREF error after an AVDD ramp | 1 us and 1 ms ramps, 20 us after AVDD settles | | 1.4e-8 | 1.6e-7 | % | at most 1 |
+| VREF error after an AVDD ramp | 1 us and 1 ms ramps, 20 us after AVDD settles | 4.1e-9 | 4.1e-9 to 1.4e-8 | 1.6e-7 | % | at most 1 |
 | AVDD current, awake | tt, 27 C, 3.3 V | | 21.3 | | uA | at most 40 |
 | AVDD current, power-down | ff_hot, 85 C, 3.6 V | | | 3.5 | nA | at most 200 |
 | Phase margin, error-amplifier loop | 5, 20 and 50 pF | 66.7 | 72.8 | 79.3 | deg | at least 50 |
