@@ -266,18 +266,14 @@ proc measure::tian_loop_gain {drive feedback current} {
     return [complex_divide $numerator $denominator]
 }
 
-# Return the phase margin in degrees of a loop gain given as lists of frequency, real and imaginary part.
-proc measure::phase_margin {frequencies real imaginary} {
-    require_numbers phase_margin $frequencies 2
-    require_numbers phase_margin $real 2
-    require_numbers phase_margin $imaginary 2
-    if {[llength $frequencies] != [llength $real] || [llength $real] != [llength $imaginary]} {
-        error "phase_margin: columns of unequal length"
+# Return the phase in degrees of each complex point, unwrapped so that no step exceeds 180 degrees.
+proc measure::unwrap_phase {real imaginary} {
+    require_numbers unwrap_phase $real
+    require_numbers unwrap_phase $imaginary
+    if {[llength $real] != [llength $imaginary]} {
+        error "unwrap_phase: columns of unequal length"
     }
-
-    # Unwrap the phase
     set phases {}
-    set magnitudes {}
     set previous 0.0
     set offset 0.0
     foreach re $real im $imaginary {
@@ -291,8 +287,44 @@ proc measure::phase_margin {frequencies real imaginary} {
             set offset [expr {$offset + 360.0}]
         }
         lappend phases $phase
-        lappend magnitudes [expr {hypot($re, $im)}]
         set previous $phase
+    }
+    return $phases
+}
+
+# Return the frequencies and the loop gain's real and imaginary parts from the records of the
+# voltage and current runs of a Tian probe.
+proc measure::tian_loop {voltage current} {
+    set frequencies [column $voltage frequency]
+    if {$frequencies ne [column $current frequency]} {
+        error "tian_loop: the voltage and current runs have different frequencies"
+    }
+    set real {}
+    set imaginary {}
+    foreach dr [column $voltage drive_re] di [column $voltage drive_im] \
+            fr [column $voltage feedback_re] fi [column $voltage feedback_im] \
+            cr [column $current current_re] ci [column $current current_im] {
+        lassign [tian_loop_gain [list $dr $di] [list $fr $fi] [list $cr $ci]] re im
+        lappend real $re
+        lappend imaginary $im
+    }
+    return [list $frequencies $real $imaginary]
+}
+
+# Return the phase margin in degrees of a loop gain given as lists of frequency, real and imaginary part.
+proc measure::phase_margin {frequencies real imaginary} {
+    require_numbers phase_margin $frequencies 2
+    require_numbers phase_margin $real 2
+    require_numbers phase_margin $imaginary 2
+    if {[llength $frequencies] != [llength $real] || [llength $real] != [llength $imaginary]} {
+        error "phase_margin: columns of unequal length"
+    }
+
+    # Unwrap the phase
+    set phases [unwrap_phase $real $imaginary]
+    set magnitudes {}
+    foreach re $real im $imaginary {
+        lappend magnitudes [expr {hypot($re, $im)}]
     }
 
     if {[lindex $magnitudes 0] <= 1.0} {
@@ -344,15 +376,21 @@ proc measure::rejection_db {frequencies magnitudes fmax} {
 
 # Simulator log
 
-# Return 1 when ngspice had to fall back to a transient operating point, which can leave a latch
-# or a bias loop unsettled and still give numbers.
-proc measure::fell_back {path} {
+# Return the text of a simulator log, failing in the caller's name when it is missing.
+proc measure::read_log {caller path} {
     if {![file exists $path]} {
-        error "fell_back: missing log $path"
+        error "$caller: missing log $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Return 1 when ngspice had to fall back to a transient operating point, which can leave a latch
+# or a bias loop unsettled and still give numbers.
+proc measure::fell_back {path} {
+    set text [read_log fell_back $path]
     if {[string trim $text] eq ""} {
         error "fell_back: empty log $path"
     }
@@ -362,6 +400,16 @@ proc measure::fell_back {path} {
         }
     }
     return 0
+}
+
+# Fail when an ngspice log reports an error, an abort or a time step that became too small, or
+# when an operating point fell back to a transient solution.
+proc measure::require_clean_log {path} {
+    set text [read_log require_clean_log $path]
+    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small).*$} $text line]} {
+        error "ngspice reported in [file tail $path]: $line"
+    }
+    require_converged $path
 }
 
 proc measure::require_converged {path} {

@@ -246,21 +246,7 @@ proc post_psrr {} {
 # Stability
 
 proc loop_margin {loop} {
-    set voltage [table stab_${loop}_voltage.dat]
-    set current [table stab_${loop}_current.dat]
-    set frequencies [measure::column $voltage frequency]
-    if {$frequencies ne [measure::column $current frequency]} {
-        error "stab: the two $loop runs have different frequencies"
-    }
-    set real {}
-    set imaginary {}
-    foreach dr [measure::column $voltage drive_re] di [measure::column $voltage drive_im] \
-            fr [measure::column $voltage feedback_re] fi [measure::column $voltage feedback_im] \
-            cr [measure::column $current current_re] ci [measure::column $current current_im] {
-        lassign [measure::tian_loop_gain [list $dr $di] [list $fr $fi] [list $cr $ci]] re im
-        lappend real $re
-        lappend imaginary $im
-    }
+    lassign [measure::tian_loop [table stab_${loop}_voltage.dat] [table stab_${loop}_current.dat]] frequencies real imaginary
     puts "$loop loop gain at [format %.3g [lindex $frequencies 0]] Hz is [format %.1f [expr {20 * log10(hypot([lindex $real 0], [lindex $imaginary 0]))}]] dB"
     return [measure::phase_margin $frequencies $real $imaginary]
 }

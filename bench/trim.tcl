@@ -93,13 +93,7 @@ proc simulate {name} {
     if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
         error "ngspice failed on $name.sp: $message"
     }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:|aborted|Timestep too small).*$} $text line]} {
-        error "ngspice reported on $name.sp: $line"
-    }
-    measure::require_converged $log
+    measure::require_clean_log $log
     set record [measure::read_table [file join $folder $name.dat]]
     foreach drop {drop1 drop2} {
         foreach value [measure::column $record $drop] {

@@ -174,27 +174,27 @@ The plan of lampwake was reviewed by reading it against the specification before
      - serious
      - The model steps vref_core's rise (delay, kick slew, dip and loop time constant) and VREF as the buffer's slew-limited first-order response to it in its own 10 ns loop. The model bench measures each of these from block simulations at the same corner.
      - model_wake at every corner
-     - met, 0.95 % at tt, 2.19 % at ss_cold and 3.62 % at ff_hot
+     - met, 0.95 % at tt, 2.19 % at ss_cold and 3.62 % at ff_hot (model against extracted core)
    * - 28
      - READY rises after a counted delay, while the transistors' wake-up moves with corner and temperature, and model_wake never runs at 85 C or -20 C.
      - serious
      - The ready deck co-simulates lampwake_seq in Icarus with the whole macro in ngspice, PD driven through 1 kohm, at every corner and both temperature ends. The datasheet recommends a 1 MHz clock and a READY count of 8.
      - project row ready_margin
-     - met, 2.50 us at worst (ss_cold, -20 C), READY 8 us after PD falls against a wake-up of 5.50 us
+     - met, 2.50 us at worst (ss_cold, -20 C), READY 8 us after PD falls against a wake-up of 5.50 us (extracted core with lampwake_seq in Icarus)
    * - 29
      - A circuit slip that only slows the wake-up, such as a halved buffer tail, would fail no row, because the wake-up stays under 10 us and the model, measured from the same circuit, follows it.
      - minor
      - The planted circuit fault trim_segment_half draws segment 5 of the trim with half its units, in the schematic and in the drawn core, which moves VREF at code 32 by about 36 mV and shows in the model's vref_27_v.
      - the faults check, trim_segment_half held to function_tt
-     - met, the fault reads 1.16496 V at tt against 1.188 to 1.212 V
+     - met, the fault reads 1.16496 V at tt against 1.188 to 1.212 V (extracted core of the patched copy)
    * - 30
      - The co-simulation bridge read the clock as unknown between two thresholds and counted an extra edge, and d_cosim held PD low before its first event.
      - serious
      - One threshold at half of DVDD on every input bridge, and PD held high as an initial condition.
      - project row ready_margin
-     - met, READY 8 us after PD falls in every run of the ready deck
+     - met, READY 8 us after PD falls in every run of the ready deck (extracted core with lampwake_seq in Icarus)
    * - 31
-     - About 0.45 us after PD falls, the buffer's boost lifts VREF to 0.25 to 0.60 V for about 0.6 us while vref_core is near 0.1 V.
+     - About 0.45 us after PD falls, the buffer's boost lifts VREF to 0.25 to 0.60 V for about 0.6 us while vref_core is near 0.1 V (extracted core, `make sweeps` at tt into 50 and 5 pF).
      - minor
      - None. It neither lengthens the wake-up nor overshoots the final value, and READY masks it. The datasheet states it.
      - wake_time, overshoot, ready_margin

@@ -127,27 +127,6 @@ proc style {key} {
     return "linecolor rgb '[dict get $::colours $key]'"
 }
 
-# Unwrap a phase in degrees from real and imaginary parts, as the phase margin does.
-proc unwrapped_phase {real imaginary} {
-    set phases {}
-    set previous 0.0
-    set offset 0.0
-    foreach re $real im $imaginary {
-        set phase [expr {atan2($im, $re) * 180.0 / acos(-1) + $offset}]
-        while {$phase - $previous > 180.0} {
-            set phase [expr {$phase - 360.0}]
-            set offset [expr {$offset - 360.0}]
-        }
-        while {$phase - $previous < -180.0} {
-            set phase [expr {$phase + 360.0}]
-            set offset [expr {$offset + 360.0}]
-        }
-        lappend phases $phase
-        set previous $phase
-    }
-    return $phases
-}
-
 # VREF after trim against temperature
 
 proc plot_temperature {} {
@@ -319,23 +298,8 @@ proc plot_stab {} {
     set magnitude_curves {}
     set phase_curves {}
     foreach loop {core buffer} name {"error-amplifier loop" "buffer"} colour {tt ff_hot} {
-        set voltage [record $folder stab_${loop}_voltage.dat]
-        set current [record $folder stab_${loop}_current.dat]
-        set frequencies [measure::column $voltage frequency]
-        if {$frequencies ne [measure::column $current frequency]} {
-            error "the two $loop runs have different frequencies"
-        }
-
         # Combine the two probe runs as the stability bench does
-        set real {}
-        set imaginary {}
-        foreach dr [measure::column $voltage drive_re] di [measure::column $voltage drive_im] \
-                fr [measure::column $voltage feedback_re] fi [measure::column $voltage feedback_im] \
-                cr [measure::column $current current_re] ci [measure::column $current current_im] {
-            lassign [measure::tian_loop_gain [list $dr $di] [list $fr $fi] [list $cr $ci]] re im
-            lappend real $re
-            lappend imaginary $im
-        }
+        lassign [measure::tian_loop [record $folder stab_${loop}_voltage.dat] [record $folder stab_${loop}_current.dat]] frequencies real imaginary
         set margin [measure::phase_margin $frequencies $real $imaginary]
 
         # Check the margin against the bench's own figure
@@ -349,7 +313,7 @@ proc plot_stab {} {
         foreach re $real im $imaginary {
             lappend decibels [expr {20.0 * log10(hypot($re, $im))}]
         }
-        lappend blocks [datablock $loop $frequencies $decibels [unwrapped_phase $real $imaginary]]
+        lappend blocks [datablock $loop $frequencies $decibels [measure::unwrap_phase $real $imaginary]]
         lappend magnitude_curves "\$$loop using 1:2 with lines linewidth 1.5 [style $colour] title '$name, [format %.1f $margin] deg margin'"
         lappend phase_curves "\$$loop using 1:3 with lines linewidth 1.5 [style $colour] notitle"
     }

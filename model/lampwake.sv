@@ -13,6 +13,10 @@ module lampwake_model #(
     parameter real line_mv_per_v = -0.048,
 
     // Supplies that the macro needs
+    // AVDD is held to the bottom of its specified range, where the model has been measured.
+    // DVDD below 0.5 V counts as lost, as lw_ctl then reads PD as high. That threshold is a
+    // round figure below the 1.08 V minimum, not a measured one, because the dvdd_loss bench
+    // takes DVDD all the way to 0 V.
     parameter real avdd_minimum_v = 2.7,
     parameter real dvdd_minimum_v = 0.5,
 

@@ -438,3 +438,107 @@ test value_at_ramp {a ramp is interpolated} -body {
 test value_at_outside {a time beyond the record fails} -body {
     measure::value_at {0 1} {0 1} 2
 } -returnCodes error -match glob -result {*outside the record*}
+
+# Phase unwrapping and probe records
+
+proc phase_points {degrees} {
+    set real {}
+    set imaginary {}
+    foreach angle $degrees {
+        set radians [expr {$angle * acos(-1) / 180.0}]
+        lappend real [expr {cos($radians)}]
+        lappend imaginary [expr {sin($radians)}]
+    }
+    return [list $real $imaginary]
+}
+
+proc all_near {values expected tolerance} {
+    if {[llength $values] != [llength $expected]} {
+        return 0
+    }
+    foreach value $values want $expected {
+        if {![near $value $want $tolerance]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+test unwrap_falling {a phase falling past -180 deg keeps falling} -body {
+    lassign [phase_points {-10 -100 -170 -200 -260}] real imaginary
+    all_near [measure::unwrap_phase $real $imaginary] {-10 -100 -170 -200 -260} 1e-9
+} -result 1
+
+test unwrap_rising {a phase rising past 180 deg keeps rising} -body {
+    lassign [phase_points {10 100 170 200 260}] real imaginary
+    all_near [measure::unwrap_phase $real $imaginary] {10 100 170 200 260} 1e-9
+} -result 1
+
+test unwrap_within {a phase within one turn is left alone} -body {
+    lassign [phase_points {-45 -90 -135}] real imaginary
+    all_near [measure::unwrap_phase $real $imaginary] {-45 -90 -135} 1e-9
+} -result 1
+
+test unwrap_garbled {a garbled point fails} -body {
+    measure::unwrap_phase {1.0 nan} {0.0 1.0}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test unwrap_lengths {columns of unequal length fail} -body {
+    measure::unwrap_phase {1.0 0.0} {0.0}
+} -returnCodes error -match glob -result {*unequal length}
+
+proc probe_tables {frequencies gains zo zi {current_frequencies {}}} {
+    if {$current_frequencies eq ""} {
+        set current_frequencies $frequencies
+    }
+    set voltage [dict create frequency $frequencies drive_re {} drive_im {} feedback_re {} feedback_im {}]
+    set current [dict create frequency $current_frequencies current_re {} current_im {}]
+    foreach gain $gains {
+        lassign [probe_readings $gain $zo $zi] drive feedback through
+        dict lappend voltage drive_re [lindex $drive 0]
+        dict lappend voltage drive_im [lindex $drive 1]
+        dict lappend voltage feedback_re [lindex $feedback 0]
+        dict lappend voltage feedback_im [lindex $feedback 1]
+        dict lappend current current_re [lindex $through 0]
+        dict lappend current current_im [lindex $through 1]
+    }
+    return [list $voltage $current]
+}
+
+test tian_loop_records {the probe records give A zi / (zi + zo) at each frequency} -body {
+    lassign [probe_tables {10 100} {1000.0 10.0} 100.0 {1000.0 0.0}] voltage current
+    lassign [measure::tian_loop $voltage $current] frequencies real imaginary
+    list $frequencies [all_near $real [list [expr {1000.0 * 1000.0 / 1100.0}] [expr {10.0 * 1000.0 / 1100.0}]] 1e-9] [all_near $imaginary {0.0 0.0} 1e-9]
+} -result {{10 100} 1 1}
+
+test tian_loop_frequencies {runs on different frequencies fail} -body {
+    lassign [probe_tables {10 100} {1000.0 10.0} 100.0 {1000.0 0.0} {10 200}] voltage current
+    measure::tian_loop $voltage $current
+} -returnCodes error -match glob -result {*different frequencies}
+
+test tian_loop_missing {a record without the current column fails} -body {
+    lassign [probe_tables {10} {1000.0} 100.0 {1000.0 0.0}] voltage current
+    measure::tian_loop $voltage [dict remove $current current_im]
+} -returnCodes error -match glob -result {*no column 'current_im'*}
+
+# Simulator logs
+
+test clean_log_pass {a log without errors passes} -body {
+    measure::require_clean_log [makeFile "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 10\n" clean_sim.log]
+} -result {}
+
+test clean_log_error {a log with an error fails} -body {
+    measure::require_clean_log [makeFile "Note: Dynamic gmin stepping completed\nError: no such vector vref\n" error_sim.log]
+} -returnCodes error -match glob -result {ngspice reported in error_sim.log: Error: no such vector vref}
+
+test clean_log_timestep {a log whose time step became too small fails} -body {
+    measure::require_clean_log [makeFile "doAnalyses: TRAN:  Timestep too small; time = 2e-06\n" step_sim.log]
+} -returnCodes error -match glob -result {*Timestep too small*}
+
+test clean_log_fallback {a log whose operating point fell back to a transient fails} -body {
+    measure::require_clean_log [makeFile "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n" fallback_sim.log]
+} -returnCodes error -match glob -result {*transient fallback*}
+
+test clean_log_missing {a missing log fails} -body {
+    measure::require_clean_log [file join [temporaryDirectory] no_such_sim.log]
+} -returnCodes error -match glob -result {*missing log*}

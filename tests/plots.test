@@ -2,42 +2,6 @@
 
 source [file join $root doc plots.tcl]
 
-proc plots_phases {degrees} {
-    set real {}
-    set imaginary {}
-    foreach angle $degrees {
-        set radians [expr {$angle * acos(-1) / 180.0}]
-        lappend real [expr {cos($radians)}]
-        lappend imaginary [expr {sin($radians)}]
-    }
-    return [list $real $imaginary]
-}
-
-proc plots_close {values expected} {
-    foreach value $values want $expected {
-        if {abs($value - $want) > 1e-9} {
-            return 0
-        }
-    }
-    return [expr {[llength $values] == [llength $expected]}]
-}
-
-# Phase unwrapping
-test plots-phase-falling {a phase falling past -180 deg keeps falling} -body {
-    lassign [plots_phases {-10 -100 -170 -200 -260}] real imaginary
-    plots_close [unwrapped_phase $real $imaginary] {-10 -100 -170 -200 -260}
-} -result 1
-
-test plots-phase-rising {a phase rising past 180 deg keeps rising} -body {
-    lassign [plots_phases {10 100 170 200 260}] real imaginary
-    plots_close [unwrapped_phase $real $imaginary] {10 100 170 200 260}
-} -result 1
-
-test plots-phase-within {a phase within one turn is left alone} -body {
-    lassign [plots_phases {-45 -90 -135}] real imaginary
-    plots_close [unwrapped_phase $real $imaginary] {-45 -90 -135}
-} -result 1
-
 # Printed figures
 test plots-printed-last {the last printed value of a name is taken} -body {
     set folder [file dirname [makeFile "tc_ppm = 9.4\ntrim_code = 29\ntc_ppm = 8.6\n" printed.log]]

@@ -35,7 +35,7 @@ The core (lw_core with its trim and error amplifier) is drawn in KLayout from th
 
 ## Wake-up sequencer
 
-lampwake_seq (rtl/lampwake_seq.sv) goes beside the macro on DVDD and drives its PD and TRIM pins. It releases PD on a request, raises READY a programmed number of clock cycles later, drops READY one edge before it asserts PD again, and takes a new trim code only while the macro sleeps. The request must be synchronous to the clock, because lampwake_seq does not synchronise it. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls, which covers the slowest wake-up of the transistors at every corner and both temperature ends. The [datasheet](doc/datasheet.md) gives the timing.
+lampwake_seq (rtl/lampwake_seq.sv) goes beside the macro on DVDD and drives its PD and TRIM pins. It releases PD on a request, raises READY a programmed number of clock cycles later, drops READY one edge before it asserts PD again, and takes a new trim code only while the macro sleeps. The request must be synchronous to the clock, because lampwake_seq does not synchronise it. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls, which covers the slowest wake-up of the transistors at every corner and both temperature ends, 5.50 us at ss_cold, -20 C (extracted core, CI run named under Results). The [datasheet](doc/datasheet.md) gives the timing.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|

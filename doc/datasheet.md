@@ -12,9 +12,9 @@ Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean
 
 ## Normal operation
 
-You hold PD high while AVDD comes up, and you write the trim code of the part on TRIM[5:0]. To wake the macro, you set PD low. The bias comes up and the start-up kick drives vref_core, which starts to rise 0.4 to 1.2 us after PD falls and approaches its final value from below, and VREF follows it through the buffer. Into 20 pF, VREF is within 2 mV of its final value 2.3 to 5.5 us after PD falls, depending on corner and temperature, and it rises at most 0.06 mV above that value (0.17 mV into 5 pF at tt). You can start conversions when READY from lampwake_seq rises.
+You hold PD high while AVDD comes up, and you write the trim code of the part on TRIM[5:0]. To wake the macro, you set PD low. The bias comes up and the start-up kick drives vref_core, which starts to rise 0.4 to 1.2 us after PD falls (model bench, extracted core) and approaches its final value from below, and VREF follows it through the buffer. Into 20 pF, VREF is within 2 mV of its final value 2.3 to 5.5 us after PD falls, depending on corner and temperature, and it rises at most 0.06 mV above that value (extracted core, CI run). Into 5 pF at tt it rises 0.17 mV above it (extracted core, `make sweeps`). You can start conversions when READY from lampwake_seq rises.
 
-To put the macro to sleep, you set PD high. VREF then falls to 0 V within about 0.2 us (tt, 85 C, wake bench), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
+To put the macro to sleep, you set PD high. VREF then falls to 0 V within about 0.2 us (tt, 85 C, wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
 
 TRIM[5:0] is a static input. Change it only while PD is high, which lampwake_seq does for you.
 
@@ -76,7 +76,7 @@ lampwake_seq releases PD on the second clock edge that sees request high and rai
 
 When the request falls, READY falls on the next edge and PD rises one edge later, so the ADC never sees READY while the reference is off. A request that falls during the wake-up asserts PD on the next edge, without READY. A request that rises while PD is being asserted lets the power-down complete and then starts a full wake-up with a full count.
 
-The table gives the time from PD falling to VREF within 2 mV of its final value, and the margin from that point to READY, from the co-simulation of lampwake_seq in Icarus with the macro in ngspice (bench `ready`). PD is driven through 1 kohm from the sequencer's output.
+The table gives the time from PD falling to VREF within 2 mV of its final value, and the margin from that point to READY, from the co-simulation of lampwake_seq in Icarus with the macro in ngspice (bench `ready`, extracted core, CI run). PD is driven through 1 kohm from the sequencer's output.
 
 | Corner | Temperature | VREF within 2 mV | READY | Margin |
 |---|---|---|---|---|
@@ -87,9 +87,9 @@ The table gives the time from PD falling to VREF within 2 mV of its final value,
 | ff_hot | -20 C | 2.72 us | 8.0 us | 5.28 us |
 | ff_hot | 85 C | 2.27 us | 8.0 us | 5.73 us |
 
-The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.059 mV above its final value (ff_hot, 85 C). The load sets the time of the last approach. At tt and 27 C, VREF is within 2 mV after 2.77 us into 5 pF, 3.72 us into 20 pF and 5.74 us into 50 pF, with at most 0.17 mV of overshoot (extracted core, `make sweeps`).
+The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.059 mV above its final value (ff_hot, 85 C, extracted core, CI run). The load sets the time of the last approach. At tt and 27 C, VREF is within 2 mV after 2.77 us into 5 pF, 3.72 us into 20 pF and 5.74 us into 50 pF, with at most 0.17 mV of overshoot (extracted core, `make sweeps`).
 
-A waveform detail to know about: about 0.5 us after PD falls, the buffer's wake boost fires while vref_core is still near 0.1 V, and VREF steps to between 0.25 V (50 pF) and 0.6 V (5 pF) for about 0.6 us before the main rise catches up. The step does not lengthen the wake-up and does not reach the final value, but do not read VREF before READY.
+A waveform detail to know about: about 0.5 us after PD falls, the buffer's wake boost fires while vref_core is still near 0.1 V, and VREF steps to between 0.25 V (50 pF) and 0.6 V (5 pF) for about 0.6 us before the main rise catches up (tt, extracted core, `make sweeps`). At ss_cold the step into 20 pF reaches 0.42 V and lasts about 1.1 us (extracted core, a scratch run of the model bench at ss_cold). The step does not lengthen the wake-up and does not reach the final value, but do not read VREF before READY.
 
 ## Trim procedure
 
@@ -105,11 +105,11 @@ Take every reading through lampwake_seq, because the sequencer takes a new code 
 
 trim::read_in_sequence does these steps for one reading. A code that you write while the macro is awake is ignored until its next wake-up, so a reader that skips the first step reads the previous code.
 
-One code moves VREF by 2.23 mV on average at tt, from 1.1293 V at code 0 to 1.2695 V at code 63, and every step lies between 2.15 and 2.57 mV, so the trim is monotonic (extracted core, `make sweeps`). The trimmed code lies between 28 and 35 over the corners and the 10 mismatch samples of the trim rows, which leaves at least 28 codes of range on either side. In the 20-sample run of the mismatch temperature coefficient, one sample trimmed to code 39, which still leaves 24 codes.
+One code moves VREF by 2.23 mV on average at tt, from 1.1293 V at code 0 to 1.2695 V at code 63, and every step lies between 2.15 and 2.57 mV, so the trim is monotonic (extracted core, `make sweeps`). The trimmed code lies between 28 and 35 over the corners and the 10 mismatch samples of the trim rows, which leaves at least 28 codes of range on either side. In the 20-sample run of the mismatch temperature coefficient, one sample trimmed to code 39, which still leaves 24 codes (extracted core, CI run).
 
 ## Layout
 
-The core (lw_core with lw_trim and lw_ea) is drawn in KLayout from the kit's PCells by layout/lw_core.py. It measures 168.5 um by 371.9 um, 62,644 um2, and passes the kit's DRC and LVS against its schematic in the same run. The npn units sit in a 3x3 common centroid with Q1 in the centre, the rsil units are interdigitated with dummies at the ends, and the amplifier's input pairs are drawn in common centroid. lw_ctl, lw_bias and lw_buf are not drawn yet, so the macro's final area is not known.
+The core (lw_core with lw_trim and lw_ea) is drawn in KLayout from the kit's PCells by layout/lw_core.py. It measures 168.5 um by 371.9 um, 62,644 um2 (layout, CI run), and passes the kit's DRC and LVS against its schematic in the same run. The npn units sit in a 3x3 common centroid with Q1 in the centre, the rsil units are interdigitated with dummies at the ends, and the amplifier's input pairs are drawn in common centroid. lw_ctl, lw_bias and lw_buf are not drawn yet, so the macro's final area is not known.
 
 ![The drawn core](lw_core.png)
 
@@ -121,7 +121,7 @@ VREF = vref_27_v (1 + tempco (T - 27) + curvature (T - 27)^2) + slope (code - 32
 
 The wake-up is stepped in the model's own 10 ns time loop. After a delay, vref_core ramps at the start-up kick's slew until it peaks, jumps to the dip that follows the kick, and then approaches its static value with the loop's time constant, aiming above it by an overshoot that fades. VREF follows vref_core as the buffer's first-order response, with a boost term once the lag passes its threshold, limited to the buffer's slew and sink rates. VREF is not a sum of block times, because the buffer follows vref_core while it is still rising.
 
-The model bench (`model`) measures every parameter at each corner from simulations of the blocks, with the core extracted, and then compares the model's wake-up with the whole macro's at the same corner. The parameters and the wake-up times are these:
+The model bench (`model`) measures every parameter at each corner from simulations of the blocks, with the core extracted, and then compares the model's wake-up with the whole macro's at the same corner. The parameters and the wake-up times below come from the model bench of the CI run. The parameters are measured on the blocks with the core extracted, wake_model_us comes from the model, and wake_transistor_us from the whole macro with the core extracted.
 
 | Parameter | Quantity | Unit | tt, 27 C | ss_cold, -20 C | ff_hot, 85 C |
 |---|---|---|---|---|---|

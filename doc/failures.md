@@ -126,12 +126,16 @@ The first READY deck bridged the clock into Icarus through an adc_bridge with tw
 
 ## Power-down pulse at the start of the co-simulation
 
-The d_cosim outputs read low until Icarus has processed its first event, so PD was low at the operating point and in the first instant of the run, and the macro started awake. The ready deck now sets PD high as an initial condition, and the READY measurement ignores PD crossings in the first 0.1 us.
+The d_cosim outputs read low until Icarus has processed its first event, so PD was low at the operating point and in the first instant of the run, and the macro started awake. The ready deck now sets PD high as an initial condition, and the READY measurement ignores PD crossings in the first 0.1 us. The pin still dips for under a nanosecond at time zero, which pulls pd_h down to 2.2 V at worst, while VREF stays below 30 uV and the start-up kick below 3 mV, so the macro stays asleep until the sequencer releases it (extracted core, scratch runs of the ready deck at ss_cold and ff_hot).
 
 ## Boost step in the first microsecond of a wake-up
 
-The false boost of the schematic (see "Early boost in the buffer") is still there on the extracted core. About 0.45 us after PD falls, vcn passes its threshold and releases the lag detector while vref_core is only near 0.1 V, and the boost lifts VREF to 0.25, 0.38 or 0.60 V into 50, 20 or 5 pF for about 0.6 us, before vref_core catches up (extracted core, `make sweeps` at tt). It neither lengthens the wake-up nor raises the overshoot, so it is kept and documented in the datasheet. The model does not reproduce it, and its wake-up times still agree with the transistors' within 4 % at every corner (model bench, CI run of commit cfdd786).
+The false boost of the schematic (see "Early boost in the buffer") is still there on the extracted core. About 0.45 us after PD falls, vcn passes its threshold and releases the lag detector while vref_core is only near 0.1 V, and the boost lifts VREF to 0.25, 0.38 or 0.60 V into 50, 20 or 5 pF for about 0.6 us, before vref_core catches up (extracted core, `make sweeps` at tt). At ss_cold the step into 20 pF reaches 0.42 V and lasts about 1.1 us (extracted core, scratch run of the model bench at ss_cold). It neither lengthens the wake-up nor raises the overshoot, so it is kept and documented in the datasheet. The model does not reproduce it, and its wake-up times still agree with the transistors' within 4 % at every corner (model bench, CI run of commit cfdd786).
 
 ## KLU in the wake deck
 
-The wake and ready decks were first given the KLU solver, which ran them about a sixth faster with the same figures on the working circuit. In the CI run on a clean clone of commit b7e8967, the fault copy of float_output_gate then failed every operating-point method at ss_cold, 85 C, on a singular matrix, so its overshoot row gave no value and the fault was not caught. With the default solver the same copy solved and read 284.8 mV of overshoot (scratch run of `signoff sim signoff/lampwake.toml wake --corner ss_cold --at temp=85` on a patched copy). The wake and ready decks use the default solver again. The trim bench and the sweeps outside CI keep KLU.
+The wake and ready decks were first given the KLU solver, which ran them about a sixth faster with the same figures on the working circuit. In the CI run on a clean clone of commit b7e8967, the fault copy of float_output_gate then failed every operating-point method at ss_cold, 85 C, on a singular matrix, so its overshoot row gave no value and the fault was not caught. With the default solver the same copy solved and read 284.8 mV of overshoot (extracted core of the patched copy, scratch run of `signoff sim signoff/lampwake.toml wake --corner ss_cold --at temp=85` on a patched copy). The wake and ready decks use the default solver again. The trim bench and the sweeps outside CI keep KLU.
+
+## Negative spike at PD release
+
+Within 10 ns of the edge that releases PD, vref_core dips to between -54 and -67 mV and VREF to between -0.5 and -0.8 mV, and vref_core stays below -5 mV for 0.17 to 0.42 us, before the bias has come up (extracted core, scratch runs of the model bench at tt, ss_cold and ff_hot, 20 pF). The source of the charge has not been traced. The dip is far from forward-biasing any junction and ends before vref_core starts its rise, so nothing was changed.
