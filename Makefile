@@ -2,7 +2,8 @@
 
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# Give each KLayout run its own temporary folder, because the kit's PCell library writes and deletes fixed file names there and parallel runs delete each other's
+KLAYOUT = mkdir -p build/tmp/$@ && TMPDIR=$(abspath build/tmp/$@) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: sim test unit signoff layout extracted cosim logic flow sweeps plots picture v0 clean

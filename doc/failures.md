@@ -139,3 +139,7 @@ The wake and ready decks were first given the KLU solver, which ran them about a
 ## Negative spike at PD release
 
 Within 10 ns of the edge that releases PD, vref_core dips to between -54 and -67 mV and VREF to between -0.5 and -0.8 mV, and vref_core stays below -5 mV for 0.17 to 0.42 us, before the bias has come up (extracted core, scratch runs of the model bench at tt, ss_cold and ff_hot, 20 pF). The source of the charge has not been traced. The dip is far from forward-biasing any junction and ends before vref_core starts its rise, so nothing was changed.
+
+## Kit library lost in parallel layout builds
+
+The project's CI run of commit 651cdbe failed the faults check, because the build of the float_output_gate copy stopped with "no SG13_dev library". The kit's PCell library writes each preprocessed device module to a fixed name in the temporary folder, such as bondpad_code_pre.py, runs it and deletes it, so two KLayout runs that start together can delete each other's file. The fault copies of float_output_gate and trim_segment_half both run `make extracted` at once. Scratch runs here showed the cause. Six KLayout runs that only load the library, started within 0.8 s of each other on one core, lost the library once in 18 with FileNotFoundError on /tmp/bondpad_code_pre.py. Six `make layout` copies on two cores failed once in 18. The Makefile now gives each KLayout run its own temporary folder under build/tmp, and the same two scratch tests then passed 36 and 24 runs without a loss.
