@@ -23,64 +23,75 @@ proc logic::simulate {folder top sources} {
     return [split $output \n]
 }
 
-# Count the failed checks from the bench's lines.
-proc logic::read_bench {lines} {
-    set failed {}
+# Read a log's listed names and its one summary line, and return the summary's total and count.
+# Fail on a garbled line, a name listed twice, a second or missing summary, or a count that
+# disagrees with the names listed.
+proc logic::read_listing {lines bench item_glob item_pattern summary_pattern} {
+    set names {}
     set summary {}
     foreach line $lines {
-        if {[regexp {^FAILED (\S+): \S} $line -> name]} {
-            if {$name in $failed} {
-                error "logic_tb: check $name failed twice in the list"
+        if {[regexp $item_pattern $line -> name]} {
+            if {$name in $names} {
+                error "$bench: $name listed twice"
             }
-            lappend failed $name
-        } elseif {[string match FAILED* $line]} {
-            error "logic_tb: unreadable line '$line'"
-        } elseif {[regexp {^logic_tb summary: checks (\d+) failed (\d+)$} $line -> checks count]} {
+            lappend names $name
+        } elseif {[string match $item_glob $line]} {
+            error "$bench: unreadable line '$line'"
+        } elseif {[regexp $summary_pattern $line -> total count]} {
             if {$summary ne ""} {
-                error "logic_tb: second summary line"
+                error "$bench: second summary line"
             }
-            set summary [list $checks $count]
-        } elseif {[string match {logic_tb summary*} $line]} {
-            error "logic_tb: unreadable summary '$line'"
+            set summary [list $total $count]
+        } elseif {[string match "$bench summary*" $line]} {
+            error "$bench: unreadable summary '$line'"
         }
     }
     if {$summary eq ""} {
-        error "logic_tb: no summary line, the run did not complete"
+        error "$bench: no summary line, the run did not complete"
     }
-    lassign $summary checks count
-    if {$checks == 0 || $count > $checks || $count != [llength $failed]} {
-        error "logic_tb: summary of $count failed in $checks checks disagrees with [llength $failed] FAILED lines"
+    lassign $summary total count
+    if {$total == 0 || $count != [llength $names]} {
+        error "$bench: summary of $count in $total disagrees with [llength $names] listed"
+    }
+    return $summary
+}
+
+# Count the failed checks from the bench's lines.
+proc logic::read_bench {lines} {
+    lassign [read_listing $lines logic_tb FAILED* {^FAILED (\S+): \S} \
+        {^logic_tb summary: checks (\d+) failed (\d+)$}] checks count
+    if {$count > $checks} {
+        error "logic_tb: summary of $count failed disagrees with its $checks checks"
     }
     return $count
 }
 
 # Count the output bits that the reset test saw unknown.
 proc logic::read_reset {lines} {
-    set bits {}
-    set summary {}
-    foreach line $lines {
-        if {[regexp {^unknown output bit (\S+) at } $line -> bit]} {
-            if {$bit in $bits} {
-                error "reset_tb: bit $bit listed twice"
-            }
-            lappend bits $bit
-        } elseif {[regexp {^reset_tb summary: samples (\d+) unknown_outputs (\d+)$} $line -> samples count]} {
-            if {$summary ne ""} {
-                error "reset_tb: second summary line"
-            }
-            set summary [list $samples $count]
-        } elseif {[string match {reset_tb summary*} $line]} {
-            error "reset_tb: unreadable summary '$line'"
-        }
-    }
-    if {$summary eq ""} {
-        error "reset_tb: no summary line, the run did not complete"
-    }
-    lassign $summary samples count
-    if {$samples == 0 || $count != [llength $bits]} {
-        error "reset_tb: summary of $count unknown bits in $samples samples disagrees with [llength $bits] listed bits"
-    }
+    lassign [read_listing $lines reset_tb {unknown output bit*} {^unknown output bit (\S+) at } \
+        {^reset_tb summary: samples (\d+) unknown_outputs (\d+)$}] samples count
     return $count
+}
+
+# Run one testbench, echo its progress lines, print its figure and return 1 when it could not be read.
+proc logic::run_bench {folder top sources shown reader figure} {
+    if {[catch {
+        set lines [simulate $folder $top $sources]
+        foreach line $lines {
+            foreach pattern $shown {
+                if {[string match $pattern $line]} {
+                    puts $line
+                    break
+                }
+            }
+        }
+        set value [$reader $lines]
+    } message]} {
+        puts stderr "logic: $message"
+        return 1
+    }
+    puts "$figure = $value"
+    return 0
 }
 
 proc logic::main {} {
@@ -99,43 +110,16 @@ proc logic::main {} {
         }
     }
     set design [file join $root rtl lampwake_seq.sv]
-    set status 0
 
     # Run the bench around the model
     puts "logic: logic_tb with rtl/lampwake_seq.sv and model/lampwake.sv"
     set sources [list [file join $root bench logic_tb.sv] $design [file join $root model lampwake.sv]]
-    if {[catch {
-        set lines [logic::simulate $folder logic_tb $sources]
-        foreach line $lines {
-            if {[string match logic_tb:* $line] || [string match FAILED* $line]} {
-                puts $line
-            }
-        }
-        set failures [logic::read_bench $lines]
-    } message]} {
-        puts stderr "logic: $message"
-        set status 1
-    } else {
-        puts "failures = $failures"
-    }
+    set status [logic::run_bench $folder logic_tb $sources {logic_tb:* FAILED*} logic::read_bench failures]
 
     # Run the reset test
     puts "logic: reset_tb with rtl/lampwake_seq.sv"
     set sources [list [file join $root bench reset_tb.sv] $design]
-    if {[catch {
-        set lines [logic::simulate $folder reset_tb $sources]
-        foreach line $lines {
-            if {[string match unknown* $line]} {
-                puts $line
-            }
-        }
-        set unknown [logic::read_reset $lines]
-    } message]} {
-        puts stderr "logic: $message"
-        set status 1
-    } else {
-        puts "unknown_outputs = $unknown"
-    }
+    set status [expr {[logic::run_bench $folder reset_tb $sources {unknown*} logic::read_reset unknown_outputs] || $status}]
     exit $status
 }
 

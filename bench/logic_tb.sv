@@ -51,25 +51,9 @@ module logic_tb;
     real temperature = 27.0;
     real vref;
 
-    lampwake_seq sequencer (
-        .clock        (clock),
-        .reset_n      (reset_n),
-        .request      (request),
-        .ready_cycles (ready_cycles),
-        .trim_code    (trim_code),
-        .pd           (pd),
-        .ready        (ready),
-        .trim         (trim)
-    );
+    lampwake_seq sequencer (.*);
 
-    lampwake_model macro (
-        .avdd        (avdd),
-        .dvdd        (dvdd),
-        .pd          (pd),
-        .trim        (trim),
-        .temperature (temperature),
-        .vref        (vref)
-    );
+    lampwake_model macro (.*);
 
     always #HALF_PERIOD_NS clock = ~clock;
 

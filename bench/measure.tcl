@@ -762,3 +762,40 @@ proc measure::exponential_fit {times values t0 t1 final} {
     }
     return [list [expr {-1.0 / $slope}] [expr {exp($intercept)}]]
 }
+
+# Macro decks
+
+# Return the level in volts that drives one bit of a trim code.
+proc measure::trim_level {code bit dvdd} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "trim_level: code '$code' is not a trim code from 0 to 63"
+    }
+    if {![string is integer -strict $bit] || $bit < 0 || $bit > 5} {
+        error "trim_level: bit '$bit' is not a bit from 0 to 5"
+    }
+    require_numbers trim_level [list $dvdd]
+    expr {($code >> $bit) & 1 ? $dvdd : 0}
+}
+
+# Return the deck lines of the whole macro held awake at a trim code, with its supplies, PD and
+# trim driven through their source resistances, the ADC's 20 pF and the operating point's nodesets.
+proc measure::awake_macro {vdd dvdd code} {
+    require_numbers awake_macro [list $vdd $dvdd]
+    set cell xlampwake.xloops.xcore
+    set lines {}
+    lappend lines "Vsupply supply 0 $vdd"
+    lappend lines "Rsupply supply avdd 2"
+    lappend lines "Vlogic logic 0 $dvdd"
+    lappend lines "Rlogic logic dvdd 10"
+    lappend lines "Vpd pd_drive 0 0"
+    lappend lines "Rpd pd_drive pd 1k"
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend lines "Vtrim$bit trim${bit}_drive 0 [trim_level $code $bit $dvdd]"
+        lappend lines "Rtrim$bit trim${bit}_drive trim$bit 1k"
+    }
+    lappend lines "Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake"
+    lappend lines "Cload vref 0 20p"
+    lappend lines ".nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v($cell.vbase)=1.065"
+    lappend lines "+ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)=$vdd v(xlampwake.xloops.xbias.enable_b)=$vdd"
+    return $lines
+}

@@ -18,16 +18,7 @@ module reset_tb;
     int         samples = 0;
     logic       clock_running = 1'b0;
 
-    lampwake_seq sequencer (
-        .clock        (clock),
-        .reset_n      (reset_n),
-        .request      (request),
-        .ready_cycles (ready_cycles),
-        .trim_code    (trim_code),
-        .pd           (pd),
-        .ready        (ready),
-        .trim         (trim)
-    );
+    lampwake_seq sequencer (.*);
 
     // Mark each output bit that is ever unknown
     task automatic sample(input string moment);
@@ -47,6 +38,13 @@ module reset_tb;
                 end
                 $display("unknown output bit %s at %0d ns, %s", name, $time, moment);
             end
+        end
+    endtask
+
+    // Sample the outputs at each falling edge of a number of cycles
+    task automatic sample_cycles(input int count, input string moment);
+        repeat (count) begin
+            @(negedge clock) sample(moment);
         end
     endtask
 
@@ -70,9 +68,7 @@ module reset_tb;
         // Clock the design in reset with the other inputs unknown
         $display("reset_tb: clock started in reset");
         clock_running = 1'b1;
-        repeat (4) begin
-            @(negedge clock) sample("in reset, inputs unknown");
-        end
+        sample_cycles(4, "in reset, inputs unknown");
 
         // Define the inputs and release reset between edges
         request      = 1'b0;
@@ -81,20 +77,14 @@ module reset_tb;
         @(negedge clock);
         #200 reset_n = 1'b1;
         $display("reset_tb: reset released");
-        repeat (6) begin
-            @(negedge clock) sample("after reset, asleep");
-        end
+        sample_cycles(6, "after reset, asleep");
 
         // Wake up once and go back to sleep
         $display("reset_tb: one wake-up");
         request = 1'b1;
-        repeat (8) begin
-            @(negedge clock) sample("waking");
-        end
+        sample_cycles(8, "waking");
         request = 1'b0;
-        repeat (4) begin
-            @(negedge clock) sample("back asleep");
-        end
+        sample_cycles(4, "back asleep");
 
         // Assert reset again while awake
         $display("reset_tb: reset while awake");

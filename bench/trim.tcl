@@ -32,21 +32,7 @@ proc deck {name code {temperatures {}}} {
     # Solve with KLU, which took a third less time than the default solver on the typical
     # corner's temperature run and agreed with it to 10 nV.
     lappend lines ".option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 klu"
-    lappend lines "Vsupply supply 0 $vdd"
-    lappend lines "Rsupply supply avdd 2"
-    lappend lines "Vlogic logic 0 $dvdd"
-    lappend lines "Rlogic logic dvdd 10"
-    lappend lines "Vpd pd_drive 0 0"
-    lappend lines "Rpd pd_drive pd 1k"
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? $dvdd : 0}]
-        lappend lines "Vtrim$bit trim${bit}_drive 0 $level"
-        lappend lines "Rtrim$bit trim${bit}_drive trim$bit 1k"
-    }
-    lappend lines "Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake"
-    lappend lines "Cload vref 0 20p"
-    lappend lines ".nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v($cell.vbase)=1.065"
-    lappend lines "+ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)=$vdd v(xlampwake.xloops.xbias.enable_b)=$vdd"
+    lappend lines {*}[measure::awake_macro $vdd $dvdd $code]
     lappend lines ".control"
     lappend lines "set wr_vecnames"
     lappend lines "set wr_singlescale"

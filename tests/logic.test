@@ -72,7 +72,25 @@ test logic_reset_disagree {a listed unknown bit that the summary does not count 
     logic::read_reset [linsert [logic_lines logic_reset_pass.log] 0 "unknown output bit pd at 2100 ns, reset asserted"]
 } -returnCodes error -match glob -result {*disagrees*}
 
+test logic_reset_garbled {an unknown bit line without its bit name fails} -body {
+    logic::read_reset [linsert [logic_lines logic_reset_pass.log] 0 "unknown output bit"]
+} -returnCodes error -match glob -result {*unreadable line*}
+
+test logic_bench_twice {a check listed twice fails} -body {
+    set lines [logic_lines logic_bench_failed.log]
+    logic::read_bench [linsert $lines 0 [lindex [lsearch -all -inline -glob $lines FAILED*] 0]]
+} -returnCodes error -match glob -result {*listed twice*}
+
+test logic_bench_more_than_checks {a summary with more failures than checks fails} -body {
+    logic::read_bench [split [regsub -line {^logic_tb summary: checks \d+ failed 2$} [logic_case logic_bench_failed.log] \
+        "logic_tb summary: checks 1 failed 2"] \n]
+} -returnCodes error -match glob -result {*its 1 checks*}
+
 # Simulation
+
+test logic_run_bench_missing {a bench whose source is missing returns 1 and says why} -body {
+    logic::run_bench [makeDirectory logic_run] reset_tb [list [file join $::root rtl nothing.sv]] {unknown*} logic::read_reset unknown_outputs
+} -result 1 -errorOutput "logic: reset_tb: missing source [file join $::root rtl nothing.sv]\n"
 
 test logic_simulate_missing {a missing source fails} -body {
     logic::simulate [makeDirectory logic_simulation] reset_tb [list [file join $root bench reset_tb.sv] [file join $root rtl nothing.sv]]

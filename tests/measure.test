@@ -542,3 +542,33 @@ test clean_log_fallback {a log whose operating point fell back to a transient fa
 test clean_log_missing {a missing log fails} -body {
     measure::require_clean_log [file join [temporaryDirectory] no_such_sim.log]
 } -returnCodes error -match glob -result {*missing log*}
+
+# Macro decks
+
+test trim_level_bits {code 37 drives bits 5, 2 and 0 high and the others low} -body {
+    set levels {}
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        lappend levels [measure::trim_level 37 $bit 1.2]
+    }
+    set levels
+} -result {1.2 0 0 1.2 0 1.2}
+
+test trim_level_range {a code beyond 63 fails} -body {
+    measure::trim_level 64 0 1.2
+} -returnCodes error -match glob -result {*not a trim code*}
+
+test trim_level_garbled {a code that is not a number fails} -body {
+    measure::trim_level 3x 0 1.2
+} -returnCodes error -match glob -result {*not a trim code*}
+
+test awake_macro_sources {the deck drives each trim pin at its bit's level and PD low} -body {
+    set lines [measure::awake_macro 3.6 1.2 37]
+    list [lsearch -exact $lines "Vtrim5 trim5_drive 0 1.2"] [lsearch -exact $lines "Vtrim3 trim3_drive 0 0"] \
+        [lsearch -exact $lines "Vtrim2 trim2_drive 0 1.2"] [lsearch -exact $lines "Vtrim0 trim0_drive 0 1.2"] \
+        [lsearch -exact $lines "Vsupply supply 0 3.6"] [lsearch -exact $lines "Vpd pd_drive 0 0"] \
+        [string match "*detect)=3.6 *" [lindex $lines end]]
+} -match glob -result {[0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* 1}
+
+test awake_macro_supply {a supply that is not a number fails} -body {
+    measure::awake_macro {} 1.2 32
+} -returnCodes error -match glob -result {*awake_macro*}
