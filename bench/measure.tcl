@@ -799,3 +799,83 @@ proc measure::awake_macro {vdd dvdd code} {
     lappend lines "+ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)=$vdd v(xlampwake.xloops.xbias.enable_b)=$vdd"
     return $lines
 }
+
+# Load steps and sags
+
+# Return the largest fall of the signal below its running maximum between t0 and t1.
+proc measure::running_dip {times values t0 t1} {
+    require_window running_dip $times $values $t0 $t1
+    set highest {}
+    set dip 0.0
+    foreach t $times v $values {
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        if {$highest eq "" || $v > $highest} {
+            set highest $v
+        }
+        set dip [expr {max($dip, $highest - $v)}]
+    }
+    if {$highest eq ""} {
+        error "running_dip: no sample between $t0 and $t1"
+    }
+    return $dip
+}
+
+# Return the mean over the window that ends at t_end, and fail when the means of the window's two
+# halves differ by more than drift, because a level that still moves is not settled.
+proc measure::settled_level {times values t_end window drift} {
+    require_numbers settled_level [list $t_end $window $drift]
+    if {$window <= 0 || $drift <= 0} {
+        error "settled_level: window and drift must be positive, not $window and $drift"
+    }
+    set t_start [expr {$t_end - $window}]
+    set t_middle [expr {$t_end - 0.5 * $window}]
+    set early [window_mean $times $values $t_start $t_middle]
+    set late [window_mean $times $values $t_middle $t_end]
+    if {abs($late - $early) > $drift} {
+        error "settled_level: the level still moves by [format %.3g [expr {$late - $early}]] within the window that ends at [format %.6g $t_end]"
+    }
+    return [window_mean $times $values $t_start $t_end]
+}
+
+# Return the change of the settled level across a step at t_step, from the window just before the
+# step to the window that ends at t_end.
+proc measure::step_change {times values t_step t_end window drift} {
+    require_numbers step_change [list $t_step $t_end $window]
+    if {$window <= 0 || $t_end - $window < $t_step} {
+        error "step_change: a window of $window does not fit between the step at $t_step and $t_end"
+    }
+    set before [settled_level $times $values $t_step $window $drift]
+    set after [settled_level $times $values $t_end $window $drift]
+    return [expr {$after - $before}]
+}
+
+# Return the time from a step at t_step until the signal stays within band of its settled level in
+# the window that ends at t_end. Samples after t_end do not count.
+proc measure::step_settle {times values t_step t_end window drift band} {
+    require_numbers step_settle [list $t_step $t_end $window $band]
+    if {$window <= 0 || $t_end - $window < $t_step} {
+        error "step_settle: a window of $window does not fit between the step at $t_step and $t_end"
+    }
+    set final [settled_level $times $values $t_end $window $drift]
+    lassign [window $times $values [lindex $times 0] $t_end] kept_times kept_values
+    return [settle_time $kept_times $kept_values $t_step $final $band]
+}
+
+# Fail unless values cross level in direction exactly at the expected times, each within tolerance.
+proc measure::require_edges {name times values level direction expected tolerance} {
+    require_numbers require_edges [concat $level $tolerance] 2
+    if {[llength $expected] > 0} {
+        require_numbers require_edges $expected
+    }
+    set found [crossings $times $values $level $direction]
+    if {[llength $found] != [llength $expected]} {
+        error "$name: expected [llength $expected] $direction edges through $level, found [llength $found]"
+    }
+    foreach t $found want $expected {
+        if {abs($t - $want) > $tolerance} {
+            error "$name: $direction edge through $level at [format %.6g $t] s, expected at [format %.6g $want] s"
+        }
+    }
+}

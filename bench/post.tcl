@@ -130,17 +130,12 @@ proc post_wake {} {
     set end [lindex $times end]
     puts "PD released at [format %.2f [expr {1e6 * $first_release}]] us and [format %.2f [expr {1e6 * $second_release}]] us, asserted at [format %.2f [expr {1e6 * $sleep}]] us"
 
+    # Split off the first wake-up
+    set first_final [measure::window_mean $times $vref [expr {$sleep - 2e-6}] $sleep]
+    lassign [measure::window $times $vref [lindex $times 0] $sleep] first_times first_values
+
     # Judge the first wake-up
     try_figure settle_first_us {
-        set first_final [measure::window_mean $times $vref [expr {$sleep - 2e-6}] $sleep]
-        set first_times {}
-        set first_values {}
-        foreach t $times v $vref {
-            if {$t <= $sleep} {
-                lappend first_times $t
-                lappend first_values $v
-            }
-        }
         expr {1e6 * [measure::settle_time $first_times $first_values $first_release $first_final 0.002]}
     }
 
@@ -157,15 +152,94 @@ proc post_wake {} {
 
     # Take the larger overshoot of the two wake-ups
     try_figure overshoot_mv {
-        set first_final [measure::window_mean $times $vref [expr {$sleep - 2e-6}] $sleep]
         set first [measure::overshoot $times $vref $first_release $sleep $first_final]
         set second [measure::overshoot $times $vref $second_release $end $final]
         puts "VREF rises [format %.2f [expr {1e3 * $first}]] mV and [format %.2f [expr {1e3 * $second}]] mV above final"
         expr {1e3 * max($first, $second)}
     }
+
+    # Take the larger sag of the two wake-ups, from the release until VREF stays within 2 mV
+    try_figure dip_mv {
+        set first_settled [expr {$first_release + [measure::settle_time $first_times $first_values $first_release $first_final 0.002]}]
+        set second_settled [expr {$second_release + [measure::settle_time $times $vref $second_release $final 0.002]}]
+        set first [measure::running_dip $times $vref $first_release $first_settled]
+        set second [measure::running_dip $times $vref $second_release $second_settled]
+        puts "VREF falls [format %.2f [expr {1e3 * $first}]] mV and [format %.2f [expr {1e3 * $second}]] mV below its running maximum"
+        expr {1e3 * [measure::peak [list $first $second]]}
+    }
     figure vref_v $final
     figure iavdd_on_ua [expr {1e6 * [measure::window_mean $times $current [expr {$end - 2e-6}] $end]}]
     figure vce_max_v [largest_vce $record]
+}
+
+# Load on VREF
+
+# Edge times of the load deck and the window that reads each settled level
+set load_release 2e-6
+set load_edges {20e-6 30e-6 40e-6}
+set load_end 50e-6
+set load_window 2e-6
+
+# Read a level only when it moves by less than a tenth of the rows' 1 mV across its window
+set load_drift 0.1e-3
+
+proc post_load {} {
+    global load_release load_edges load_end load_window load_drift
+    set record [table load.dat]
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set load [measure::column $record load]
+    set pd [measure::column $record pd]
+    lassign $load_edges drawn released pushed
+    if {abs([lindex $times end] - $load_end) > 1e-9} {
+        error "load: the record ends at [lindex $times end] s, expected $load_end s"
+    }
+
+    # Check the release and the load edges
+    set pd_level [expr {0.5 * [measure::peak $pd]}]
+    measure::require_edges "load PD" $times $pd $pd_level fall [list $load_release] 0.1e-6
+    measure::require_edges "load PD" $times $pd $pd_level rise {} 0.1e-6
+
+    # Find each load edge at the middle of its 10 ns ramp
+    set edge_middle 5e-9
+    measure::require_edges "load current" $times $load 5e-6 rise [list [expr {$drawn + $edge_middle}]] 2e-9
+    measure::require_edges "load current" $times $load 5e-6 fall [list [expr {$released + $edge_middle}]] 2e-9
+    measure::require_edges "load current" $times $load -0.5e-6 fall [list [expr {$pushed + $edge_middle}]] 2e-9
+    measure::require_edges "load current" $times $load -0.5e-6 rise {} 2e-9
+    puts "PD released at [format %.2f [expr {1e6 * $load_release}]] us, 10 uA drawn at [format %.2f [expr {1e6 * $drawn}]] us and released at [format %.2f [expr {1e6 * $released}]] us, 1 uA pushed in at [format %.2f [expr {1e6 * $pushed}]] us"
+
+    # Check the load levels in each reading window
+    foreach stop [concat $load_edges $load_end] expected {0 10e-6 0 -1e-6} {
+        set level [measure::window_mean $times $load [expr {$stop - $load_window}] $stop]
+        if {abs($level - $expected) > 0.01e-6} {
+            error "load: the load reads [format %.4g $level] A before [format %.2f [expr {1e6 * $stop}]] us, expected $expected A"
+        }
+    }
+
+    # Check that the macro is awake with the kick released before the first step
+    set pd_h [lindex [measure::extreme $times [measure::column $record pd_h] [expr {$drawn - $load_window}] $drawn max] 1]
+    set start [lindex [measure::extreme $times [measure::column $record start] [expr {$drawn - $load_window}] $drawn max] 1]
+    set idle [measure::window_mean $times $vref [expr {$drawn - $load_window}] $drawn]
+    if {$pd_h > 0.1 || $start > 0.1 || $idle < 1.1 || $idle > 1.3} {
+        error "load: not awake before the first step: pd_h [format %.3g $pd_h] V, start [format %.3g $start] V, VREF [format %.4g $idle] V"
+    }
+    puts "awake before the first step: pd_h and start below 0.1 V, VREF [format %.5f $idle] V"
+
+    # Read the level changes
+    try_figure source_mv {
+        expr {1e3 * abs([measure::step_change $times $vref $drawn $released $load_window $load_drift])}
+    }
+    try_figure sink_mv {
+        expr {1e3 * abs([measure::step_change $times $vref $pushed $load_end $load_window $load_drift])}
+    }
+
+    # Take the slower settling of the two 10 uA steps
+    try_figure settle_us {
+        set on [measure::step_settle $times $vref $drawn $released $load_window $load_drift 0.001]
+        set off [measure::step_settle $times $vref $released $pushed $load_window $load_drift 0.001]
+        puts "VREF settles to 1 mV in [format %.3f [expr {1e6 * $on}]] us after the 10 uA step and [format %.3f [expr {1e6 * $off}]] us after its release"
+        expr {1e6 * [measure::peak [list $on $off]]}
+    }
 }
 
 # READY against the transistor wake-up
@@ -281,7 +355,7 @@ if {[catch {
     if {$bench in {psrr stab} && [measure::fell_back $log]} {
         puts "the operating point came from a transient solution, so its state is checked"
         check_awake op.dat
-    } elseif {$bench in {wake ready} && [measure::fell_back $log]} {
+    } elseif {$bench in {wake ready load} && [measure::fell_back $log]} {
         puts "the power-down operating point came from a transient solution, so its state is checked"
         check_asleep $bench.dat
     } else {

@@ -572,3 +572,230 @@ test awake_macro_sources {the deck drives each trim pin at its bit's level and P
 test awake_macro_supply {a supply that is not a number fails} -body {
     measure::awake_macro {} 1.2 32
 } -returnCodes error -match glob -result {*awake_macro*}
+
+# Load steps and sags
+
+# Sample a record that starts at start and approaches each step's level from its time with its
+# time constant, given as {time level tau}, every 10 ns up to stop.
+proc steps_record {start steps stop} {
+    set times {}
+    set values {}
+    set count [expr {int(round($stop / 10e-9))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$stop * $i / $count}]
+
+        # Follow each segment from the value that the one before reached at its start
+        set v $start
+        set segment {}
+        foreach step $steps {
+            lassign $step t0 level tau
+            if {$t < $t0} {
+                break
+            }
+            if {$segment ne ""} {
+                lassign $segment s0 from to span
+                set v [expr {$to + ($from - $to) * exp(-($t0 - $s0) / $span)}]
+            }
+            set segment [list $t0 $v $level $tau]
+        }
+        if {$segment ne ""} {
+            lassign $segment s0 from to span
+            set v [expr {$to + ($from - $to) * exp(-($t - $s0) / $span)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# Draw 30 mV from 20 us, release it at 30 us and push 22 mV up at 40 us, as the load bench does.
+proc load_vref {draw_tau release_tau} {
+    steps_record 1.2 [list [list 20e-6 1.17 $draw_tau] [list 30e-6 1.2 $release_tau] {40e-6 1.222 0.3e-6}] 50e-6
+}
+
+test step_change_levels {each step reads its own change with its sign} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    list [near [measure::step_change $times $values 20e-6 30e-6 2e-6 1e-4] -0.030 3e-5] \
+        [near [measure::step_change $times $values 30e-6 40e-6 2e-6 1e-4] 0.030 3e-5] \
+        [near [measure::step_change $times $values 40e-6 50e-6 2e-6 1e-4] 0.022 3e-5]
+} -result {1 1 1}
+
+test step_change_window {the levels are read in the windows before the step and before the end} -body {
+    set times {0 10 10.001 20 20.001 30}
+    set values {1.0 1.0 2.0 2.0 5.0 5.0}
+    list [format %.3f [measure::step_change $times $values 10 20 5 0.01]] [format %.3f [measure::step_change $times $values 10 30 5 0.01]]
+} -result {1.000 4.000}
+
+test step_change_fit {a window longer than the hold fails} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    measure::step_change $times $values 20e-6 30e-6 12e-6 1e-4
+} -returnCodes error -match glob -result {*does not fit*}
+
+test step_change_outside {a hold beyond the record fails} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    measure::step_change $times $values 40e-6 60e-6 2e-6 1e-4
+} -returnCodes error -match glob -result {*outside the record*}
+
+test step_change_garbled {a garbled sample fails} -body {
+    measure::step_change {0 1 2 3} {1.2 1.2 x 1.17} 1 3 1 0.01
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test step_settle_known {a 30 mV step settles to 1 mV at tau ln 30} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    list [near [measure::step_settle $times $values 20e-6 30e-6 2e-6 1e-4 0.001] [expr {0.5e-6 * log(30)}] 2e-8] \
+        [near [measure::step_settle $times $values 30e-6 40e-6 2e-6 1e-4 0.001] [expr {1e-6 * log(30)}] 2e-8]
+} -result {1 1}
+
+test step_settle_orders {the slower step is found whichever comes first} -body {
+    set worst {}
+    foreach taus {{0.5e-6 1e-6} {1e-6 0.5e-6}} {
+        lassign [load_vref {*}$taus] times values
+        set on [measure::step_settle $times $values 20e-6 30e-6 2e-6 1e-4 0.001]
+        set off [measure::step_settle $times $values 30e-6 40e-6 2e-6 1e-4 0.001]
+        lappend worst [near [measure::peak [list $on $off]] [expr {1e-6 * log(30)}] 2e-8]
+    }
+    set worst
+} -result {1 1}
+
+test step_settle_band {a band of 3 mV settles at tau ln 10} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    near [measure::step_settle $times $values 20e-6 30e-6 2e-6 1e-4 0.003] [expr {0.5e-6 * log(10)}] 2e-8
+} -result 1
+
+test step_settle_drift {a level still drifting at the end of the hold fails} -body {
+    lassign [steps_record 1.2 {{2e-6 1.1 10e-6}} 12e-6] times values
+    measure::step_settle $times $values 2e-6 12e-6 2e-6 1e-4 0.001
+} -returnCodes error -match glob -result {*still moves*}
+
+test step_settle_late {a late excursion beyond the band sets the time} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    set spoiled {}
+    foreach t $times v $values {
+        if {$t > 24e-6 && $t < 24.5e-6} {
+            set v [expr {$v - 0.002}]
+        }
+        lappend spoiled $v
+    }
+    near [measure::step_settle $times $spoiled 20e-6 30e-6 2e-6 1e-4 0.001] 4.5e-6 2e-8
+} -result 1
+
+test step_settle_fit {a window longer than the hold fails} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    measure::step_settle $times $values 20e-6 30e-6 11e-6 1e-4 0.001
+} -returnCodes error -match glob -result {*does not fit*}
+
+test step_settle_garbled {a garbled sample fails} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    measure::step_settle $times [lreplace $values 2500 2500 nan] 20e-6 30e-6 2e-6 1e-4 0.001
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test settled_flat {a flat level reads its value} -body {
+    lassign [load_vref 0.5e-6 1e-6] times values
+    near [measure::settled_level $times $values 30e-6 2e-6 1e-4] 1.17 1e-6
+} -result 1
+
+test settled_ramp {a level that creeps by 0.33 mV/us fails} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {50e-6 * $i / 100}]
+        lappend values [expr {1.23 + 330.0 * 50e-6 * $i / 100}]
+    }
+    measure::settled_level $times $values 50e-6 2e-6 1e-4
+} -returnCodes error -match glob -result {*still moves by 0.00033*}
+
+test settled_slow {a creep under the drift passes with its mean} -body {
+    set times {0 48e-6 50e-6}
+    set values {1.2 1.2 1.20005}
+    near [measure::settled_level $times $values 50e-6 2e-6 1e-4] 1.200025 1e-9
+} -result 1
+
+test settled_garbled {a garbled sample fails} -body {
+    measure::settled_level {0 1 2} {1.2 inf 1.2} 2 1 0.01
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test settled_outside {a window beyond the record fails} -body {
+    measure::settled_level {0 1 2} {1.2 1.2 1.2} 2 3 0.01
+} -returnCodes error -match glob -result {*outside the record*}
+
+test dip_known {a sag of 30 mV in the rise reads 30 mV} -body {
+    format %.4f [measure::running_dip {0 1 2 3 4 5 6 7} {0 0.4 0.37 0.5 1.0 0.99 1.2 1.2} 0 7]
+} -result 0.0300
+
+test dip_orders {the larger of two sags wins in either order} -body {
+    set first [measure::running_dip {0 1 2 3 4 5 6} {0 0.4 0.37 1.0 0.99 1.2 1.2} 0 6]
+    set second [measure::running_dip {0 1 2 3 4 5 6} {0 0.4 0.39 1.0 0.97 1.2 1.2} 0 6]
+    list [format %.4f $first] [format %.4f $second]
+} -result {0.0300 0.0300}
+
+test dip_rise {a rise without a sag reads zero} -body {
+    measure::running_dip {0 1 2 3} {0 0.5 1.0 1.2} 0 3
+} -result 0.0
+
+test dip_fall {a plain fall reads its whole depth} -body {
+    format %.4f [measure::running_dip {0 1 2} {1.2 1.19 1.18} 0 2]
+} -result 0.0200
+
+test dip_window {a peak before the window does not count} -body {
+    set times {0 1 2 3 4}
+    set values {1.5 0 0.4 0.37 1.2}
+    list [format %.4f [measure::running_dip $times $values 1 4]] [format %.4f [measure::running_dip $times $values 0 4]]
+} -result {0.0300 1.5000}
+
+test dip_outside {a window beyond the record fails} -body {
+    measure::running_dip {0 1 2} {0 0.5 1.2} 0 3
+} -returnCodes error -match glob -result {*outside the record*}
+
+test dip_garbled {a garbled sample fails} -body {
+    measure::running_dip {0 1 2} {0 nan 1.2} 0 2
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test dip_lengths {unequal columns fail} -body {
+    measure::running_dip {0 1 2} {0 1.2} 0 2
+} -returnCodes error -match glob -result {*against*}
+
+# Sample a load current of 10 uA drawn from 20 to 30 us and 1 uA pushed in from 40 us, with 10 ns edges.
+proc load_current {} {
+    list {0 20e-6 20.01e-6 30e-6 30.01e-6 40e-6 40.01e-6 50e-6} {0 0 10e-6 10e-6 0 0 -1e-6 -1e-6}
+}
+
+test edges_where_expected {edges at their times pass} -body {
+    lassign [load_current] times values
+    list [measure::require_edges load $times $values 5e-6 rise {20.005e-6} 2e-9] \
+        [measure::require_edges load $times $values 5e-6 fall {30.005e-6} 2e-9] \
+        [measure::require_edges load $times $values -0.5e-6 fall {40.005e-6} 2e-9] \
+        [measure::require_edges load $times $values -0.5e-6 rise {} 2e-9]
+} -result {{} {} {} {}}
+
+test edges_swapped {a rise expected where the record falls fails} -body {
+    lassign [load_current] times values
+    measure::require_edges load $times $values 5e-6 rise {30.005e-6} 2e-9
+} -returnCodes error -match glob -result {load: rise edge through 5e-6 at 2.0005e-05 s, expected at 3.0005e-05 s}
+
+test edges_late {an edge 20 ns late fails} -body {
+    lassign [load_current] times values
+    measure::require_edges load $times $values 5e-6 rise {19.985e-6} 2e-9
+} -returnCodes error -match glob -result {*at 2.0005e-05 s, expected at 1.9985e-05 s}
+
+test edges_count {a missing or an extra edge fails} -body {
+    lassign [load_current] times values
+    set results {}
+    foreach expected {{} {20.005e-6 25e-6}} {
+        catch {measure::require_edges load $times $values 5e-6 rise $expected 2e-9} message
+        lappend results $message
+    }
+    set results
+} -result {{load: expected 0 rise edges through 5e-6, found 1} {load: expected 2 rise edges through 5e-6, found 1}}
+
+test edges_sign {a current pushed in where one is drawn fails} -body {
+    lassign [load_current] times values
+    set pushed {}
+    foreach value $values {
+        lappend pushed [expr {-$value}]
+    }
+    measure::require_edges load $times $pushed 5e-6 rise {20.005e-6} 2e-9
+} -returnCodes error -match glob -result {*found 0}
+
+test edges_garbled {a garbled sample fails} -body {
+    measure::require_edges load {0 1 2} {0 x 1} 0.5 rise {1.5} 0.1
+} -returnCodes error -match glob -result {*not a finite number*}
