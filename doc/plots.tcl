@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 
-set plots {temperature wake code psrr stab noise}
+set plots {temperature wake code load psrr stab noise}
 set corners {tt ss_cold ff_hot}
 set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728" 5p "#2ca02c" 20p "#1f77b4" 50p "#d62728"}
 
@@ -250,6 +250,73 @@ plot \$codes using 1:2 with linespoints pointtype 7 pointsize 0.5 [style tt] tit
 "
 }
 
+# VREF against load current
+
+# Ends of the load levels of the load sweep, each read over its last microsecond
+set load_level_ends {20e-6 26e-6 32e-6 38e-6 44e-6 50e-6 56e-6 62e-6}
+
+# Return the mean load current and VREF of each level of a load sweep record.
+proc load_levels {table} {
+    global load_level_ends
+    set times [measure::column $table time]
+    set vref [measure::column $table vref]
+    set load [measure::column $table load]
+    set currents {}
+    set levels {}
+    foreach stop $load_level_ends {
+        set start [expr {$stop - 1e-6}]
+        set current [measure::window_mean $times $load $start $stop]
+
+        # Refuse a level whose current still moves, since then the window missed its step
+        set span [measure::span [lindex [measure::window $times $load $start $stop] 1]]
+        if {$span > 1e-9} {
+            error "the load moves by [format %.3g $span] A between [format %.1f [expr {1e6 * $start}]] and [format %.1f [expr {1e6 * $stop}]] us"
+        }
+        lappend currents $current
+        lappend levels [measure::window_mean $times $vref $start $stop]
+    }
+    return [list $currents $levels]
+}
+
+# Return VREF at the level whose load current is within 1 nA of zero, failing when none is.
+proc no_load_level {currents levels} {
+    foreach current $currents level $levels {
+        if {abs($current) < 1e-9} {
+            return $level
+        }
+    }
+    error "no level without load among [llength $currents] levels"
+}
+
+proc plot_load {} {
+    global load_sweeps corners
+    set blocks {}
+    set curves {}
+    set folders {}
+    foreach corner $corners {
+        set folder [record_folder $load_sweeps sweep_load $corner]
+        lappend folders $folder
+        lassign [load_levels [record $folder sweep_load.dat]] currents levels
+
+        # Refer each level to the one without load
+        set idle [no_load_level $currents $levels]
+        set microamps [lmap current $currents {expr {1e6 * $current}}]
+        set changes [lmap level $levels {expr {1e3 * ($level - $idle)}}]
+        puts "load: $corner VREF [format %.5f $idle] V without load, [format %+.3f [lindex $changes 0]] mV at [format %.1f [lindex $microamps 0]] uA, [format %+.3f [lindex $changes end]] mV at [format %.1f [lindex $microamps end]] uA"
+
+        lappend blocks [datablock $corner $microamps $changes]
+        lappend curves "\$$corner using 1:2 with linespoints pointtype 7 pointsize 0.6 [style $corner] title '$corner, [format %.5f $idle] V without load'"
+    }
+    set view [common_view $folders]
+    draw load "VREF against load current, 20 pF ($view, $load_sweeps)" $blocks "
+set key bottom left
+set xlabel 'Load current drawn from VREF (uA)'
+set ylabel 'VREF change from no load (mV)'
+set xrange \[-1:10\]
+plot [join $curves {, }]
+"
+}
+
 # Supply rejection
 
 proc plot_psrr {} {
@@ -366,9 +433,9 @@ plot \$spectrum using 1:2 with lines linewidth 1.5 [style tt] title 'VREF, [form
 
 # Read the options and draw the chosen plots
 proc main {argv} {
-    global root plots run sweeps out
-    set usage "usage: tclsh doc/plots.tcl ?--run FOLDER? ?--sweeps FOLDER? ?--only NAME,...? ?--out FOLDER?"
-    set options [dict create --run "" --sweeps "" --only [join $plots ,] --out [file join $root doc plots]]
+    global root plots run sweeps load_sweeps out
+    set usage "usage: tclsh doc/plots.tcl ?--run FOLDER? ?--sweeps FOLDER? ?--load-sweeps FOLDER? ?--only NAME,...? ?--out FOLDER?"
+    set options [dict create --run "" --sweeps "" --load-sweeps "" --only [join $plots ,] --out [file join $root doc plots]]
     if {[llength $argv] % 2 != 0} {
         puts stderr $usage
         exit 2
@@ -382,6 +449,7 @@ proc main {argv} {
     }
     set run [dict get $options --run]
     set sweeps [dict get $options --sweeps]
+    set load_sweeps [dict get $options --load-sweeps]
     set out [dict get $options --out]
     set chosen [split [dict get $options --only] ,]
     foreach name $chosen {

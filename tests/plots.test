@@ -77,3 +77,48 @@ test plots-block {a data block lists its rows in order} -body {
 test plots-block-unequal {columns of unequal length fail} -body {
     datablock curve {1 2 3} {0.5 0.25}
 } -returnCodes error -match glob -result {*unequal length}
+
+# Load sweep levels
+proc load_staircase {drawn vref_of} {
+    set times {}
+    set vref {}
+    set load {}
+    for {set i 0} {$i <= 6200} {incr i} {
+        set t [expr {1e-8 * $i}]
+        set current 0.0
+        foreach stop $::load_level_ends level $drawn {
+            set last [expr {round($stop / 1e-8)}]
+            if {$i > $last - 600 && $i <= $last} {
+                set current $level
+            }
+        }
+        lappend times $t
+        lappend load $current
+        lappend vref [apply $vref_of $current]
+    }
+    return [dict create time $times vref $vref load $load]
+}
+
+test plots-load-levels {each level's current and VREF come back, a drawn current lowering VREF} -body {
+    set drawn {-1e-6 0 1e-6 2e-6 4e-6 6e-6 8e-6 10e-6}
+    lassign [load_levels [load_staircase $drawn {current {expr {1.2 - 50.0 * $current}}}]] currents levels
+    list [lmap c $currents {format %.3g $c}] [lmap v $levels {format %.6f $v}]
+} -result {{-1e-06 0 1e-06 2e-06 4e-06 6e-06 8e-06 1e-05} {1.200050 1.200000 1.199950 1.199900 1.199800 1.199700 1.199600 1.199500}}
+
+test plots-load-idle {the level without load is found wherever it lies} -body {
+    list [no_load_level {-1e-6 0 1e-5} {1.2001 1.2 1.1995}] [no_load_level {1e-5 -1e-6 0} {1.1995 1.2001 1.2}]
+} -result {1.2 1.2}
+
+test plots-load-no-idle {a sweep without a level at no load fails} -body {
+    no_load_level {-1e-6 1e-6 1e-5} {1.2001 1.1999 1.1995}
+} -returnCodes error -match glob -result {no level without load *}
+
+test plots-load-moving {a load that steps inside a reading window fails} -body {
+    set record [load_staircase {-1e-6 0 1e-6 2e-6 4e-6 6e-6 8e-6 10e-6} {current {expr {1.2}}}]
+    set shifted [dict create time [lmap t [dict get $record time] {expr {$t - 0.5e-6}}] vref [dict get $record vref] load [dict get $record load]]
+    load_levels $shifted
+} -returnCodes error -match glob -result {the load moves *}
+
+test plots-load-missing {a record without the load column fails} -body {
+    load_levels [dict create time {0 1e-6} vref {1.2 1.2}]
+} -returnCodes error -match glob -result {*no column 'load'*}
