@@ -39,7 +39,7 @@ Xwire_bias_ea bias_ea 0 cparasitic c=20f
 Xwire_bias_buf bias_buf 0 cparasitic c=30f
 
 * Buffer input
-Xbuffer_input vref_core 0 cparasitic c=70f $ input pair, lag detector and route of lw_buf, from the charge that a 1.2 V step draws at tt
+Xbuffer_input vref_core 0 cparasitic c=50f $ input pair, lag detector and route of lw_buf, from the charge that a 1.2 V step draws at tt
 
 .tran 10n 16u 0 50n
 

@@ -254,7 +254,16 @@ proc loop_margin {loop} {
 proc post_stab {} {
     check_cell op.dat
     figure pm_core_deg [loop_margin core]
-    figure pm_buffer_deg [loop_margin buffer]
+    set buffer [loop_margin buffer]
+    figure pm_buffer_deg $buffer
+
+    # Judge the loaded buffer only in a run that draws current from VREF
+    # The follower stage has no loop of its own, so the buffer's one loop is its worst.
+    set load [lindex [measure::column [table op.dat] load] 0]
+    if {$load > 0} {
+        puts "VREF supplies [format %.3g [expr {1e6 * $load}]] uA"
+        figure pm_buffer_loaded_deg $buffer
+    }
 }
 
 # Noise

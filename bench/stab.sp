@@ -39,6 +39,10 @@ Ibuffer_probe 0 buffer_feedback DC 0 AC 0
 * ADC input load
 Cload vref 0 {cload}
 
+* DC load drawn from VREF, none unless a row sets iload
+.param iload=0
+Iload vref 0 {iload}
+
 .control
 set wr_vecnames
 set wr_singlescale
@@ -48,7 +52,8 @@ let drop2 = v(avdd) - v(xlampwake.xcore.sense2)
 let start = v(xlampwake.start)
 let pd_h = v(xlampwake.pd_h)
 let vref = v(vref)
-wrdata op.dat drop1 drop2 start pd_h vref
+let load = @iload[dc]
+wrdata op.dat drop1 drop2 start pd_h vref load
 
 * Inject voltage into the core loop
 alter vcore_probe acmag = 1

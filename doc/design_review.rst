@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, and the work that added the model, the sequencer and the datasheet added cases 27 to 31. Results come from the CI run of ``.ci/run`` on a clean clone of commit cfdd786, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, the work that added the model, the sequencer and the datasheet added cases 27 to 31, and the work on the buffer's output stage added case 32. Results come from the CI run of ``.ci/run`` on a clean clone of commit cfdd786, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,12 @@ The plan of lampwake was reviewed by reading it against the specification before
    * - 31
      - About 0.45 us after PD falls, the buffer's boost lifts VREF to 0.25 to 0.60 V for about 0.6 us while vref_core is near 0.1 V (extracted core, `make sweeps` at tt into 50 and 5 pF).
      - minor
-     - None. It neither lengthens the wake-up nor overshoots the final value, and READY masks it. The datasheet states it.
-     - wake_time, overshoot, ready_margin
-     - open, kept and documented
+     - The boost now charges the follower's gate, and the lag detector compares vref_core with a replica of the follower (case 32).
+     - wake_time, overshoot, ready_margin, the wake waveform at each corner
+     - met, VREF follows vref_core without a step, leads it by at most 33 mV during the rise and falls by at most 0.9 mV below its running maximum into 20 pF (extracted core, scratch runs of the wake deck at every corner and temperature end)
+   * - 32
+     - The buffer drove VREF straight from its folded-cascode OTA, whose closed-loop output resistance is 1/gm of its input pair, about 16 kohm. VREF moved by 19 to 26 mV for 1 uA drawn or pushed in and by 32 to 50 mV for 10 uA drawn (extracted core, a scratch run at the mid code into 20 pF).
+     - serious
+     - An NMOS source follower drives VREF from the OTA, with the dominant pole on the follower's gate and a zero resistor in series with its capacitor. A PMOS common-source stage with indirect compensation was rejected, because its local loop kept only 9 to 27 deg over 5 to 50 pF in a small-signal model.
+     - pm_buffer, project row pm_buffer_loaded, a scratch load deck until the load bench lands
+     - met, 0.9 uV for 10 uA drawn, 0.2 uV for 1 uA pushed in, 2.29 us to 1 mV after a 10 uA step, and 61.3 and 78.9 deg at ff_hot, 50 pF without and with the load (extracted core, scratch load deck and stab bench)

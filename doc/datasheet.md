@@ -4,7 +4,7 @@
 
 lampwake is a 1.200 V bandgap reference for IHP SG13G2, delivered as a hard macro with a buffered output. You switch it off between conversion bursts of a sensor ADC. After you release PD, VREF comes within 2 mV of its final value in less than 10 us into 20 pF, and in power-down the macro draws a few nanoamps from AVDD.
 
-The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage Miller error amplifier drives an rppd divider whose tap is the base node, so its output, vref_core, sits at 1.200 V. A folded-cascode follower buffers vref_core into the load. A lag detector in the buffer adds a separate output pull-up while VREF lags vref_core, which lets the buffer slew into the load without raising its quiescent current. A 6-bit trim switches binary rsil segments of the PTAT resistor.
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage Miller error amplifier drives an rppd divider whose tap is the base node, so its output, vref_core, sits at 1.200 V. A folded-cascode amplifier buffers vref_core into the load through an NMOS source follower, so the load current comes from the follower. A lag detector in the buffer charges the follower's gate while VREF lags vref_core, which lets the buffer slew into the load without raising its quiescent current. A 6-bit trim switches binary rsil segments of the PTAT resistor.
 
 A small sequencer, lampwake_seq, goes beside the macro on DVDD. It releases PD on a request, raises READY a programmed number of clock cycles later, and latches the trim code only while the macro sleeps.
 
@@ -89,7 +89,7 @@ The table gives the time from PD falling to VREF within 2 mV of its final value,
 
 The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.059 mV above its final value (ff_hot, 85 C, extracted core, CI run). The load sets the time of the last approach. At tt and 27 C, VREF is within 2 mV after 2.77 us into 5 pF, 3.72 us into 20 pF and 5.74 us into 50 pF, with at most 0.17 mV of overshoot (extracted core, `make sweeps`).
 
-A waveform detail to know about: about 0.5 us after PD falls, the buffer's wake boost fires while vref_core is still near 0.1 V, and VREF steps to between 0.25 V (50 pF) and 0.6 V (5 pF) for about 0.6 us before the main rise catches up (tt, extracted core, `make sweeps`). At ss_cold the step into 20 pF reaches 0.42 V and lasts about 1.1 us (extracted core, a scratch run of the model bench at ss_cold). The step does not lengthen the wake-up and does not reach the final value, but do not read VREF before READY.
+VREF follows vref_core from the start of its rise, without a step of its own. It leads vref_core by at most 33 mV during the rise and falls by at most 0.9 mV below its running maximum before it settles into 20 pF (extracted core, scratch runs of the wake deck on the follower buffer at every corner and temperature end). The wake-up times above come from the buffer before the follower stage and are read again in the next CI run.
 
 ## Trim procedure
 

@@ -81,3 +81,57 @@ The design review asked for a wake-up at ss, -20 C with the error amplifier's in
 | 85 C | 0 | 1.20648 V | 4.50 us | 0.00 mV |
 | 85 C | +4.08 mV | 1.21793 V | 4.50 us | 0.00 mV |
 | 85 C | -4.08 mV | 1.19482 V | 4.48 us | 0.00 mV |
+
+## Buffer output stage
+
+The first buffer drove VREF straight from the output of its folded-cascode OTA, so its closed-loop output resistance was 1/gm of its input pair, about 16 kohm, and 10 uA drawn moved VREF by 32 to 50 mV. lw_buf now keeps the folded cascode as its input stage and drives VREF from an NMOS source follower, XMf, above five 1 uA sink units. The OTA drives the follower's gate, the node drive, and the loop holds VREF to the OTA's DC gain, so no load current comes from the input pair. The follower conducts at every load from 1 uA pushed in to 10 uA drawn, so there is no dead zone.
+
+### Compensation
+
+The compensation was chosen before the sizing, for loads of 5 to 50 pF and load currents from 1 uA pushed in to 10 uA drawn. The dominant pole is a 4.5 pF cap_cmim capacitor from drive to AVSS, and the follower's own pole, (gm + gmb)/CL, is the second pole. A follower has a gain below one and no loop of its own, so a larger load or a smaller current only moves its pole lower. The loop then needs its crossover below the follower's pole at 50 pF with the least bias, which is ss_cold with no load. The input pair's 1.5 uA tail gives gm1 of 16 uS at tt and a crossover of 300 to 450 kHz. A 33 kohm rhigh resistor in series with the capacitor puts a zero near 1 MHz, close to the follower's pole at 50 pF. gm1 times that resistance stays near 0.5, so the loop gain does not level off at one above the crossover. The capacitor returns to AVSS, because the follower's gate sits a gate-source voltage above VREF and must not move with AVDD.
+
+Three other output stages were analysed first and rejected. The figures come from a small-signal model of ideal transconductors and capacitors, solved in a scratch Python script, and from hand analysis, not from circuit simulation.
+
+| Output stage | Finding | Why it was rejected |
+|---|---|---|
+| PMOS common source, Cc from VREF into the output-side folding node (indirect compensation) | With gm1 18 uS, a cascode gm of 60 uS, Cc 3 pF and 0.15 pF on the gate, the outer loop keeps 97 to 108 deg, but the loop broken at the output device's gate keeps only 9 to 27 deg over 5 to 50 pF (model) | That loop crosses near gm_out Cc/(C_gate CL), which moves tenfold over the load range and up to threefold more with the load current, while the cascode's pole gm_cascode/Cc stays put. Every loop kept 50 deg only with a cascode gm about 30 times gm1 and about 5 pF on each of Cc and the gate (model scan). |
+| PMOS common source, Cc from VREF to the gate with a series resistor (Miller) | Every loop keeps 70 deg or more with Cc 10 pF and gm1 6 uS (model) | The capacitor ties the gate to VREF, so AVDD ripple reaches VREF reduced only by the loop gain, about 20 to 24 dB at 10 kHz (hand analysis), against the 40 dB of the psrr row. |
+| Flipped voltage follower | Its inner loop has two poles, at the follower's drain and at VREF. A damping factor of 0.6 at 50 pF needs about 70 pF on the drain node (hand analysis). | The capacitor does not fit. |
+
+Because the follower stage has no loop of its own, lw_buf keeps its pins and the buffer has one loop. The stab bench breaks it at the feedback pin, without load for the row pm_buffer and with 10 uA drawn for the row pm_buffer_loaded.
+
+### Headroom at 2.7 V
+
+The follower's gate sits at VREF plus a gate-source voltage raised by the body effect, 2.14 V at ss, -20 C and 2.7 V with 10 uA drawn (scratch operating point of lw_ctl, lw_bias and lw_buf, schematic). At 2.7 V the OTA's output must therefore reach within 0.55 V of AVDD. The cascodes of the PMOS mirror take their gate from XRk, 195 kohm under the mirror diode, which leaves the mirror devices about 0.25 V instead of the 0.8 V that the stacked diodes of the first buffer left them.
+
+### Wake boost
+
+The lag detector now charges the dominant-pole capacitor rather than VREF. The follower then charges the load from AVDD, so a boost of a few microamps lifts the gate at 1.7 to 3.4 V/us, and VREF rose at up to 1.0 to 2.7 V/us into 5 to 50 pF (extracted core, scratch runs of the wake deck). The detector compares vin with a replica of the follower, XMfr over one sink unit, instead of with VREF. While the follower charges the load its gate-source voltage grows by up to 90 mV, and a detector that watched VREF kept boosting by that much, so VREF overshot by 46 mV into 50 pF at tt (scratch run of the same blocks with an ideal 1.2 V ramp on vin, schematic). The replica gives the level that VREF settles to, and it does not move when a load step moves VREF, so a load step never fires the boost.
+
+The reference in the detector is 0.85 of its tail. With mismatch the boost stays off at rest up to 20 to 38 mV of lag at ss, -20 C and 25 to 44 mV at tt, measured as the lag at which the boost moves VREF by 1 mV (12 mismatch samples each, scratch DC sweeps of the same blocks, schematic). The detector's devices were made four times larger in area for that. With the first sizes the margin at ss, -20 C spread from 12 to 51 mV with its mean only 2.2 standard deviations above zero, so about one part in seventy would have run the boost at rest.
+
+### Power-down
+
+In power-down the follower's gate, the replica and VREF sit at AVSS, so the follower is off, and the mirror's gate and cascode gate sit at AVDD. The dominant-pole capacitor discharges through the zero resistor into the clamped gate. After a release, XMoutq holds VREF at AVSS until the detector's quiet signal falls, so the charge that the bias nodes couple into VREF while they come up does not lift it by several millivolts into a small load.
+
+### Results
+
+| Figure | Target | Worst | Where | Source |
+|---|---|---|---|---|
+| VREF change, 0 to 10 uA drawn | at most 1 mV | 0.9 uV | ss_cold, 85 C, 20 pF | extracted core, scratch load deck |
+| VREF change, 1 uA pushed in | at most 1 mV | 0.2 uV | ff_hot, 85 C, 20 pF | extracted core, scratch load deck |
+| settling to 1 mV after a 10 uA step and back | at most 5 us | 2.29 us | ss_cold, 85 C, 50 pF, the step back | extracted core, scratch load deck |
+| pm_buffer, no load | at least 50 deg | 61.3 deg | ff_hot, 50 pF | extracted core, stab bench |
+| pm_buffer_loaded, 10 uA drawn | at least 50 deg | 78.9 deg | ff_hot, 50 pF | extracted core, stab bench |
+| pm_core | at least 50 deg | 66.7 deg | ff_hot, 50 pF | extracted core, stab bench |
+| wake_time, 20 pF | at most 10 us | 5.61 us | ss_cold, -20 C | extracted core, wake bench |
+| overshoot, 20 pF | at most 20 mV | 0.37 mV | ff_hot, 85 C | extracted core, wake bench |
+| sag of VREF below its running maximum during the wake-up, 20 pF | at most 5 mV | 0.86 mV | ff_hot, -20 C | extracted core, scratch wake deck |
+| psrr | at least 40 dB | 51.1 dB | ss_cold | extracted core, psrr bench |
+| noise, 0.1 to 10 Hz | at most 50 uVrms | 42.6 uVrms | ff_hot | extracted core, noise bench |
+| line_regulation | at most 2 mV | 0.060 mV | ff_hot | extracted core, line bench |
+| active_current | at most 25 uA at tt | 23.6 uA | tt | extracted core, wake bench |
+| buffer current, AVDD pin of lw_buf | at most 12 uA at tt | 9.94 uA, and 0.95 uA of bias from lw_bias | tt | schematic, scratch operating point |
+| pd_current | at most 200 nA | 3.29 nA | ff_hot | extracted core, wake bench |
+
+The benches are `signoff sim signoff/lampwake.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`, run on the circuits of this section. The scratch load deck wakes the whole macro, draws 10 uA from VREF, pushes 1 uA into it, each with 10 ns edges, and reads VREF over the last 3 us before each change. It ran into 20 pF at every corner at its own temperature and at -20 and 85 C, and into 5 and 50 pF at tt, at ss_cold at both temperature ends and at ff_hot, 85 C, and into 5 pF at ff_hot, -20 C. The scratch wake deck is the wake bench saving vref_core and the buffer's inner nodes as well, run into 20 pF at every corner and temperature end. The sag is measured from PD release until VREF last enters its 2 mV band. Into 5 pF it is 2.7 mV at ss_cold, -20 C and 1.2 mV at tt.

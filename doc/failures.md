@@ -143,3 +143,27 @@ Within 10 ns of the edge that releases PD, vref_core dips to between -54 and -67
 ## Kit library lost in parallel layout builds
 
 The project's CI run of commit 651cdbe failed the faults check, because the build of the float_output_gate copy stopped with "no SG13_dev library". The kit's PCell library writes each preprocessed device module to a fixed name in the temporary folder, such as bondpad_code_pre.py, runs it and deletes it, so two KLayout runs that start together can delete each other's file. The fault copies of float_output_gate and trim_segment_half both run `make extracted` at once. Scratch runs here showed the cause. Six KLayout runs that only load the library, started within 0.8 s of each other on one core, lost the library once in 18 with FileNotFoundError on /tmp/bondpad_code_pre.py. Six `make layout` copies on two cores failed once in 18. The Makefile now gives each KLayout run its own temporary folder under build/tmp, and the same two scratch tests then passed 36 and 24 runs without a loss.
+
+## Output stage with indirect compensation
+
+The first plan for the buffer's output stage was a PMOS common-source device whose compensation capacitor ran from VREF into the output-side folding node. A small-signal model of that plan, with gm1 of 18 uS, a cascode gm of 60 uS, Cc of 3 pF and 0.15 pF on the gate, kept 97 to 108 deg on the outer loop, but the loop broken at the output device's gate kept only 9 to 27 deg over 5 to 50 pF (scratch Python model of ideal transconductors, not a circuit simulation). That loop crosses near gm_out Cc/(C_gate CL), which moves tenfold over the load range, while the cascode's pole gm_cascode/Cc stays put. The buffer now drives VREF from an NMOS source follower, which has no loop of its own, and its dominant pole sits on the follower's gate (design notes, "Buffer output stage").
+
+## Wake-up overshoot from the follower's gate-source voltage
+
+With the follower stage in place, the lag detector first compared vin with VREF. While the follower charged the load its gate-source voltage grew by up to 90 mV, the detector kept boosting the gate by that much, and VREF overshot by 46 mV into 50 pF at tt and 40 mV at ff_hot (scratch schematic simulation of lw_ctl, lw_bias and lw_buf with a 1.2 V ramp on vin). The detector now compares vin with a replica follower that carries one sink unit and gives the level that VREF settles to. The overshoot into 50 pF fell to 4 to 6 mV in the same runs, and to at most 1.8 mV once the zero resistor was added.
+
+## Boost at rest with mismatch
+
+With the detector's first sizes, 4u by 2u pairs and mirrors and a replica a tenth of the follower, a 12-sample mismatch DC sweep of the buffer at ss, -20 C put the lag at which the boost moves VREF by 1 mV between 12 and 51 mV. The mean lay only 2.2 standard deviations above zero, so about one part in seventy would have run the boost at rest and lifted VREF (scratch schematic simulation of lw_ctl, lw_bias and lw_buf). The detector's devices are now four times larger in area, the replica is a fifth of the follower, and the detector's reference was raised from 0.75 to 0.85 of its tail to bring the threshold back down. The same sweep now gives 20 to 38 mV, with the mean 5.3 standard deviations above zero.
+
+## Early boost after the detector grew
+
+The larger detector was slower. At ss, -20 C the first boost after a release carried VREF to 0.35 V while vref_core sat at 0.19 V in the kick's plateau, and the amplifier then pulled VREF down by 6 mV while vref_core caught up (extracted core, scratch run of the wake deck into 20 pF). The boost now sources as much as its mirror diode instead of twice as much, and the anticipating capacitor from the replica to the sense node grew from 54 to 100 fF. VREF then fell by at most 0.9 mV below its running maximum into 20 pF at every corner and temperature end (same deck).
+
+## Slower wake-up with the zero resistor
+
+The 33 kohm resistor in series with the buffer's dominant-pole capacitor raised the phase margin at 50 pF from about 60 to 68 deg or more, but it slowed the last approach of VREF, and the wake-up at ss_cold, -20 C grew from 5.56 to 6.25 us (extracted core, scratch runs of the wake deck). After the detector changes above it stood at 6.10 us, and raising the input pair's tail from 1 to 1.5 uA brought it to 5.55 us, for 0.5 uA more current and a phase margin of 61 deg at ff_hot, 50 pF (stab bench, extracted core).
+
+## Charge at the start of a wake-up into 5 pF
+
+Into 5 pF at ss, -20 C, VREF rose to 10.6 mV while the buffer's bias came up, before the follower conducted, and fell back to 4 mV, a sag of 6.6 mV below its running maximum (extracted core, scratch run of the wake deck). About 40 fC reach VREF in that interval, and their path was not traced further. XMoutq now holds VREF at AVSS until the detector's quiet signal falls, and the same run gives a sag of 2.7 mV.
