@@ -222,7 +222,8 @@ proc model_bench::static_fit {record} {
 }
 
 # Return the figures of vref_core's rise after the release: the start-up kick's delay, slew,
-# peak and the dip that follows it, and the time constants of the loop that settles it.
+# peak and the dip that follows it, and the time constants of the loop that settles it. A kick
+# that fades out has its peak and dip at the same level.
 proc model_bench::core_fit {record} {
     set times [measure::column $record time]
     set core [measure::column $record core]
@@ -239,17 +240,32 @@ proc model_bench::core_fit {record} {
     set kick [measure::first_crossing $times $start $release [expr {0.5 * [measure::peak $start]}] fall]
     lassign [measure::extreme $times $core [expr {$kick - 0.1e-6}] [expr {$kick + 0.2e-6}] max] t_peak peak
     lassign [measure::extreme $times $core $t_peak [expr {$t_peak + 0.3e-6}] min] t_dip dip
-    if {$final - $dip < 0.005} {
-        error "core: the dip after the kick lies within 5 mV of the final value"
-    }
+    set fades [expr {$peak - $dip < 0.001}]
 
     # Draw the ramp through 40 % of the final value and the peak
-    set t_ramp [measure::first_crossing $times $core $release [expr {0.4 * $final}] rise]
-    if {$peak <= 0.4 * $final || $t_peak <= $t_ramp} {
-        error "core: the kick peaks at [format %.4g $peak] V before the ramp reaches 40 %"
+    # Take a kick that fades out without a dip as a ramp through 20 % and 90 %, and let the loop take
+    # over at 90 % without a jump, because vref_core slows down well before such a kick ends.
+    if {$fades} {
+        set t_ramp [measure::first_crossing $times $core $release [expr {0.2 * $final}] rise]
+        set t_cross [measure::first_crossing $times $core $t_ramp [expr {0.9 * $final}] rise]
+        lassign [measure::window $times $core $t_cross [lindex $times end]] after_times after_values
+        set t_peak [lindex $after_times 0]
+        set peak [lindex $after_values 0]
+        set t_dip $t_peak
+        set dip $peak
+        set slew [expr {($peak - 0.2 * $final) / ($t_peak - $t_ramp)}]
+        set delay [expr {$t_ramp - $release - 0.2 * $final / $slew}]
+    } else {
+        if {$final - $dip < 0.005} {
+            error "core: the dip after the kick lies within 5 mV of the final value"
+        }
+        set t_ramp [measure::first_crossing $times $core $release [expr {0.4 * $final}] rise]
+        if {$peak <= 0.4 * $final || $t_peak <= $t_ramp} {
+            error "core: the kick peaks at [format %.4g $peak] V before the ramp reaches 40 %"
+        }
+        set slew [expr {($peak - 0.4 * $final) / ($t_peak - $t_ramp)}]
+        set delay [expr {$t_ramp - $release - 0.4 * $final / $slew}]
     }
-    set slew [expr {($peak - 0.4 * $final) / ($t_peak - $t_ramp)}]
-    set delay [expr {$t_ramp - $release - 0.4 * $final / $slew}]
     if {$delay < 0} {
         error "core: the fitted ramp starts [format %.3g [expr {-1e6 * $delay}]] us before the release"
     }
@@ -288,6 +304,9 @@ proc model_bench::core_fit {record} {
     # Refer both parts to the peak, where the model's loop takes over
     # The overshoot becomes an offset of the loop's target that fades with its own time constant.
     set dip_offset [expr {$slow - $distance * exp(($t_dip - $t_peak) / $tau)}]
+    if {$fades} {
+        set dip_offset [expr {$dip - $final}]
+    }
     set overshoot [expr {$slow * ($slow_tau - $tau) / $slow_tau}]
 
     puts "core: kick ends [format %.3f [expr {1e6 * ($kick - $release)}]] us after the release, vref_core peaks at [format %.4f $peak] V, dips to [format %.4f $dip] V and ends at [format %.4f $final] V"

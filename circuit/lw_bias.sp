@@ -101,6 +101,35 @@ XMPTA feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make about 1 u
 XMPTB feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 XMPSW start enable_b feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
 
+* Taper the kick
+* Sink twelve times the sense current from the start pin, so that the kick fades while the cell
+* comes alive and has ended at about 80 nA of sense current, just before the release. A kick that
+* is cut while it still flows lets the amplifier's output gate jump up, and vref_core then falls by
+* 57 to 76 mV before the loop takes over.
+XMPCA taper_copy sense avdd avdd sg13_hv_pmos w=1u l=4u $ four units copy the sense diode 4:1, as for the detector
+XMPCB taper_copy sense avdd avdd sg13_hv_pmos w=1u l=4u $ same copy unit
+XMPCC taper_copy sense avdd avdd sg13_hv_pmos w=1u l=4u $ same copy unit
+XMPCD taper_copy sense avdd avdd sg13_hv_pmos w=1u l=4u $ same copy unit
+XMPCS taper enable_b taper_copy avdd sg13_hv_pmos w=1u l=0.45u $ switch, the copies draw nothing once released
+XMNRA taper vn avss avss sg13_hv_nmos w=2.5u l=4u $ four bleed units take back the copied bleed
+XMNRB taper vn avss avss sg13_hv_nmos w=2.5u l=4u $ same bleed unit
+XMNRC taper vn avss avss sg13_hv_nmos w=2.5u l=4u $ same bleed unit
+XMNRD taper vn avss avss sg13_hv_nmos w=2.5u l=4u $ same bleed unit
+XMNTD taper taper avss avss sg13_hv_nmos w=2u l=4u $ diode of the taper mirror, small gate area so the taper follows within tens of ns
+XMNKA start taper avss avss sg13_hv_nmos w=2u l=4u $ three units sink twelve times the sense current
+XMNKB start taper avss avss sg13_hv_nmos w=2u l=4u $ same sink unit
+XMNKC start taper avss avss sg13_hv_nmos w=2u l=4u $ same sink unit
+XMNTC taper enable_b avss avss sg13_hv_nmos w=1u l=0.45u $ holds the taper off once released and in power-down
+
+* Hurry the amplifier's bias
+* Add about a quarter to the amplifier bias while the cell is still off, and fade it with the taper
+* before about 30 nA of sense current. The amplifier's bias nodes then settle sooner after a release,
+* which wins back the time that the gentler hand-over takes.
+XMPBO boost vp avdd avdd sg13_hv_pmos w=1u l=4u $ about 0.25 uA, a larger boost lifts the ff_hot overshoot
+XMPBS bias_ea enable_b boost avdd sg13_hv_pmos w=1u l=0.45u $ switch, open once released
+XMNBA boost taper avss avss sg13_hv_nmos w=2u l=4u $ two taper units sink eight times the sense current
+XMNBB boost taper avss avss sg13_hv_nmos w=2u l=4u $ same sink unit
+
 * End the kick
 * Shunt the kick as soon as the detector node moves, ahead of the inverters, and clamp it once
 * released. A kick that outlives the release holds vref_core about 100 mV high.
@@ -115,6 +144,8 @@ XMNP2 detect pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minim
 XMNP3 bias_ea pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP4 bias_buf pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMPP3 feed pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMPP4 taper_copy pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+XMPP5 boost pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 
 * Wire loads
 XCW1 bias_ea avss cparasitic c=30f $ estimated route to the core amplifier

@@ -308,6 +308,17 @@ test model_core_fit {the figures of a known kick and loop} -body {
         [dict get $values core_overshoot_mv]
 } -result {1 1 1 1 1 0.0}
 
+test model_core_fit_fading {a kick that fades out without a dip hands over at 90 %} -body {
+    lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.12 -0.12 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
+    set values [model_bench::core_fit [model_core_record $times $core $start]]
+    list [model_close [dict get $values core_delay_us] 0.7 0.01] \
+        [model_close [dict get $values core_slew_v_per_us] 1.0 0.01] \
+        [model_close [dict get $values core_peak_mv] -120.0 2.0] \
+        [model_close [dict get $values core_dip_mv] -120.0 2.0] \
+        [model_close [dict get $values core_tau_us] 0.2 0.004] \
+        [dict get $values core_overshoot_mv]
+} -result {1 1 1 1 1 0.0}
+
 test model_core_fit_overshoot {a slow overshoot comes back as the loop's offset} -body {
     lassign [model_kick_record 2e-6 0.4e-6 1.4e6 0.03 -0.08 0.1e-6 0.013 0.3e-6 1.2 16e-6] times core start
     set values [model_bench::core_fit [model_core_record $times $core $start]]

@@ -2,7 +2,7 @@
 
 lampwake is a duty-cycled 1.200 V bandgap reference, delivered as a hard macro for IHP SG13G2. It wakes from power-down to within 2 mV of its final value in less than 10 us, so a sensor ADC can switch it off between conversion bursts. It runs from 2.7 to 3.6 V over -20 to 85 C and drives 5 to 50 pF. The [datasheet](doc/datasheet.md) gives its pins, characteristics, wake-up timing, trim procedure and model.
 
-The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier until the cell's own sense units carry about a third of their current, and it ends on that current, so the core approaches its final value from below. A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer switches on a separate output pull-up, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.3 to 5.5 us and rises at most 0.06 mV above it (extracted core, CI run of commit cfdd786).
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier and fades as the cell's own sense units take up their current, so that it has ended when they carry about a third of it, and vref_core passes to its loop without a dip. A folded-cascode follower buffers the amplifier output into the load. While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer switches on a separate output pull-up, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.3 to 5.5 us and rises at most 0.06 mV above it (extracted core, CI run of commit cfdd786).
 
 The core (lw_core with its trim and error amplifier) is drawn in KLayout from the kit's PCells, and every bench simulates its extracted netlist. It measures 168.5 um by 371.9 um, 62,644 um2 (layout, the same run).
 

@@ -33,7 +33,7 @@ The divider is rppd, not rsil. In rsil its 560 kohm carried about 4 pF of its ow
 
 ## Start-up and wake-up
 
-lw_bias releases the start-up kick once the two sense units carry about 90 nA, 36 % of their 250 nA. The sink currents behind these figures (78 nA a threshold unit, 13 nA a hysteresis unit) come from a scratch operating point of lw_bias at tt (schematic). The sense diode carries a 78 nA bleed, so that it is biased within about 0.6 us of a release (scratch run of the wake deck at tt, schematic), and the detector copies the sense current four times over, so that its node swings fast. The detector node shunts the kick directly as soon as it moves, ahead of the inverters, and a clamp holds the kick gate at AVSS once released. In the buffer, the lag detector and its hold are clamped until vcn, the buffer's slowest bias node, passes an NMOS threshold. Every node of the amplifier and the buffer that the bias clamps left floating has its own power-down switch, so every wake-up starts from the same state.
+lw_bias releases the start-up kick once the two sense units carry about 90 nA, 36 % of their 250 nA. The sink currents behind these figures (78 nA a threshold unit, 13 nA a hysteresis unit) come from a scratch operating point of lw_bias at tt (schematic). The sense diode carries a 78 nA bleed, so that it is biased within about 0.6 us of a release (scratch run of the wake deck at tt, schematic), and the detector copies the sense current four times over, so that its node swings fast. The detector node shunts the kick directly as soon as it moves, ahead of the inverters, and a clamp holds the kick gate at AVSS once released. Before the release the kick has already faded out. A 4:1 copy of the sense diode, less four bleed units, drives a 1:3 mirror that sinks twelve times the sense current from the start pin, so the kick falls from about 0.5 uA to nothing by about 80 nA of sense current. A kick that was cut while it still flowed left the amplifier slewing, with its output gate floating, and vref_core fell by 57 to 76 mV before the loop took over (failures, "Dip after the start-up kick"). While the cell is still off, lw_bias also adds about 0.25 uA to the amplifier bias, which two more units of the same mirror fade out before about 30 nA of sense current. The amplifier's bias nodes then settle sooner, and vref_core reaches 2 mV of its final value 0.06 to 0.24 us sooner than with the abrupt kick (extracted core, scratch runs of a copy of the model bench's core deck at tt, ss_cold and ff_hot, each at -20 and 85 C too). The taper's copies and the added bias are switched off once released, so they draw nothing while the macro is awake. In the buffer, the lag detector and its hold are clamped until vcn, the buffer's slowest bias node, passes an NMOS threshold. Every node of the amplifier and the buffer that the bias clamps left floating has its own power-down switch, so every wake-up starts from the same state.
 
 ## Extracted core
 
@@ -71,13 +71,13 @@ The phase margins are the worst of 5, 20 and 50 pF. At ss_wcs_cold_high the oper
 
 ## Amplifier offset at start-up
 
-The design review asked for a wake-up at ss, -20 C with the error amplifier's input offset at plus and minus 3 sigma. The offset sigma is 1.36 mV from a 400-sample mismatch run of lw_ea alone at ss, -20 C, and 1.27 mV by hand from the kit's mismatch parameters (input pair 0.99 mV, folding sources 0.72 mV, mirror 0.31 mV). A voltage source of plus or minus 4.08 mV was put in series with the amplifier's non-inverting input in scratch copies of the wake deck of `signoff sim signoff/lampwake.toml wake --corner ss_cold --samples 0 --schematic` (schematic, circuits of commit a691110). Both wake-ups of each run reached their final value without parking, and VREF moved by about 2.8 mV per mV of offset.
+The design review asked for a wake-up at ss, -20 C with the error amplifier's input offset at plus and minus 3 sigma. The offset sigma is 1.36 mV from a 400-sample mismatch run of lw_ea alone at ss, -20 C, and 1.27 mV by hand from the kit's mismatch parameters (input pair 0.99 mV, folding sources 0.72 mV, mirror 0.31 mV). A voltage source of plus or minus 4.08 mV was put in series with the amplifier's non-inverting input, at the gates of its four input fingers in the extracted netlist, in scratch copies of the wake deck of `signoff sim signoff/lampwake.toml wake --corner ss_cold --samples 0` (extracted core, with the tapered start-up kick). Both wake-ups of each run reached their final value without parking, VREF moved by about 2.8 mV per mV of offset, and vref_core fell by at most 0.07 mV below its running maximum once it had passed 0.3 V. The wake time is that of the second wake-up.
 
 | Temperature | Offset | Final VREF | Wake time | Overshoot |
 |---|---|---|---|---|
-| -20 C | 0 | 1.20415 V | 4.89 us | 0.00 mV |
-| -20 C | +4.08 mV | 1.21554 V | 4.89 us | 0.00 mV |
-| -20 C | -4.08 mV | 1.19247 V | 4.89 us | 0.00 mV |
-| 85 C | 0 | 1.20648 V | 4.50 us | 0.00 mV |
-| 85 C | +4.08 mV | 1.21793 V | 4.50 us | 0.00 mV |
-| 85 C | -4.08 mV | 1.19482 V | 4.48 us | 0.00 mV |
+| -20 C | 0 | 1.20415 V | 5.25 us | 0.00 mV |
+| -20 C | +4.08 mV | 1.21554 V | 5.23 us | 0.00 mV |
+| -20 C | -4.08 mV | 1.19247 V | 5.26 us | 0.00 mV |
+| 85 C | 0 | 1.20648 V | 4.69 us | 0.00 mV |
+| 85 C | +4.08 mV | 1.21793 V | 4.68 us | 0.00 mV |
+| 85 C | -4.08 mV | 1.19482 V | 4.69 us | 0.00 mV |

@@ -138,8 +138,46 @@ The wake and ready decks were first given the KLU solver, which ran them about a
 
 ## Negative spike at PD release
 
-Within 10 ns of the edge that releases PD, vref_core dips to between -54 and -67 mV and VREF to between -0.5 and -0.8 mV, and vref_core stays below -5 mV for 0.17 to 0.42 us, before the bias has come up (extracted core, scratch runs of the model bench at tt, ss_cold and ff_hot, 20 pF). The source of the charge has not been traced. The dip is far from forward-biasing any junction and ends before vref_core starts its rise, so nothing was changed.
+Within 10 ns of the edge that releases PD, vref_core dips to between -54 and -67 mV and VREF to between -0.5 and -0.8 mV, and vref_core stays below -5 mV for 0.17 to 0.42 us, before the bias has come up (extracted core, scratch runs of the model bench at tt, ss_cold and ff_hot, 20 pF). The dip is far from forward-biasing any junction and ends before vref_core starts its rise, so nothing was changed. The charge comes mostly from the routes of pd_h and pdb_h in the drawn core, which the extraction couples to vref_core with 8.4 fF and 4.5 fF. The edge swings them by 3.3 V in opposite directions, and the difference lands on vref_core after its power-down switch has opened. With those two capacitors taken out of a scratch copy of the extracted netlist, vref_core dipped to -13.8 mV instead of -70.2 mV (scratch run of a copy of the model bench's core deck at tt). A balanced route of the two, or a shield, would belong to the layout of the core.
 
 ## Kit library lost in parallel layout builds
 
 The project's CI run of commit 651cdbe failed the faults check, because the build of the float_output_gate copy stopped with "no SG13_dev library". The kit's PCell library writes each preprocessed device module to a fixed name in the temporary folder, such as bondpad_code_pre.py, runs it and deletes it, so two KLayout runs that start together can delete each other's file. The fault copies of float_output_gate and trim_segment_half both run `make extracted` at once. Scratch runs here showed the cause. Six KLayout runs that only load the library, started within 0.8 s of each other on one core, lost the library once in 18 with FileNotFoundError on /tmp/bondpad_code_pre.py. Six `make layout` copies on two cores failed once in 18. The Makefile now gives each KLayout run its own temporary folder under build/tmp, and the same two scratch tests then passed 36 and 24 runs without a loss.
+
+## Dip after the start-up kick
+
+vref_core fell by 57 to 76 mV from its kick peak before the loop brought it back, at every corner and temperature end (extracted core, scratch runs of a copy of the model bench's core deck at tt, ss_cold and ff_hot, each at -20 and 85 C too). A buffer that follows vref_core would carry that dip onto VREF. Currents read through zero-volt sources in a scratch copy of the extracted netlist at tt gave the mechanism.
+
+| Instant | What the amplifier does |
+|---|---|
+| kick on, vref_core ramping at 1.2 V/us | the kick takes 0.47 uA and the input pair 0.44 uA from fold_b, so the cascode into the output gate `first` carries 15 nA |
+| same | the Miller capacitor carries 0.76 uA into mirror_b, as much as the mirror sinks, so mirror_b rises to 1.03 V and the mirror's cascode carries 30 nA |
+| same | with both cascodes nearly off, `first` floats at 2.53 V and the output transistor carries 3.1 uA |
+| kick shunted within about 30 ns | fold_b's current returns to its cascode, 0.4 to 0.5 uA into `first`, which rises by 60 mV in 40 ns |
+| next 50 ns | the output transistor falls from 3.1 to 1.4 uA, below the divider's 1.9 uA, and vref_core falls by 66 mV until mirror_b has come down by 100 mV through the Miller capacitor and the mirror's cascode closes the loop again |
+| next 0.6 us | the loop brings vref_core back at 0.1 to 0.2 V/us, while its tail current is still rising through its RC |
+
+The dip is the amplifier's slewing state at the instant the kick is cut, not an error of the detector. lw_bias now tapers the kick instead. A 4:1 copy of the sense diode, less the copied bleed, drives a 1:3 mirror that sinks twelve times the sense current from the start pin, so the kick fades to nothing between the cell's first sense current and about 80 nA, just before the detector releases. vref_core then slows down while the cascodes come back on, and the loop takes over without a fall. The taper slowed the wake-up by up to 0.2 us on vref_core and 0.45 us on VREF, so lw_bias also adds about a quarter to the amplifier bias while the cell is still off and fades it out with the same taper before about 30 nA of sense current.
+
+| Corner | Fall before | Fall after | Overshoot after | vref_core to 2 mV before | after |
+|---|---|---|---|---|---|
+| tt, 27 C | 66.0 mV | 0.09 mV | 0.21 mV | 2.65 us | 2.48 us |
+| tt, -20 C | 65.7 mV | 0.12 mV | 0.13 mV | 3.04 us | 2.80 us |
+| tt, 85 C | 73.9 mV | 0.05 mV | 1.10 mV | 2.26 us | 2.13 us |
+| ss_cold, -20 C | 57.2 mV | 0.10 mV | 0.00 mV | 4.34 us | 4.11 us |
+| ss_cold, 85 C | 60.9 mV | 0.04 mV | 0.00 mV | 3.31 us | 3.18 us |
+| ff_hot, -20 C | 75.2 mV | 0.15 mV | 2.12 mV | 2.23 us | 2.17 us |
+| ff_hot, 85 C | 75.9 mV | 5.34 mV | 7.21 mV | 2.05 us | 1.96 us |
+
+The falls are the largest fall of vref_core below its running maximum from 0.5 us after the release until it enters the 2 mV band, from the same scratch runs, which load vref_core with the buffer's input capacitance. Through the buffer into 20 pF, VREF reaches 2 mV of its final value in 2.54 to 5.25 us, against 2.27 to 5.50 us before, and rises at most 0.04 mV above it (extracted core, `signoff sim signoff/lampwake.toml wake ramp ctl --corner tt,ss_cold,ff_hot`). Every wake-up is faster except at ff_hot, where VREF took 2.72 us instead of 2.71 us at -20 C and 2.54 us instead of 2.27 us at 85 C. The present buffer settles VREF's last 50 mV slowly once its boost has ended, and the old kick's overshoot of vref_core used to carry VREF through that range. In the full wake bench at ss_cold, vref_core fell by at most 0.07 mV below its running maximum once it had passed 0.3 V. Below that, about 0.55 us after the release, it rises to 0.12 V and drops back by up to 32 mV at -20 C, against 41 mV with the abrupt kick in the same deck. The copy of the core deck, which loads vref_core with a capacitor in place of the buffer, shows at most 2.4 mV there, so this step comes with the buffer's own start-up, and it is left to the buffer's rework. Two tries failed on the way. A dead zone that held the kick full up to about 20 nA of sense current, and then cut it more steeply, brought dips of 4 to 22 mV back at -20 C, because the taper then started late and ended in a fast cut at about the detector's release. Doubling the amplifier bias during the kick and cutting it at the release made vref_core settle 0.4 to 0.9 us sooner than the taper alone, but it overshot by 33 mV at ff_hot, 85 C and stepped vref_core down by 6 mV at tt when the bias was cut. The added bias is therefore a quarter of the bias, and the taper fades it out early.
+
+At ff_hot, 85 C vref_core still rises 7.2 mV above its final value after the kick has ended, and falls by 5.3 mV before it enters the 2 mV band. The loop makes this overshoot, not the kick. With the start current cut off entirely, the loop alone started the cell at ff_hot, 85 C after 7 us and overshot by 12 mV. A larger amplifier bias raises it (24 mV at 1.5 times the bias). Through the wake-up the loop's mirror lags the folding node's current as the input pair comes out of its full swing, and the surplus mirror current keeps vref_core rising through the Miller capacitor. In scratch copies of the extracted netlist with the new lw_bias at ff_hot, 85 C, a Miller capacitor of 1.35 pF in place of 0.75 pF removed the overshoot but settled 1.1 us later, and the mirror devices of lw_ea at a fifth of their length and width removed it and settled 0.27 us later. The remedy lies in lw_ea, in its compensation or its mirror pole, which is a layout change of the core, so it is left open here.
+
+## Model bench on a kick without a dip
+
+With the tapered kick, the model bench stopped at tt with "the fitted ramp starts 0.09 us before the release" (`signoff sim signoff/lampwake.toml model --corner tt`). Its core fit drew the kick's ramp from 40 % of the final value to the kick's peak and then looked for the dip, but a kick that fades out has no dip, and vref_core slows down well before it ends. The fit now recognises a kick whose peak and dip lie within 1 mV of each other, draws its ramp through 20 % and 90 % of the final value, and lets the model's loop take over at 90 % without a jump. The kick with a dip is fitted as before, and a unit test covers each. The model bench then gave a wake-up error of 0.93 % at tt, 1.87 % at ss_cold and 14.98 % at ff_hot against the limit of 15 % (extracted core, `signoff sim signoff/lampwake.toml model --corner tt,ss_cold,ff_hot`). At ff_hot the model wakes in 2.16 us and the transistors in 2.54 us, because the buffer now takes VREF through its last 50 mV slowly, which the old kick's overshoot used to hurry. The model's defaults and the datasheet's model table still hold the figures of the kick with a dip from the CI run of commit cfdd786.
+
+## Mismatch samples moved by added devices
+
+After the taper was added, startup_cold_mismatch read 1.1782 to 1.2207 V over its 10 samples, against 1.1973 to 1.2101 V in the CI run of commit cfdd786 (`signoff sim signoff/lampwake.toml wake --corner ss_cold --samples 10`). The seeded mismatch draws follow the order of the instances in the netlist, and lw_bias comes before lw_core, so 20 more devices in lw_bias gave every core device of a sample a different draw. Sample 5 read 1.17822 V with the new lw_bias, 1.20637 V with the old one, and 1.17822 V again with the new devices in place but tied off (scratch copies of that sample's deck, first wake-up only). The spread is therefore the core's own, drawn anew, and the row holds.
+
