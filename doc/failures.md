@@ -171,7 +171,7 @@ The dip is the amplifier's slewing state at the instant the kick is cut, not an 
 
 The falls are the largest fall of vref_core below its running maximum from 0.5 us after the release until it enters the 2 mV band, from the same scratch runs, which load vref_core with the buffer's input capacitance. Through the buffer into 20 pF, VREF reaches 2 mV of its final value in 2.54 to 5.25 us, against 2.27 to 5.50 us before, and rises at most 0.04 mV above it (extracted core, `signoff sim signoff/lampwake.toml wake ramp ctl --corner tt,ss_cold,ff_hot`). Every wake-up is faster except at ff_hot, where VREF took 2.72 us instead of 2.71 us at -20 C and 2.54 us instead of 2.27 us at 85 C. The present buffer settles VREF's last 50 mV slowly once its boost has ended, and the old kick's overshoot of vref_core used to carry VREF through that range. In the full wake bench at ss_cold, vref_core fell by at most 0.07 mV below its running maximum once it had passed 0.3 V. Below that, about 0.55 us after the release, it rises to 0.12 V and drops back by up to 32 mV at -20 C, against 41 mV with the abrupt kick in the same deck. The copy of the core deck, which loads vref_core with a capacitor in place of the buffer, shows at most 2.4 mV there, so this step comes with the buffer's own start-up, and it is left to the buffer's rework. Two tries failed on the way. A dead zone that held the kick full up to about 20 nA of sense current, and then cut it more steeply, brought dips of 4 to 22 mV back at -20 C, because the taper then started late and ended in a fast cut at about the detector's release. Doubling the amplifier bias during the kick and cutting it at the release made vref_core settle 0.4 to 0.9 us sooner than the taper alone, but it overshot by 33 mV at ff_hot, 85 C and stepped vref_core down by 6 mV at tt when the bias was cut. The added bias is therefore a quarter of the bias, and the taper fades it out early.
 
-At ff_hot, 85 C vref_core still rises 7.2 mV above its final value after the kick has ended, and falls by 5.3 mV before it enters the 2 mV band. The loop makes this overshoot, not the kick. With the start current cut off entirely, the loop alone started the cell at ff_hot, 85 C after 7 us and overshot by 12 mV. A larger amplifier bias raises it (24 mV at 1.5 times the bias). Through the wake-up the loop's mirror lags the folding node's current as the input pair comes out of its full swing, and the surplus mirror current keeps vref_core rising through the Miller capacitor. In scratch copies of the extracted netlist with the new lw_bias at ff_hot, 85 C, a Miller capacitor of 1.35 pF in place of 0.75 pF removed the overshoot but settled 1.1 us later, and the mirror devices of lw_ea at a fifth of their length and width removed it and settled 0.27 us later. The remedy lies in lw_ea, in its compensation or its mirror pole, which is a layout change of the core, so it is left open here.
+With mismatch, 10 samples at each corner, vref_core fell by at most 0.11 mV at tt and 0.12 mV at ss_cold once it had passed 0.3 V (extracted core, the same deck under `signoff sim` with a scratch configuration). At ff_hot, 85 C vref_core still rises 7.2 mV above its final value after the kick has ended, and falls by 5.3 mV before it enters the 2 mV band, and 3.0 to 8.0 mV over the 10 mismatch samples. The loop makes this overshoot, not the kick. With the start current cut off entirely, the loop alone started the cell at ff_hot, 85 C after 7 us and overshot by 12 mV. A larger amplifier bias raises it (24 mV at 1.5 times the bias). Through the wake-up the loop's mirror lags the folding node's current as the input pair comes out of its full swing, and the surplus mirror current keeps vref_core rising through the Miller capacitor. In scratch copies of the extracted netlist with the new lw_bias at ff_hot, 85 C, a Miller capacitor of 1.35 pF in place of 0.75 pF removed the overshoot but settled 1.1 us later, and the mirror devices of lw_ea at a fifth of their length and width removed it and settled 0.27 us later. The remedy lies in lw_ea, in its compensation or its mirror pole, which is a layout change of the core, so it is left open here.
 
 ## Model bench on a kick without a dip
 
