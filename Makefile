@@ -51,18 +51,18 @@ flow:
 	mkdir -p build/flow
 	SIGNOFF_DIR=build/flow tclsh flow/flow.tcl
 
-# Sweep the wake-up load and the trim code at the typical corner, and the load current at every corner, outside CI
+# Sweep the wake-up load and the trim code at the typical corner, and the load current and the supply and load steps at every corner, outside CI
 sweeps:
 	$(SIGNOFF) sim bench/sweeps.toml sweep_wake sweep_code --corner tt --samples 0 -j 2 --out build/sweeps
-	$(SIGNOFF) sim bench/sweeps.toml sweep_load --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sweeps_load
+	$(SIGNOFF) sim bench/sweeps.toml sweep_load sweep_step --corner tt,ss_cold,ff_hot --samples 0 -j 6 --out build/sweeps_corners
 
 # Draw the datasheet plots from a full run and the sweeps
 RUN ?= build/signoff/lampwake
 SWEEPS ?= build/sweeps
-LOAD_SWEEPS ?= build/sweeps_load
+CORNER_SWEEPS ?= build/sweeps_corners
 PLOTS ?= doc/plots
 plots:
-	tclsh doc/plots.tcl --run $(RUN) --sweeps $(SWEEPS) --load-sweeps $(LOAD_SWEEPS) --out $(PLOTS)
+	tclsh doc/plots.tcl --run $(RUN) --sweeps $(SWEEPS) --corner-sweeps $(CORNER_SWEEPS) --out $(PLOTS)
 
 # Picture the drawn core for the documents
 picture: layout

@@ -289,12 +289,12 @@ proc no_load_level {currents levels} {
 }
 
 proc plot_load {} {
-    global load_sweeps corners
+    global corner_sweeps corners
     set blocks {}
     set curves {}
     set folders {}
     foreach corner $corners {
-        set folder [record_folder $load_sweeps sweep_load $corner]
+        set folder [record_folder $corner_sweeps sweep_load $corner]
         lappend folders $folder
         lassign [load_levels [record $folder sweep_load.dat]] currents levels
 
@@ -308,7 +308,7 @@ proc plot_load {} {
         lappend curves "\$$corner using 1:2 with linespoints pointtype 7 pointsize 0.6 [style $corner] title '$corner, [format %.5f $idle] V without load'"
     }
     set view [common_view $folders]
-    draw load "VREF against load current, 20 pF ($view, $load_sweeps)" $blocks "
+    draw load "VREF against load current, 20 pF ($view, $corner_sweeps)" $blocks "
 set key bottom left
 set xlabel 'Load current drawn from VREF (uA)'
 set ylabel 'VREF change from no load (mV)'
@@ -433,9 +433,9 @@ plot \$spectrum using 1:2 with lines linewidth 1.5 [style tt] title 'VREF, [form
 
 # Read the options and draw the chosen plots
 proc main {argv} {
-    global root plots run sweeps load_sweeps out
-    set usage "usage: tclsh doc/plots.tcl ?--run FOLDER? ?--sweeps FOLDER? ?--load-sweeps FOLDER? ?--only NAME,...? ?--out FOLDER?"
-    set options [dict create --run "" --sweeps "" --load-sweeps "" --only [join $plots ,] --out [file join $root doc plots]]
+    global root plots run sweeps corner_sweeps out
+    set usage "usage: tclsh doc/plots.tcl ?--run FOLDER? ?--sweeps FOLDER? ?--corner-sweeps FOLDER? ?--only NAME,...? ?--out FOLDER?"
+    set options [dict create --run "" --sweeps "" --corner-sweeps "" --only [join $plots ,] --out [file join $root doc plots]]
     if {[llength $argv] % 2 != 0} {
         puts stderr $usage
         exit 2
@@ -449,7 +449,7 @@ proc main {argv} {
     }
     set run [dict get $options --run]
     set sweeps [dict get $options --sweeps]
-    set load_sweeps [dict get $options --load-sweeps]
+    set corner_sweeps [dict get $options --corner-sweeps]
     set out [dict get $options --out]
     set chosen [split [dict get $options --only] ,]
     foreach name $chosen {
