@@ -49,6 +49,7 @@ module logic_tb;
     real avdd = 3.3;
     real dvdd = 1.2;
     real temperature = 27.0;
+    real iload = 0.0;
     real vref;
 
     lampwake_seq sequencer (.*);

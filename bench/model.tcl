@@ -19,11 +19,24 @@ namespace eval model_bench {
     variable band 0.002
     variable stop 20e-6
 
+    # Input of the buffer deck: the level through the release, the start, bend and end of its two
+    # ramps, and the step down
+    variable buffer_level 0.4
+    variable buffer_ramps {6e-6 7.6e-6 8.4e-6}
+    variable buffer_down 34e-6
+
+    # Load drawn from VREF in the buffer deck, and the windows that read its settled levels
+    # VREF moves by about a microvolt, so the halves of a window may differ by 50 nV at most.
+    variable buffer_load {20e-6 32e-6}
+    variable load_window 2e-6
+    variable load_drift 5e-8
+
     # Order of the model's parameters
     variable parameters {
         vref_27_v tempco_ppm_per_c curvature_ppm_per_c2 slope_mv_per_code line_mv_per_v
-        core_delay_us core_slew_v_per_us core_peak_mv core_dip_mv core_tau_us core_overshoot_mv core_overshoot_tau_us
-        buffer_tau_us buffer_boost_lag_mv buffer_boost_tau_us buffer_slew_v_per_us buffer_sink_v_per_us
+        core_delay_us core_slew_v_per_us core_handover_mv core_tau_us core_overshoot_mv core_overshoot_tau_us
+        buffer_hold_us buffer_slew_v_per_us buffer_tau_us buffer_boost_lag_mv buffer_boost_tau_us buffer_sink_v_per_us
+        output_resistance_ohm
     }
 }
 source [file join $model_bench::root bench measure.tcl]
@@ -221,9 +234,9 @@ proc model_bench::static_fit {record} {
         line_mv_per_v [expr {1e3 * $line}]]
 }
 
-# Return the figures of vref_core's rise after the release: the start-up kick's delay, slew,
-# peak and the dip that follows it, and the time constants of the loop that settles it. A kick
-# that fades out has its peak and dip at the same level.
+# Return the figures of vref_core's rise after the release: the start-up kick's delay and slew,
+# the level at which the loop takes over, and the time constants of the loop that settles it. The
+# kick must fade out without a dip, because the model's core has none.
 proc model_bench::core_fit {record} {
     set times [measure::column $record time]
     set core [measure::column $record core]
@@ -235,127 +248,202 @@ proc model_bench::core_fit {record} {
         error "core: vref_core ends at [format %.4g $final] V"
     }
 
-    # Find the end of the kick, its peak and the dip after it
-    # The loop recovers from the kick within about 0.1 us at every corner, hence the windows.
+    # Look for a dip after the end of the kick
+    # The loop recovers from a cut kick within about 0.1 us at every corner, hence the windows.
     set kick [measure::first_crossing $times $start $release [expr {0.5 * [measure::peak $start]}] fall]
     lassign [measure::extreme $times $core [expr {$kick - 0.1e-6}] [expr {$kick + 0.2e-6}] max] t_peak peak
     lassign [measure::extreme $times $core $t_peak [expr {$t_peak + 0.3e-6}] min] t_dip dip
-    set fades [expr {$peak - $dip < 0.001}]
-
-    # Draw the ramp through 40 % of the final value and the peak
-    # Take a kick that fades out without a dip as a ramp through 20 % and 90 %, and let the loop take
-    # over at 90 % without a jump, because vref_core slows down well before such a kick ends.
-    if {$fades} {
-        set t_ramp [measure::first_crossing $times $core $release [expr {0.2 * $final}] rise]
-        set t_cross [measure::first_crossing $times $core $t_ramp [expr {0.9 * $final}] rise]
-        lassign [measure::window $times $core $t_cross [lindex $times end]] after_times after_values
-        set t_peak [lindex $after_times 0]
-        set peak [lindex $after_values 0]
-        set t_dip $t_peak
-        set dip $peak
-        set slew [expr {($peak - 0.2 * $final) / ($t_peak - $t_ramp)}]
-        set delay [expr {$t_ramp - $release - 0.2 * $final / $slew}]
-    } else {
-        if {$final - $dip < 0.005} {
-            error "core: the dip after the kick lies within 5 mV of the final value"
-        }
-        set t_ramp [measure::first_crossing $times $core $release [expr {0.4 * $final}] rise]
-        if {$peak <= 0.4 * $final || $t_peak <= $t_ramp} {
-            error "core: the kick peaks at [format %.4g $peak] V before the ramp reaches 40 %"
-        }
-        set slew [expr {($peak - 0.4 * $final) / ($t_peak - $t_ramp)}]
-        set delay [expr {$t_ramp - $release - 0.4 * $final / $slew}]
+    if {$peak - $dip >= 0.001} {
+        error "core: vref_core falls by [format %.1f [expr {1e3 * ($peak - $dip)}]] mV after the kick, and the model's core has no dip"
     }
+
+    # Draw the ramp through 20 % and 90 % of the final value
+    # Let the loop take over at 90 % without a jump, because vref_core slows down well before the
+    # kick ends.
+    set t_ramp [measure::first_crossing $times $core $release [expr {0.2 * $final}] rise]
+    set t_cross [measure::first_crossing $times $core $t_ramp [expr {0.9 * $final}] rise]
+    lassign [measure::window $times $core $t_cross [lindex $times end]] after_times after_values
+    set t_handover [lindex $after_times 0]
+    set handover [lindex $after_values 0]
+    set slew [expr {($handover - 0.2 * $final) / ($t_handover - $t_ramp)}]
+    set delay [expr {$t_ramp - $release - 0.2 * $final / $slew}]
     if {$delay < 0} {
         error "core: the fitted ramp starts [format %.3g [expr {-1e6 * $delay}]] us before the release"
     }
 
-    # Fit the loop's approach from the dip to 5 mV
-    set t_near [measure::first_crossing $times $core $t_dip [expr {$final - 0.005}] rise]
-    lassign [measure::exponential_fit $times $core $t_dip $t_near $final] tau distance
+    # Fit the loop's approach from the hand-over to 5 mV
+    set t_near [measure::first_crossing $times $core $t_handover [expr {$final - 0.005}] rise]
+    lassign [measure::exponential_fit $times $core $t_handover $t_near $final] tau distance
 
     # Fit a slow overshoot where the loop passes its final value by more than 1 mV
     # Take each part out of the record in turn and fit the other, three times over.
-    lassign [measure::extreme $times $core $t_dip [lindex $times end] max] t_over over
+    lassign [measure::extreme $times $core $t_handover [lindex $times end] max] t_over over
     set slow 0.0
     set slow_tau $tau
     if {$over - $final > 0.001} {
-        lassign [measure::window $times $core $t_dip [lindex $times end]] tail_times tail
+        lassign [measure::window $times $core $t_handover [lindex $times end]] tail_times tail
         set t_fade [measure::first_crossing $tail_times $tail $t_over [expr {$final + 0.25 * ($over - $final)}] fall]
         for {set pass 0} {$pass < 3} {incr pass} {
             set without_fast {}
             foreach t $tail_times value $tail {
-                lappend without_fast [expr {$value + $distance * exp(-($t - $t_dip) / $tau)}]
+                lappend without_fast [expr {$value + $distance * exp(-($t - $t_handover) / $tau)}]
             }
             lassign [measure::exponential_fit $tail_times $without_fast $t_over $t_fade $final] slow_tau slow
-            set slow [expr {$slow * exp(($t_over - $t_peak) / $slow_tau)}]
+            set slow [expr {$slow * exp(($t_over - $t_handover) / $slow_tau)}]
             set without_slow {}
             foreach t $tail_times value $tail {
-                lappend without_slow [expr {$value - $slow * exp(-($t - $t_peak) / $slow_tau)}]
+                lappend without_slow [expr {$value - $slow * exp(-($t - $t_handover) / $slow_tau)}]
             }
-            set t_near [measure::first_crossing $tail_times $without_slow $t_dip [expr {$final - 0.005}] rise]
-            lassign [measure::exponential_fit $tail_times $without_slow $t_dip $t_near $final] tau distance
+            set t_near [measure::first_crossing $tail_times $without_slow $t_handover [expr {$final - 0.005}] rise]
+            lassign [measure::exponential_fit $tail_times $without_slow $t_handover $t_near $final] tau distance
         }
         if {$slow_tau <= $tau} {
             error "core: the overshoot fades faster than the loop settles"
         }
     }
 
-    # Refer both parts to the peak, where the model's loop takes over
-    # The overshoot becomes an offset of the loop's target that fades with its own time constant.
-    set dip_offset [expr {$slow - $distance * exp(($t_dip - $t_peak) / $tau)}]
-    if {$fades} {
-        set dip_offset [expr {$dip - $final}]
-    }
+    # Turn the overshoot into an offset of the loop's target that fades with its own time constant
     set overshoot [expr {$slow * ($slow_tau - $tau) / $slow_tau}]
 
-    puts "core: kick ends [format %.3f [expr {1e6 * ($kick - $release)}]] us after the release, vref_core peaks at [format %.4f $peak] V, dips to [format %.4f $dip] V and ends at [format %.4f $final] V"
+    puts "core: kick ends [format %.3f [expr {1e6 * ($kick - $release)}]] us after the release, the loop takes over at [format %.4f $handover] V and vref_core ends at [format %.4f $final] V"
     return [dict create \
         core_delay_us [expr {1e6 * $delay}] \
         core_slew_v_per_us [expr {1e-6 * $slew}] \
-        core_peak_mv [expr {1e3 * ($peak - $final)}] \
-        core_dip_mv [expr {1e3 * $dip_offset}] \
+        core_handover_mv [expr {1e3 * ($handover - $final)}] \
         core_tau_us [expr {1e6 * $tau}] \
         core_overshoot_mv [expr {1e3 * $overshoot}] \
         core_overshoot_tau_us [expr {1e6 * $slow_tau}]]
 }
 
-# Return the buffer's time constant, boost, slew and sink rate from its steps.
+# Return how far a follower lags its leader on average over a window, and the slope of each there.
+proc model_bench::following {times leader follower t0 t1} {
+    set lags [lmap a $leader b $follower {expr {$a - $b}}]
+    set lag [measure::window_mean $times $lags $t0 $t1]
+    set slopes {}
+    foreach values [list $leader $follower] {
+        lassign [measure::window $times $values $t0 $t1] window_times window_values
+        lappend slopes [lindex [measure::line_fit $window_times $window_values] 1]
+    }
+    return [list $lag {*}$slopes]
+}
+
+# Return VREF's output resistance from the settled levels before and after the load step.
+proc model_bench::output_resistance {record} {
+    variable buffer_load
+    variable load_window
+    variable load_drift
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set load [measure::column $record load]
+    lassign $buffer_load drawn released
+
+    # Read the load and VREF over the window that ends at each edge
+    set levels {}
+    set currents {}
+    foreach stop [list $drawn $released] {
+        set start [expr {$stop - $load_window}]
+        set current [lindex [measure::window $times $load $start $stop] 1]
+        if {[measure::span $current] > 0.1e-6} {
+            error "output resistance: the load moves by [format %.3g [measure::span $current]] A before [format %.2f [expr {1e6 * $stop}]] us"
+        }
+        lappend currents [measure::window_mean $times $load $start $stop]
+        lappend levels [measure::settled_level $times $vref $stop $load_window $load_drift]
+    }
+    set step [expr {[lindex $currents 1] - [lindex $currents 0]}]
+    if {$step < 1e-6} {
+        error "output resistance: the load rises by [format %.3g $step] A, not a load step"
+    }
+    set resistance [expr {-([lindex $levels 1] - [lindex $levels 0]) / $step}]
+    if {![measure::finite $resistance] || $resistance < 0} {
+        error "output resistance: VREF rises by [format %.3g [expr {-$resistance * $step}]] V when [format %.3g $step] A is drawn"
+    }
+    puts "output resistance: VREF moves by [format %.3f [expr {-1e6 * $resistance * $step}]] uV for [format %.2f [expr {1e6 * $step}]] uA drawn"
+    return $resistance
+}
+
+# Return the buffer's hold and slew after the release, its time constant, the boost fitted to
+# two ramps, its sink rate and the output resistance.
 proc model_bench::buffer_fit {record} {
+    variable buffer_level
+    variable buffer_ramps
+    variable buffer_down
+    variable buffer_load
+    variable load_window
+    variable load_drift
     set times [measure::column $record time]
     set vref [measure::column $record vref]
     set vin [measure::column $record vin]
     set release [release_of buffer $record]
-    set t_up [measure::first_crossing $times $vin $release 0.6 rise]
-    set t_down [measure::first_crossing $times $vin $t_up 1.1 fall]
+    lassign $buffer_ramps t_ramp t_bend t_top
 
-    # Step up
-    lassign [measure::window $times $vref $t_up $t_down] up_times up_values
-    set bottom [measure::value_at $times $vref $t_up]
-    set top [measure::window_mean $times $vref [expr {$t_down - 1e-6}] $t_down]
-    set tau [measure::approach_tau $up_times $up_values $t_up $top 0.02 0.002]
-    set slew [measure::crossing_slope $up_times $up_values $t_up \
-        [expr {$bottom + 0.25 * ($top - $bottom)}] [expr {$bottom + 0.6 * ($top - $bottom)}]]
-    puts "buffer: steps up from [format %.4f $bottom] V to [format %.4f $top] V"
+    # Check the input
+    set level [measure::window_mean $times $vin $release $t_ramp]
+    if {abs($level - $buffer_level) > 0.01} {
+        error "buffer: the input sits at [format %.4g $level] V after the release, expected $buffer_level V"
+    }
+    measure::require_edges "buffer input" $times $vin 1.1 fall [list $buffer_down] 0.1e-6
 
-    # Fit the boost where it starts
-    # The boost sets in softly and saturates well below the slew limit. A fit from 10 to 45 % of
-    # the slew rate puts its threshold where it begins, within a few millivolts, and that onset
-    # decides the last tens of millivolts of a wake-up.
-    lassign [measure::boost_fit $up_times $up_values $t_up $top $tau [expr {0.1 * $slew}] [expr {0.45 * $slew}]] threshold boost_tau
+    # Catch up with the input after the release
+    # Extend the slew back to 0 V to find where VREF leaves power-down, as the bias settles.
+    set t_low [measure::first_crossing $times $vref $release [expr {0.25 * $level}] rise]
+    set t_high [measure::first_crossing $times $vref $t_low [expr {0.6 * $level}] rise]
+    set slew [expr {0.35 * $level / ($t_high - $t_low)}]
+    set hold [expr {$t_low - $release - 0.25 * $level / $slew}]
+    if {$hold < 0} {
+        error "buffer: VREF rises [format %.3g [expr {-1e6 * $hold}]] us before the release"
+    }
+    puts "buffer: catches up with [format %.3f $level] V at [format %.3f [expr {1e-6 * $slew}]] V/us from [format %.3f [expr {1e6 * $hold}]] us after the release"
+
+    # Follow each ramp over the last 0.2 us before it bends
+    set rates {}
+    set lags {}
+    foreach stop [list $t_bend $t_top] {
+        lassign [following $times $vin $vref [expr {$stop - 0.2e-6}] $stop] lag input_rate rate
+        if {abs($rate - $input_rate) > 0.05 * $input_rate} {
+            error "buffer: VREF rises at [format %.3g [expr {1e-6 * $rate}]] V/us on a ramp of [format %.3g [expr {1e-6 * $input_rate}]] V/us"
+        }
+        lappend rates $rate
+        lappend lags $lag
+        puts "buffer: follows [format %.3f [expr {1e-6 * $rate}]] V/us with a lag of [format %.1f [expr {1e3 * $lag}]] mV"
+    }
+
+    # Settle after the ramps
+    set top [measure::settled_level $times $vref [lindex $buffer_load 0] $load_window $load_drift]
+    lassign [measure::window $times $vref $t_top [lindex $buffer_load 0]] top_times top_values
+    set tau [measure::approach_tau $top_times $top_values $t_top $top 0.02 0.002]
+
+    # Put the boost's line through both ramps
+    # The boost adds (lag - threshold) / boost_tau to lag / tau, so the rate grows along a line
+    # whose slope is the sum of the two inverse time constants.
+    lassign $rates slow_rate fast_rate
+    lassign $lags slow_lag fast_lag
+    if {$fast_lag <= $slow_lag} {
+        error "buffer: the faster ramp has no larger lag"
+    }
+    set boost_gain [expr {($fast_rate - $slow_rate) / ($fast_lag - $slow_lag) - 1.0 / $tau}]
+    if {$boost_gain <= 0} {
+        error "buffer: the ramps' rates grow with the lag no faster than lag / tau"
+    }
+    set boost_tau [expr {1.0 / $boost_gain}]
+    set threshold [expr {$slow_lag - $boost_tau * ($slow_rate - $slow_lag / $tau)}]
+    if {$threshold <= 0 || $threshold >= $fast_lag} {
+        error "buffer: the boost threshold of [format %.3g [expr {1e3 * $threshold}]] mV lies outside 0 to the faster ramp's lag"
+    }
 
     # Step down
     set floor [final_of $record vref 0.001]
-    set sink [expr {-[measure::crossing_slope $times $vref $t_down \
+    set sink [expr {-[measure::crossing_slope $times $vref $buffer_down \
         [expr {$top - 0.2 * ($top - $floor)}] [expr {$top - 0.7 * ($top - $floor)}]]}]
-    puts "buffer: steps down to [format %.4f $floor] V"
+    puts "buffer: settles at [format %.4f $top] V and steps down to [format %.4f $floor] V"
 
     return [dict create \
+        buffer_hold_us [expr {1e6 * $hold}] \
+        buffer_slew_v_per_us [expr {1e-6 * $slew}] \
         buffer_tau_us [expr {1e6 * $tau}] \
         buffer_boost_lag_mv [expr {1e3 * $threshold}] \
         buffer_boost_tau_us [expr {1e6 * $boost_tau}] \
-        buffer_slew_v_per_us [expr {1e-6 * $slew}] \
-        buffer_sink_v_per_us [expr {1e-6 * $sink}]]
+        buffer_sink_v_per_us [expr {1e-6 * $sink}] \
+        output_resistance_ohm [output_resistance $record]]
 }
 
 # Return the transistors' wake time in seconds.
@@ -400,6 +488,7 @@ module lampwake_model_run;
     real avdd = [format %.6g $avdd];
     real dvdd = [format %.6g $dvdd];
     real temperature = [format %.6g $temperature];
+    real iload = 0.0;
     real vref;
     logic pd = 1'b1;
     logic \[5:0\] trim = 6'd32;
@@ -408,7 +497,7 @@ module lampwake_model_run;
     lampwake_model #(
 [join $overrides ,\n]
     ) model (
-        .avdd(avdd), .dvdd(dvdd), .pd(pd), .trim(trim), .temperature(temperature), .vref(vref)
+        .avdd(avdd), .dvdd(dvdd), .pd(pd), .trim(trim), .temperature(temperature), .iload(iload), .vref(vref)
     );
 
     // Release PD and record VREF between the model's steps

@@ -28,25 +28,36 @@ Xwire_core vin 0 cparasitic c=30f
 Xwire_bias_buf bias_buf 0 cparasitic c=30f
 Xwire_vref vref 0 cparasitic c=50f
 
-* Step the input up to 1.2 V once the bias has settled, then down by 0.2 V
-* The source resistance stands for the core amplifier's output.
-Vstep step 0 PWL(0 0 7u 0 7.01u 1.2 12u 1.2 12.01u 1.0)
+* Hold the input at 0.4 V through the release, ramp it to 1.2 V, then step it down by 0.2 V
+* The source resistance stands for the core amplifier's output. VREF catches up with the input
+* after the release as it catches up with vref_core in a wake-up, and the ramps of 0.25 and
+* 0.5 V/us are the rates at which VREF follows vref_core late in a wake-up. bench/model.tcl holds
+* the same times and checks them.
+Vstep step 0 PWL(0 0.4 6u 0.4 7.6u 0.8 8.4u 1.2 34u 1.2 34.01u 1.0)
 Rstep step vin 1k
 
 * ADC input load
 Cload vref 0 20p
 
-.tran 10n 20u 0 5n
+* Load current, positive when drawn from VREF
+* Draw 10 uA from 20 us to 32 us. VREF moves by less than a microvolt, so its level is read over
+* the 2 us before each change of the load, at least 11 us after the last change, when its slowest
+* tail has died out.
+Vload vref load 0
+Iload load 0 PWL(0 0 20u 0 20.01u 10u 32u 10u 32.01u 0)
+
+.tran 10n 40u 0 5n
 
 .control
 set wr_vecnames
 set wr_singlescale
-save v(vref) v(vin) v(pd)
+save v(vref) v(vin) v(pd) i(vload)
 run
 let vref = v(vref)
 let vin = v(vin)
 let pd = v(pd)
-wrdata model_buffer.dat vref vin pd
+let load = i(vload)
+wrdata model_buffer.dat vref vin pd load
 .endc
 
 .end

@@ -7,10 +7,10 @@ module lampwake_model #(
 
     // Static VREF at code 32, 27 C and 3.3 V
     parameter real vref_27_v = 1.2007,
-    parameter real tempco_ppm_per_c = 5.05,
-    parameter real curvature_ppm_per_c2 = -0.317,
+    parameter real tempco_ppm_per_c = 5.03,
+    parameter real curvature_ppm_per_c2 = -0.318,
     parameter real slope_mv_per_code = 2.231,
-    parameter real line_mv_per_v = -0.048,
+    parameter real line_mv_per_v = -0.045,
 
     // Supplies that the macro needs
     // AVDD is held to the bottom of its specified range, where the model has been measured.
@@ -21,20 +21,23 @@ module lampwake_model #(
     parameter real dvdd_minimum_v = 0.5,
 
     // Start-up kick of vref_core after PD release, then its loop
-    parameter real core_delay_us = 0.677,
-    parameter real core_slew_v_per_us = 0.912,
-    parameter real core_peak_mv = -7.5,
-    parameter real core_dip_mv = -102.5,
-    parameter real core_tau_us = 0.201,
+    parameter real core_delay_us = 0.202,
+    parameter real core_slew_v_per_us = 0.688,
+    parameter real core_handover_mv = -118.8,
+    parameter real core_tau_us = 0.198,
     parameter real core_overshoot_mv = 0.0,
-    parameter real core_overshoot_tau_us = 0.201,
+    parameter real core_overshoot_tau_us = 0.198,
 
     // Buffer from vref_core to VREF, with its wake boost
-    parameter real buffer_tau_us = 0.427,
-    parameter real buffer_boost_lag_mv = 28.3,
-    parameter real buffer_boost_tau_us = 0.0334,
-    parameter real buffer_slew_v_per_us = 2.34,
-    parameter real buffer_sink_v_per_us = 0.0605,
+    parameter real buffer_hold_us = 0.896,
+    parameter real buffer_slew_v_per_us = 1.92,
+    parameter real buffer_tau_us = 0.364,
+    parameter real buffer_boost_lag_mv = 47.9,
+    parameter real buffer_boost_tau_us = 0.319,
+    parameter real buffer_sink_v_per_us = 0.189,
+
+    // DC output resistance of VREF while the buffer drives it
+    parameter real output_resistance_ohm = 0.055,
 
     // Time step of the model
     parameter real step_ns = 10.0
@@ -44,6 +47,7 @@ module lampwake_model #(
     input  logic       pd,
     input  logic [5:0] trim,
     input  real        temperature,
+    input  real        iload,
     output real        vref
 );
 
@@ -60,6 +64,8 @@ module lampwake_model #(
     real lag;
     real rate;
     logic awake;
+    logic driving;
+    logic catching;
     logic kicking;
     logic warned;
 
@@ -90,6 +96,8 @@ module lampwake_model #(
         overshoot = 0.0;
         output_level = 0.0;
         awake_us = 0.0;
+        driving = 1'b0;
+        catching = 1'b0;
         kicking = 1'b1;
         warned = 1'b0;
     end
@@ -108,19 +116,20 @@ module lampwake_model #(
             overshoot = 0.0;
             output_level = 0.0;
             awake_us = 0.0;
+            driving = 1'b0;
+            catching = 1'b0;
             kicking = 1'b1;
         end else begin
             awake_us = awake_us + step_us;
             target = static_vref(temperature, trim, avdd);
 
-            // Kick vref_core up at a fixed slew until it peaks
-            // The loop then takes over from the dip that follows the peak, first aiming above its
-            // target by an overshoot that fades slowly.
+            // Ramp vref_core up at the kick's slew until the loop takes over
+            // The loop aims above its target by an overshoot that fades slowly.
             if (kicking && awake_us > core_delay_us) begin
                 core = core + step_us * core_slew_v_per_us;
-                if (core >= target + 1e-3 * core_peak_mv) begin
+                if (core >= target + 1e-3 * core_handover_mv) begin
                     kicking = 1'b0;
-                    core = target + 1e-3 * core_dip_mv;
+                    core = target + 1e-3 * core_handover_mv;
                     overshoot = 1e-3 * core_overshoot_mv;
                 end
             end else if (!kicking) begin
@@ -128,16 +137,30 @@ module lampwake_model #(
                 core = core + step_us * (target + overshoot - core) / core_tau_us;
             end
 
-            // Follow vref_core through the buffer
-            // The boost adds its own term once the lag passes its threshold, so VREF tracks a rising
+            // Follow vref_core through the buffer once its bias has settled
+            // The boost adds its own term once the lag passes its threshold, so VREF follows a rising
             // vref_core within tens of millivolts instead of lag / tau.
-            lag = core - output_level;
-            rate = lag / buffer_tau_us;
-            if (lag > 1e-3 * buffer_boost_lag_mv)
-                rate = rate + (lag - 1e-3 * buffer_boost_lag_mv) / buffer_boost_tau_us;
-            output_level = output_level + step_us * clamp(rate, -buffer_sink_v_per_us, buffer_slew_v_per_us);
+            driving = awake_us > buffer_hold_us;
+            if (driving) begin
+                lag = core - output_level;
+                rate = lag / buffer_tau_us;
+                if (lag > 1e-3 * buffer_boost_lag_mv)
+                    rate = rate + (lag - 1e-3 * buffer_boost_lag_mv) / buffer_boost_tau_us;
+
+                // Catch up at the slew rate
+                // Once the rate reaches the slew rate the lag detector saturates, and VREF slews on
+                // until it comes within the boost threshold, as the transistors do after the hold.
+                // Never pass vref_core within a step.
+                catching = (catching || rate >= buffer_slew_v_per_us) && lag > 1e-3 * buffer_boost_lag_mv;
+                if (catching)
+                    rate = clamp(lag / step_us, 0.0, buffer_slew_v_per_us);
+                output_level = output_level + step_us * clamp(rate, -buffer_sink_v_per_us, buffer_slew_v_per_us);
+            end
         end
-        vref = output_level;
+
+        // Draw the load through the output resistance once the buffer drives VREF
+        // The clamps hold VREF at 0 V before that whatever the load, as their resistance is not modelled.
+        vref = driving ? output_level - iload * output_resistance_ohm : output_level;
     end
 
 endmodule

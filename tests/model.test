@@ -107,10 +107,10 @@ proc model_run {values avdd dvdd temperature} {
 proc model_values {args} {
     set values [dict create \
         vref_27_v 1.2 tempco_ppm_per_c 0.0 curvature_ppm_per_c2 0.0 slope_mv_per_code 2.0 line_mv_per_v 0.0 \
-        core_delay_us 1.0 core_slew_v_per_us 1000.0 core_peak_mv 0.0 core_dip_mv 0.0 core_tau_us 0.01 \
+        core_delay_us 1.0 core_slew_v_per_us 1000.0 core_handover_mv 0.0 core_tau_us 0.01 \
         core_overshoot_mv 0.0 core_overshoot_tau_us 1.0 \
-        buffer_tau_us 0.01 buffer_boost_lag_mv 1000.0 buffer_boost_tau_us 1.0 \
-        buffer_slew_v_per_us 0.5 buffer_sink_v_per_us 0.5]
+        buffer_hold_us 0.0 buffer_slew_v_per_us 0.5 buffer_tau_us 0.01 buffer_boost_lag_mv 10000.0 \
+        buffer_boost_tau_us 1.0 buffer_sink_v_per_us 0.5 output_resistance_ohm 0.0]
     return [dict merge $values $args]
 }
 
@@ -206,29 +206,6 @@ test model_approach_tau_bands {swapped bands fail} -body {
     measure::approach_tau $times $values 1e-6 1.2 0.002 0.02
 } -returnCodes error -match glob -result {*bands*}
 
-# Boost
-
-test model_boost_fit {the boost of a follower stepped up and down} -body {
-    set results {}
-    foreach {from to} {0.1 1.2 1.2 0.1} {
-        lassign [model_follower_record 1e-6 $from $to 0.4e-6 0.025 50e-9 2e6 2e6 6e-6] times values
-        lassign [measure::boost_fit $times $values 1e-6 $to 0.4e-6 0.4e6 1.4e6] threshold boost_tau
-        lappend results [model_close $threshold 0.025 0.001] [model_close $boost_tau 50e-9 2e-9]
-    }
-    set results
-} -result {1 1 1 1}
-
-test model_boost_fit_none {a follower without boost fails} -body {
-    lassign [model_follower_record 1e-6 0.1 1.2 0.4e-6 10.0 1.0 2e6 2e6 8e-6] times values
-    measure::boost_fit $times $values 1e-6 1.2 0.4e-6 0.4e6 1.4e6
-} -returnCodes error -match glob -result {*no faster than*}
-
-test model_boost_fit_garbled {a garbled sample fails} -body {
-    lassign [model_follower_record 1e-6 0.1 1.2 0.4e-6 0.025 50e-9 2e6 2e6 3e-6] times values
-    lset values 1500 nan
-    measure::boost_fit $times $values 1e-6 1.2 0.4e-6 0.4e6 1.4e6
-} -returnCodes error -match glob -result {*not a finite number*}
-
 # Extremes and exponentials
 
 test model_extreme {the highest and lowest sample inside the window, in either order} -body {
@@ -297,73 +274,177 @@ proc model_core_record {times core start} {
         drop1 [model_constant $times 0.1956] drop2 [model_constant $times 0.1956]]
 }
 
-test model_core_fit {the figures of a known kick and loop} -body {
-    lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.01 -0.1 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
-    set values [model_bench::core_fit [model_core_record $times $core $start]]
-    list [model_close [dict get $values core_delay_us] 0.7 0.01] \
-        [model_close [dict get $values core_slew_v_per_us] 1.0 0.01] \
-        [model_close [dict get $values core_peak_mv] -10.0 3.0] \
-        [model_close [dict get $values core_dip_mv] -100.0 2.0] \
-        [model_close [dict get $values core_tau_us] 0.2 0.004] \
-        [dict get $values core_overshoot_mv]
-} -result {1 1 1 1 1 0.0}
-
-test model_core_fit_fading {a kick that fades out without a dip hands over at 90 %} -body {
+test model_core_fit {a kick that fades out without a dip hands over at 90 %} -body {
     lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.12 -0.12 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
     set values [model_bench::core_fit [model_core_record $times $core $start]]
     list [model_close [dict get $values core_delay_us] 0.7 0.01] \
         [model_close [dict get $values core_slew_v_per_us] 1.0 0.01] \
-        [model_close [dict get $values core_peak_mv] -120.0 2.0] \
-        [model_close [dict get $values core_dip_mv] -120.0 2.0] \
+        [model_close [dict get $values core_handover_mv] -120.0 2.0] \
         [model_close [dict get $values core_tau_us] 0.2 0.004] \
         [dict get $values core_overshoot_mv]
-} -result {1 1 1 1 1 0.0}
+} -result {1 1 1 1 0.0}
 
 test model_core_fit_overshoot {a slow overshoot comes back as the loop's offset} -body {
-    lassign [model_kick_record 2e-6 0.4e-6 1.4e6 0.03 -0.08 0.1e-6 0.013 0.3e-6 1.2 16e-6] times core start
+    lassign [model_kick_record 2e-6 0.4e-6 1.4e6 -0.12 -0.12 0.1e-6 0.013 0.3e-6 1.2 16e-6] times core start
     set values [model_bench::core_fit [model_core_record $times $core $start]]
-    list [model_close [dict get $values core_peak_mv] 30.0 3.0] \
-        [model_close [dict get $values core_dip_mv] -80.0 2.5] \
+    list [model_close [dict get $values core_delay_us] 0.4 0.01] \
+        [model_close [dict get $values core_slew_v_per_us] 1.4 0.014] \
+        [model_close [dict get $values core_handover_mv] -120.0 2.0] \
         [model_close [dict get $values core_tau_us] 0.1 0.005] \
         [model_close [dict get $values core_overshoot_mv] 13.0 1.5] \
         [model_close [dict get $values core_overshoot_tau_us] 0.3 0.03]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
+
+test model_core_fit_dip {a kick that is cut and leaves a dip fails} -body {
+    lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.01 -0.1 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
+    model_bench::core_fit [model_core_record $times $core $start]
+} -returnCodes error -match glob -result {*falls by 89.0 mV after the kick*}
 
 test model_core_fit_awake {a record that was awake before the release fails} -body {
-    lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.01 -0.1 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
+    lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.12 -0.12 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
     set record [model_core_record $times $core $start]
     dict set record pd_h [model_constant $times 0.0]
     model_bench::core_fit $record
 } -returnCodes error -match glob -result {*not in power-down*}
 
 test model_core_fit_endless_kick {a kick that never ends fails} -body {
-    lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.01 -0.1 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
+    lassign [model_kick_record 2e-6 0.7e-6 1e6 -0.12 -0.12 0.2e-6 0.0 1e-6 1.2 16e-6] times core start
     set endless [lmap t $times {expr {$t > 2e-6 ? 0.8 : 0.0}}]
     model_bench::core_fit [model_core_record $times $core $endless]
 } -returnCodes error -match glob -result {*no fall*}
 
-test model_buffer_fit {the buffer's figures come back from its steps} -body {
-    lassign [model_follower_record 7e-6 0.15 1.2 0.43e-6 0.02 47e-9 2.3e6 0.06e6 12e-6] up_times up_values
-    lassign [model_follower_record 0 1.2 1.0 0.43e-6 0.02 47e-9 2.3e6 0.06e6 8e-6] down_times down_values
-    set times $up_times
-    set vref $up_values
-    set vin {}
-    foreach t $up_times {
-        lappend vin [expr {$t < 7e-6 ? 0.0 : 1.2}]
+# Return the buffer deck's input at time t: 0.4 V through the release, ramps of 0.25 and 0.5 V/us
+# to 1.2 V, and a step down to 1.0 V at 34 us.
+proc model_buffer_input {t} {
+    if {$t < 6e-6} {
+        return 0.4
+    } elseif {$t < 7.6e-6} {
+        return [expr {0.4 + 0.25e6 * ($t - 6e-6)}]
+    } elseif {$t < 8.4e-6} {
+        return [expr {0.8 + 0.5e6 * ($t - 7.6e-6)}]
+    } elseif {$t < 34e-6} {
+        return 1.2
+    } elseif {$t < 34.01e-6} {
+        return [expr {1.2 - 0.2 * ($t - 34e-6) / 0.01e-6}]
     }
-    foreach t [lrange $down_times 1 end] v [lrange $down_values 1 end] {
-        lappend times [expr {12e-6 + $t}]
-        lappend vref $v
-        lappend vin 1.0
+    return 1.0
+}
+
+# Record the buffer deck by the model's own rate law with a 10 ns step, with 10 uA drawn from
+# 20 to 32 us through the output resistance and PD released at 2 us.
+proc model_buffer_record {hold slew tau threshold boost_tau sink resistance} {
+    set times {}
+    set vref {}
+    set vin {}
+    set load {}
+    set level 0.0
+    set step 1e-8
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * $step}]
+        set input [model_buffer_input $t]
+        set current [expr {$t > 20.005e-6 && $t < 32.005e-6 ? 10e-6 : 0.0}]
+        set driving [expr {$t > 2e-6 + $hold}]
+        lappend times $t
+        lappend vin $input
+        lappend load $current
+        lappend vref [expr {$driving ? $level - $current * $resistance : $level}]
+        if {$driving} {
+            set lag [expr {$input - $level}]
+            set rate [expr {$lag / $tau}]
+            if {$lag > $threshold} {
+                set rate [expr {$rate + ($lag - $threshold) / $boost_tau}]
+            }
+            set level [expr {$level + $step * min(max($rate, -$sink), $slew)}]
+        }
     }
     lassign [model_pd_columns $times 2e-6 1.2] pd
-    set values [model_bench::buffer_fit [dict create time $times vref $vref vin $vin pd $pd]]
-    list [model_close [dict get $values buffer_tau_us] 0.43 0.005] \
-        [model_close [dict get $values buffer_boost_lag_mv] 20.0 1.0] \
-        [model_close [dict get $values buffer_boost_tau_us] 0.047 0.002] \
-        [model_close [dict get $values buffer_slew_v_per_us] 2.3 0.01] \
-        [model_close [dict get $values buffer_sink_v_per_us] 0.06 0.001]
-} -result {1 1 1 1 1}
+    return [dict create time $times vref $vref vin $vin load $load pd $pd]
+}
+
+# Shift VREF by offset between t0 and t1.
+proc model_shift {record t0 t1 offset} {
+    set vref {}
+    foreach t [dict get $record time] v [dict get $record vref] {
+        lappend vref [expr {$t >= $t0 && $t <= $t1 ? $v + $offset : $v}]
+    }
+    dict set record vref $vref
+    return $record
+}
+
+proc model_buffer_known {} {
+    model_buffer_record 0.5e-6 1.5e6 0.4e-6 0.03 50e-9 0.1e6 0.1
+}
+
+test model_buffer_fit {the buffer's figures come back from its deck} -body {
+    set values [model_bench::buffer_fit [model_buffer_known]]
+    list [model_close [dict get $values buffer_hold_us] 0.5 0.02] \
+        [model_close [dict get $values buffer_slew_v_per_us] 1.5 0.01] \
+        [model_close [dict get $values buffer_tau_us] 0.4 0.01] \
+        [model_close [dict get $values buffer_boost_lag_mv] 30.0 1.0] \
+        [model_close [dict get $values buffer_boost_tau_us] 0.05 0.002] \
+        [model_close [dict get $values buffer_sink_v_per_us] 0.1 0.001] \
+        [model_close [dict get $values output_resistance_ohm] 0.1 0.002]
+} -result {1 1 1 1 1 1 1}
+
+test model_buffer_fit_slow {a buffer that does not keep up with the ramps fails} -body {
+    model_bench::buffer_fit [model_buffer_record 0.5e-6 1.5e6 0.4e-6 1.0 50e-9 0.1e6 0.1]
+} -returnCodes error -match glob -result {*on a ramp of 0.5 V/us*}
+
+test model_buffer_fit_lags {ramp lags that no boost explains fail} -body {
+    set results {}
+    foreach offset {0.02 -0.05 -0.1} {
+        catch {model_bench::buffer_fit [model_shift [model_buffer_known] 8.1e-6 8.4e-6 $offset]} message
+        lappend results $message
+    }
+    set results
+} -match glob -result {{*no larger lag} {*threshold of -* mV lies outside*} {*no faster than lag / tau}}
+
+test model_buffer_fit_input {an input that is not the deck's fails} -body {
+    set record [model_buffer_known]
+    dict set record vin [lmap v [dict get $record vin] {expr {$v + 0.1}}]
+    model_bench::buffer_fit $record
+} -returnCodes error -match glob -result {*input sits at 0.5 V*}
+
+test model_buffer_fit_garbled {a garbled sample fails} -body {
+    set record [model_buffer_known]
+    dict set record vref [lreplace [dict get $record vref] 700 700 1.2x]
+    model_bench::buffer_fit $record
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Output resistance
+
+test model_output_resistance {a known resistance, and the same with the sign swapped} -body {
+    set resistance [model_bench::output_resistance [model_buffer_known]]
+    list [model_close $resistance 0.1 0.002] \
+        [catch {model_bench::output_resistance [model_buffer_record 0.5e-6 1.5e6 0.4e-6 0.03 50e-9 0.1e6 -0.1]} message] \
+        [string match {*VREF rises by 1e-06 V when 1e-05 A is drawn*} $message]
+} -result {1 1 1}
+
+test model_output_resistance_unsettled {a VREF still moving before the reading fails} -body {
+    set record [model_buffer_known]
+    set vref {}
+    foreach t [dict get $record time] v [dict get $record vref] {
+        lappend vref [expr {$t > 28e-6 ? $v + 0.1 * ($t - 28e-6) : $v}]
+    }
+    dict set record vref $vref
+    model_bench::output_resistance $record
+} -returnCodes error -match glob -result {*still moves*}
+
+test model_output_resistance_no_step {a record without a load step fails} -body {
+    set record [model_buffer_known]
+    dict set record load [model_constant [dict get $record time] 0.0]
+    model_bench::output_resistance $record
+} -returnCodes error -match glob -result {*not a load step*}
+
+test model_output_resistance_missing {a record without the load column fails} -body {
+    model_bench::output_resistance [dict remove [model_buffer_known] load]
+} -returnCodes error -match glob -result {*no column 'load'*}
+
+test model_output_resistance_garbled {a garbled load sample fails} -body {
+    set record [model_buffer_known]
+    dict set record load [lreplace [dict get $record load] 3100 3100 nan]
+    model_bench::output_resistance $record
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test model_macro_wake {the wake time of a first-order VREF} -body {
     lassign [model_follower_record 2e-6 0.0 1.2 0.5e-6 10.0 1.0 1e9 1e9 20e-6] times vref
@@ -402,6 +483,21 @@ test model_first_order {a linear buffer settles at tau ln(1.2 / 2 mV)} -body {
     model_close $wake [expr {1e-6 + 0.5e-6 * log(1.2 / 0.002)}] 0.06e-6
 } -result 1
 
+test model_catch_up {VREF catches up at the slew rate to the boost threshold, then settles at tau} -body {
+    set values [model_values buffer_tau_us 0.5 buffer_boost_lag_mv 100.0]
+    lassign [model_run $values 3.3 1.2 27] wake
+
+    # Take the time constant of the model's 10 ns Euler step, 5 ns short of tau
+    set tau [expr {-10e-9 / log(1.0 - 10e-9 / 0.5e-6)}]
+    model_close $wake [expr {1e-6 + 1.1 / 0.5e6 + $tau * log(0.1 / 0.002)}] 0.03e-6
+} -result 1
+
+test model_hold {the buffer holds VREF at 0 V, then slews} -body {
+    lassign [model_run [model_values buffer_hold_us 2.0] 3.3 1.2 27] wake record
+    set held [lindex [measure::window [dict get $record time] [dict get $record vref] 2e-6 3.99e-6] 1]
+    list [model_close $wake [expr {2e-6 + 1.198 / 0.5e6}] 0.02e-6] [expr {[measure::peak $held] == 0}]
+} -result {1 1}
+
 test model_static_level {VREF settles where its coefficients put it} -body {
     set values [model_values tempco_ppm_per_c 5.0 curvature_ppm_per_c2 -0.3 line_mv_per_v 2.0]
     lassign [model_run $values 3.6 1.2 85] wake record
@@ -434,17 +530,27 @@ module model_pins;
     real avdd = 3.3;
     real dvdd = 1.2;
     real temperature = 27.0;
+    real iload = 1e-3;
     real vref;
     logic pd = 1'b1;
     logic [5:0] trim = 6'd48;
     lampwake_model #(.slope_mv_per_code(2.0), .tempco_ppm_per_c(0.0), .curvature_ppm_per_c2(0.0),
-        .line_mv_per_v(0.0), .vref_27_v(1.2)) model (.*);
+        .line_mv_per_v(0.0), .vref_27_v(1.2), .output_resistance_ohm(50.0)) model (.*);
     initial begin
         #1000 $display("asleep %.6f", vref);
+        iload = 0.0;
         pd = 1'b0;
         #20000 $display("code48 %.6f", vref);
         trim = 6'd16;
         #20000 $display("code16 %.6f", vref);
+        iload = 1e-3;
+        #100 $display("drawn %.6f", vref);
+        iload = -1e-4;
+        #100 $display("pushed %.6f", vref);
+        iload = 1e-3;
+        pd = 1'b1;
+        #100 $display("loadasleep %.6f", vref);
+        pd = 1'b0;
         dvdd = 0.0;
         #100 $display("nodvdd %.6f", vref);
         dvdd = 1.2;
@@ -459,7 +565,7 @@ endmodule
 }
 }
 
-test model_pins {code slope, power-down and unknown controls} -body {
+test model_pins {code slope, load current, power-down and unknown controls} -body {
     set here [pwd]
     cd [makeDirectory model_pins]
     try {
@@ -476,6 +582,8 @@ test model_pins {code slope, power-down and unknown controls} -body {
         dict set readings $name $value
     }
     list [dict get $readings asleep] [model_close [dict get $readings code48] 1.232 1e-5] \
-        [model_close [dict get $readings code16] 1.168 1e-5] [dict get $readings nodvdd] \
+        [model_close [dict get $readings code16] 1.168 1e-5] \
+        [model_close [dict get $readings drawn] 1.118 1e-5] [model_close [dict get $readings pushed] 1.173 1e-5] \
+        [dict get $readings loadasleep] [dict get $readings nodvdd] \
         [dict get $readings unknown] [dict get $readings floating]
-} -result {0.000000 1 1 0.000000 0.000000 0.000000}
+} -result {0.000000 1 1 1 1 0.000000 0.000000 0.000000 0.000000}

@@ -69,7 +69,7 @@ Yosys maps the sequencer to 134 cells of the sg13g2 standard cells, 25 of them f
 
 ## Model
 
-model/lampwake.sv is a real-number SystemVerilog model of the macro's pins. It gives VREF against temperature, AVDD, trim code and PD, and its timed wake-up after PD release or an AVDD ramp. The model bench measures its parameters from block simulations at each corner and compares its wake-up with the whole macro's. The datasheet lists the parameters.
+model/lampwake.sv is a real-number SystemVerilog model of the macro's pins. It gives VREF against temperature, AVDD, trim code, PD and load current, and its timed wake-up after PD release or an AVDD ramp. The model bench measures its parameters from block simulations at each corner and compares its wake-up with the whole macro's. The datasheet lists the parameters.
 
 ## Results
 

@@ -115,36 +115,84 @@ The core (lw_core with lw_trim and lw_ea) is drawn in KLayout from the kit's PCe
 
 ## Model
 
-model/lampwake.sv is a real-number SystemVerilog model of the macro's pins (module lampwake_model), with the temperature as a real input. In power-down, or while AVDD is below 2.7 V or DVDD below 0.5 V, VREF is 0 V. An unknown PD or TRIM also holds VREF at 0 V, and the model prints a warning for an unknown TRIM, so that a bench which expects 1.2 V sees the fault. While the macro is awake, the static value of VREF is
+model/lampwake.sv is a real-number SystemVerilog model of the macro's pins (module lampwake_model), with the temperature and the load current as real inputs.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| avdd | input | real | AVDD in volts |
+| dvdd | input | real | DVDD in volts |
+| pd | input | logic | PD |
+| trim | input | logic [5:0] | TRIM[5:0] |
+| temperature | input | real | die temperature in C |
+| iload | input | real | load current in amperes, positive when drawn from VREF |
+| vref | output | real | VREF in volts |
+
+In power-down, or while AVDD is below 2.7 V or DVDD below 0.5 V, VREF is 0 V. An unknown PD or TRIM also holds VREF at 0 V, and the model prints a warning for an unknown TRIM, so that a bench which expects 1.2 V sees the fault. While the macro is awake, the static value of VREF is
 
 VREF = vref_27_v (1 + tempco (T - 27) + curvature (T - 27)^2) + slope (code - 32) + line (AVDD - 3.3).
 
-The wake-up is stepped in the model's own 10 ns time loop. After a delay, vref_core ramps at the start-up kick's slew until it peaks, jumps to the dip that follows the kick, and then approaches its static value with the loop's time constant, aiming above it by an overshoot that fades. VREF follows vref_core as the buffer's first-order response, with a boost term once the lag passes its threshold, limited to the buffer's slew and sink rates. VREF is not a sum of block times, because the buffer follows vref_core while it is still rising.
+Connect iload to the current that your ADC draws from VREF, or tie it to 0. Once the buffer drives VREF, the model takes the load's drop across the output resistance off the output level that the wake-up below gives,
 
-The model bench (`model`) measures every parameter at each corner from simulations of the blocks, with the core extracted, and then compares the model's wake-up with the whole macro's at the same corner. The parameters and the wake-up times below come from the model bench of the CI run. The parameters are measured on the blocks with the core extracted, wake_model_us comes from the model, and wake_transistor_us from the whole macro with the core extracted.
+VREF = output level - iload output_resistance_ohm.
+
+The output resistance is a DC figure, and the model shows no transient when the load changes. In the buffer deck of the run named below, drawing 10 uA with a 10 ns edge pulls VREF down by 24 mV, and VREF is back within 1 mV of its level after 1.1 to 2.1 us (schematic of lw_buf, read from that deck's records). In power-down and during the hold after a release, VREF stays at 0 V whatever the load current, because the model leaves out the resistance of the clamps that hold it there. The load bench judges the transistors from 1 uA pushed in to 10 uA drawn, so keep iload within that range.
+
+### Wake-up
+
+The wake-up is stepped in the model's own 10 ns time loop, in the two parts of the circuit.
+
+After core_delay_us, vref_core ramps at the start-up kick's slew. At core_handover_mv from its static value, about 90 % of it, the core's loop takes over without a jump and approaches the static value with time constant core_tau_us, aiming above it by an overshoot of core_overshoot_mv that fades with core_overshoot_tau_us. The kick fades out as the cell's sense current rises, so vref_core has no dip after it, and the model bench fails if vref_core falls by 1 mV or more after the kick.
+
+The buffer holds VREF at 0 V for buffer_hold_us after the release, while its bias settles and the follower's gate climbs from AVSS. VREF then follows vref_core at the rate
+
+rate = lag / buffer_tau_us + (lag - buffer_boost_lag_mv) / buffer_boost_tau_us,
+
+where lag is vref_core less the output level, and the second term counts only while the lag exceeds buffer_boost_lag_mv. The rate is limited to buffer_slew_v_per_us rising and buffer_sink_v_per_us falling. Once the rate reaches the slew rate, the lag detector saturates, and VREF slews on until it comes within buffer_boost_lag_mv of vref_core. This is how VREF catches up with vref_core after the hold. VREF is not a sum of block times, because the buffer follows vref_core while it is still rising.
+
+### Measuring the parameters
+
+The model bench (`model`) measures every parameter at each corner from simulations of the blocks, and then compares the model's wake-up with the whole macro's at the same corner.
+
+| Deck | Blocks | What it gives |
+|---|---|---|
+| static operating points | whole macro | the static terms, from seven points of temperature, AVDD and code |
+| core | lw_ctl, lw_bias and lw_core | the core's terms, from the ramp of vref_core through 20 % and 90 % of its final value and exponential fits of its approach from there |
+| buffer | lw_ctl, lw_bias and lw_buf into 20 pF, its input driven through 1 kohm | the buffer's terms and the output resistance |
+| wake | whole macro into 20 pF | the transistors' wake-up time |
+
+The buffer deck holds the input at 0.4 V through the release, ramps it to 1.2 V at 0.25 V/us and then at 0.5 V/us, the rates at which VREF follows vref_core late in a wake-up, and steps it down to 1.0 V at the end. The catch-up with 0.4 V after the release gives the hold and the slew rate, extended back to 0 V. The line through the two lags at which VREF follows the ramps gives the boost's threshold and time constant, the approach after the ramps the time constant, and the fall after the step down the sink rate. 10 uA drawn from 20 to 32 us gives the output resistance from the settled levels before and after, each read over 2 us that end at least 11 us after the last change, because VREF moves by less than a microvolt. The bench fails on a negative or infinite resistance, or on a level whose window halves differ by more than 50 nV.
+
+The boost is fitted to the ramps and not to a step, because it now charges the follower's gate. After a step, VREF slews on while the follower catches up with its gate. A boost fitted to the falling branch of a step let the model follow vref_core about three times as fast as the transistors at the lag with which they follow a ramp of 0.25 V/us (the model bench before this fit, scratch run at tt, extracted core). At ff_hot the fitted threshold lies above the slower ramp's lag, because the transistors' rate grows less than linearly with the lag there, so the model follows a ramp of 0.25 V/us there with 56 mV of lag where the transistors take 70 mV.
+
+### Results
+
+The parameters and wake-up times below come from a run of the model bench with signoff sim on the extracted core, `signoff sim signoff/lampwake.toml model --corner tt,ss_cold,ff_hot --samples 0`, on the circuits of the tapered kick and the follower buffer. The parameters are measured on the blocks with the core extracted, wake_model_us comes from the model, and wake_transistor_us from the whole macro with the core extracted.
 
 | Parameter | Quantity | Unit | tt, 27 C | ss_cold, -20 C | ff_hot, 85 C |
 |---|---|---|---|---|---|
 | vref_27_v | VREF at code 32, 27 C and 3.3 V | V | 1.2007 | 1.2062 | 1.1980 |
-| tempco_ppm_per_c | linear temperature coefficient | ppm/C | 5.05 | 21.61 | -3.36 |
-| curvature_ppm_per_c2 | curvature | ppm/C2 | -0.317 | -0.314 | -0.320 |
+| tempco_ppm_per_c | linear temperature coefficient | ppm/C | 5.03 | 21.60 | -3.40 |
+| curvature_ppm_per_c2 | curvature | ppm/C2 | -0.318 | -0.314 | -0.320 |
 | slope_mv_per_code | trim slope | mV/code | 2.231 | 2.231 | 2.231 |
-| line_mv_per_v | line term | mV/V | -0.048 | -0.049 | -0.047 |
-| core_delay_us | delay before vref_core rises | us | 0.677 | 1.236 | 0.434 |
-| core_slew_v_per_us | vref_core slew under the kick | V/us | 0.912 | 0.615 | 1.364 |
-| core_peak_mv | kick peak from the final value | mV | -7.5 | -24.0 | 36.3 |
-| core_dip_mv | dip after the kick from the final value | mV | -102.5 | -102.2 | -78.8 |
-| core_tau_us | loop time constant | us | 0.201 | 0.297 | 0.145 |
-| core_overshoot_mv | fading overshoot of the loop target | mV | 0.0 | 0.0 | 25.6 |
-| core_overshoot_tau_us | time constant of that overshoot | us | 0.201 | 0.297 | 0.210 |
-| buffer_tau_us | buffer time constant | us | 0.427 | 0.501 | 0.377 |
-| buffer_boost_lag_mv | lag at which the boost starts | mV | 28.3 | 23.6 | 36.9 |
-| buffer_boost_tau_us | boost time constant | us | 0.0334 | 0.0402 | 0.0281 |
-| buffer_slew_v_per_us | buffer slew rate | V/us | 2.34 | 1.58 | 3.18 |
-| buffer_sink_v_per_us | buffer sink rate | V/us | 0.0605 | 0.0537 | 0.0654 |
-| wake_model_us | wake-up time of the model, 20 pF | us | 3.76 | 5.38 | 2.36 |
-| wake_transistor_us | wake-up time of the transistors, 20 pF | us | 3.72 | 5.50 | 2.28 |
-| wake_error_pct | difference as a share of the transistors' time | % | 0.95 | 2.19 | 3.62 |
+| line_mv_per_v | line term | mV/V | -0.045 | -0.047 | -0.043 |
+| core_delay_us | delay before vref_core rises | us | 0.202 | 0.680 | 0.103 |
+| core_slew_v_per_us | vref_core slew under the kick | V/us | 0.688 | 0.501 | 1.031 |
+| core_handover_mv | level from the final value where the loop takes over | mV | -118.8 | -120.1 | -117.5 |
+| core_tau_us | loop time constant | us | 0.198 | 0.307 | 0.135 |
+| core_overshoot_mv | fading overshoot of the loop target | mV | 0.0 | 0.0 | 55.9 |
+| core_overshoot_tau_us | time constant of that overshoot | us | 0.198 | 0.307 | 0.191 |
+| buffer_hold_us | VREF held at 0 V after the release | us | 0.896 | 1.455 | 0.650 |
+| buffer_slew_v_per_us | buffer slew rate | V/us | 1.92 | 1.11 | 2.53 |
+| buffer_tau_us | buffer time constant | us | 0.364 | 0.540 | 0.225 |
+| buffer_boost_lag_mv | lag at which the boost starts | mV | 47.9 | 14.9 | 94.0 |
+| buffer_boost_tau_us | boost time constant | us | 0.319 | 0.506 | 0.408 |
+| buffer_sink_v_per_us | buffer sink rate | V/us | 0.189 | 0.140 | 0.246 |
+| output_resistance_ohm | DC output resistance of VREF | ohm | 0.055 | 0.056 | 0.084 |
+| wake_model_us | wake-up time of the model, 20 pF | us | 3.55 | 5.28 | 2.03 |
+| wake_transistor_us | wake-up time of the transistors, 20 pF | us | 3.47 | 5.37 | 2.09 |
+| wake_error_pct | difference as a share of the transistors' time | % | 2.18 | 1.69 | 2.69 |
+
+The output resistance is read from changes of 0.55 to 0.84 uV, which the record gives to 10 nV. In the same run, the model's VREF leaves 0 V 0.05 to 0.07 us after the transistors', lies at most 0.12 V below theirs while it catches up, and stays within 12 mV of theirs once theirs has passed 1.1 V (model and extracted core, read from the run's records). The model's vref_core rises on a straight line where the transistors' bends, which accounts for most of that difference.
 
 The defaults in model/lampwake.sv are the tt column. For another corner, override the parameters with that column.
 

@@ -205,3 +205,11 @@ With the tapered kick, the model bench stopped at tt with "the fitted ramp start
 
 After the taper was added, startup_cold_mismatch read 1.1782 to 1.2207 V over its 10 samples, against 1.1973 to 1.2101 V in the CI run of commit cfdd786 (`signoff sim signoff/lampwake.toml wake --corner ss_cold --samples 10`). The seeded mismatch draws follow the order of the instances in the netlist, and lw_bias comes before lw_core, so 20 more devices in lw_bias gave every core device of a sample a different draw. Sample 5 read 1.17822 V with the new lw_bias, 1.20637 V with the old one, and 1.17822 V again with the new devices in place but tied off (scratch copies of that sample's deck, first wake-up only). The spread is therefore the core's own, drawn anew, and the row holds.
 
+
+## Model buffer fitted to a step after the follower stage
+
+With the follower output stage, the model bench still fitted the buffer's boost to the falling branch of a step of its input. There VREF slews on while the follower catches up with its gate, so the fitted boost let the model follow a ramp about three times as fast as the transistors at the same lag, and the model left out the 0.6 to 1.4 us for which the buffer holds VREF at 0 V after a release. model_wake read 2.13, 3.54 and 4.76 % at tt, ss_cold and ff_hot (extracted core, `signoff sim signoff/lampwake.toml model --corner tt,ss_cold,ff_hot` at commit de37a00), but only because the errors of the two parts partly cancelled. Driven with the transistors' own vref_core, the model's buffer settled 19 % early at ff_hot (scratch script on the records of the same run). The buffer deck now holds its input at 0.4 V through the release and then ramps it at 0.25 and 0.5 V/us. The model holds VREF for the measured hold, catches up at the slew measured after the release, and follows vref_core with the boost fitted to the lags on the two ramps. Since the kick no longer dips at any corner, the model's core lost its dip, and the core fit now fails on a dip instead of fitting it. model_wake reads 2.18, 1.69 and 2.69 % (the model bench run named in the datasheet).
+
+## Output resistance read before VREF had settled
+
+A first version of the buffer deck drew the 10 uA 5 us after a step of its input. At ss_cold VREF still moved by tens of microvolts then, against a change of about half a microvolt from the load, and the fitted resistance came out at -6.9 ohm (scratch run of that deck, schematic of lw_buf). VREF's slowest tail takes about 10 us to fall below 50 nV. The deck now reads each level at least 11 us after the last change, and the bench fails when the halves of a reading window differ by more than 50 nV or the resistance is negative.
