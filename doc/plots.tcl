@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 
-set plots {temperature wake code load psrr stab noise}
+set plots {temperature wake code load steps psrr stab noise}
 set corners {tt ss_cold ff_hot}
 set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728" 5p "#2ca02c" 20p "#1f77b4" 50p "#d62728"}
 
@@ -301,19 +301,63 @@ proc plot_load {} {
         # Refer each level to the one without load
         set idle [no_load_level $currents $levels]
         set microamps [lmap current $currents {expr {1e6 * $current}}]
-        set changes [lmap level $levels {expr {1e3 * ($level - $idle)}}]
-        puts "load: $corner VREF [format %.5f $idle] V without load, [format %+.3f [lindex $changes 0]] mV at [format %.1f [lindex $microamps 0]] uA, [format %+.3f [lindex $changes end]] mV at [format %.1f [lindex $microamps end]] uA"
+        set changes [lmap level $levels {expr {1e6 * ($level - $idle)}}]
+        puts "load: $corner VREF [format %.5f $idle] V without load, [format %+.3f [lindex $changes 0]] uV at [format %.1f [lindex $microamps 0]] uA, [format %+.3f [lindex $changes end]] uV at [format %.1f [lindex $microamps end]] uA"
 
         lappend blocks [datablock $corner $microamps $changes]
         lappend curves "\$$corner using 1:2 with linespoints pointtype 7 pointsize 0.6 [style $corner] title '$corner, [format %.5f $idle] V without load'"
     }
     set view [common_view $folders]
     draw load "VREF against load current, 20 pF ($view, $corner_sweeps)" $blocks "
-set key bottom left
+set key top right
 set xlabel 'Load current drawn from VREF (uA)'
-set ylabel 'VREF change from no load (mV)'
+set ylabel 'VREF change from no load (uV)'
 set xrange \[-1:10\]
+set offsets 0, 0, graph 0.1, graph 0.1
 plot [join $curves {, }]
+"
+}
+
+# Supply and load steps
+
+proc plot_steps {} {
+    global corner_sweeps corners
+    set blocks {}
+    set supply_curves {}
+    set vref_curves {}
+    set folders {}
+    foreach corner $corners {
+        set folder [record_folder $corner_sweeps sweep_step $corner]
+        lappend folders $folder
+        set table [record $folder sweep_step.dat]
+        set microseconds [lmap t [measure::column $table time] {expr {1e6 * $t}}]
+        set vref [measure::column $table vref]
+        set moves {}
+        foreach name {supply_down_mv supply_up_mv load_step_mv load_release_mv} {
+            lappend moves [format %.1f [printed $folder run.log $name]]
+        }
+        puts "steps: $corner VREF moves [join [lrange $moves 0 1] { and }] mV on the AVDD steps down and up, [join [lrange $moves 2 3] { and }] mV on the load step and its release"
+        lappend blocks [datablock $corner $microseconds [measure::column $table avdd] $vref]
+        lappend supply_curves "\$$corner using 1:2 with lines linewidth 1.5 [style $corner] title '$corner'"
+        lappend vref_curves "\$$corner using 1:3 with lines linewidth 1.5 [style $corner] notitle"
+    }
+    set view [common_view $folders]
+    draw steps "AVDD and load steps, 20 pF ($view, $corner_sweeps)" $blocks "
+unset title
+set multiplot layout 2,1 title 'AVDD and load steps, 20 pF ($view, $corner_sweeps)'
+set xrange \[15:80\]
+set lmargin 10
+set key bottom right
+set ylabel 'AVDD (V)'
+set format x ''
+plot [join $supply_curves {, }]
+set xlabel 'Time (us)'
+set format x '%g'
+set ylabel 'VREF (V)'
+set format y '%.3f'
+set yrange \[1.15:1.24\]
+plot [join $vref_curves {, }]
+unset multiplot
 "
 }
 
