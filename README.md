@@ -2,7 +2,7 @@
 
 lampwake is a duty-cycled 1.200 V bandgap reference, delivered as a hard macro for IHP SG13G2. It wakes from power-down to within 2 mV of its final value in less than 10 us, so a sensor ADC can switch it off between conversion bursts. It runs from 2.7 to 3.6 V over -20 to 85 C and drives 5 to 50 pF. The [datasheet](doc/datasheet.md) gives its pins, characteristics, wake-up timing, trim procedure and model.
 
-The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier and fades as the cell's own sense units take up their current, so that it has ended when they carry about a third of it, and vref_core passes to its loop without a dip. The buffer is a folded-cascode amplifier that drives VREF through an NMOS source follower, so a load current comes from the follower and not from the amplifier's input pair, and its loop holds VREF within a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, scratch load runs named in the design notes). While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer charges the follower's gate directly, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.3 to 5.5 us and rises at most 0.06 mV above it (extracted core, CI run of commit cfdd786).
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier and fades as the cell's own sense units take up their current, so that it has ended when they carry about a third of it, and vref_core passes to its loop without a dip. The buffer is a folded-cascode amplifier that drives VREF through an NMOS source follower, so a load current comes from the follower and not from the amplifier's input pair, and its loop holds VREF within a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, CI run named under Results). While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer charges the follower's gate directly, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.1 to 5.4 us, rises at most 0.28 mV above it and never falls more than 1.02 mV on its way up (extracted core, CI run of commit ae46528).
 
 The core (lw_core with its trim and error amplifier) is drawn in KLayout from the kit's PCells, and every bench simulates its extracted netlist. It measures 168.5 um by 371.9 um, 62,644 um2 (layout, the same run).
 
@@ -35,7 +35,7 @@ The core (lw_core with its trim and error amplifier) is drawn in KLayout from th
 
 ## Wake-up sequencer
 
-lampwake_seq (rtl/lampwake_seq.sv) goes beside the macro on DVDD and drives its PD and TRIM pins. It releases PD on a request, raises READY a programmed number of clock cycles later, drops READY one edge before it asserts PD again, and takes a new trim code only while the macro sleeps. The request must be synchronous to the clock, because lampwake_seq does not synchronise it. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls, which covers the slowest wake-up of the transistors at every corner and both temperature ends, 5.50 us at ss_cold, -20 C (extracted core, CI run named under Results). The [datasheet](doc/datasheet.md) gives the timing.
+lampwake_seq (rtl/lampwake_seq.sv) goes beside the macro on DVDD and drives its PD and TRIM pins. It releases PD on a request, raises READY a programmed number of clock cycles later, drops READY one edge before it asserts PD again, and takes a new trim code only while the macro sleeps. The request must be synchronous to the clock, because lampwake_seq does not synchronise it. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls, which covers the slowest wake-up of the transistors at every corner and both temperature ends, 5.37 us at ss_cold, -20 C (extracted core, CI run named under Results). The [datasheet](doc/datasheet.md) gives the timing.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -73,41 +73,53 @@ model/lampwake.sv is a real-number SystemVerilog model of the macro's pins. It g
 
 ## Results
 
-The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit cfdd786 with an empty HOME, which took 21 min 46 s on 8 cores. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because three of the four blocks are schematics. The model, logic and flow rows judge the model, the RTL and the routed sequencer. signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on both configurations.
+The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit ae46528 with an empty HOME, which took 25 min 44 s on 8 cores. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because three of the four blocks are schematics. The model, logic and flow rows judge the model, the RTL and the routed sequencer. signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on both configurations.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| vref_trimmed | at most 3 mV | 0.75 mV | ss_cold | met, extracted core |
-| vref_trimmed_mismatch | at most 3 mV | 0.80 mV | tt, 10 samples | met, extracted core |
+| vref_trimmed | at most 3 mV | 0.76 mV | ss_cold | met, extracted core |
+| vref_trimmed_mismatch | at most 3 mV | 0.98 mV | tt, 10 samples | met, extracted core |
 | trim_reach | at least 16 codes | 29 codes | ss_cold | met, extracted core |
-| trim_reach_mismatch | at least 16 codes | 28 codes | tt, 10 samples | met, extracted core |
+| trim_reach_mismatch | at least 16 codes | 18 codes | tt, 10 samples | met, extracted core |
 | tc_trimmed | at most 60 ppm/C | 9.4 ppm/C | ss_cold | met, extracted core |
-| tc_mismatch (stretch) | at most 100 ppm/C | 20.2 ppm/C | tt, 20 samples | met, extracted core |
-| line_regulation | at most 2 mV | 0.062 mV | ff_hot | met, extracted core |
-| npn_vce | at most 1.2 V | 0.78 V | ss_cold | met, extracted core |
-| psrr | at least 40 dB | 53.0 dB | ss_cold | met, extracted core |
-| supply_ramp | at most 1 % | 1.6e-7 % | ss_cold, 1 ms ramp | met, extracted core |
-| wake_time | at most 10 us | 5.50 us | ss_cold, -20 C | met, extracted core |
+| tc_mismatch (stretch) | at most 100 ppm/C | 30.6 ppm/C | tt, 20 samples | met, extracted core |
+| line_regulation | at most 2 mV | 0.060 mV | ff_hot | met, extracted core |
+| npn_vce | at most 1.2 V | 0.80 V | ss_cold | met, extracted core |
+| psrr | at least 40 dB | 51.1 dB | ss_cold | met, extracted core |
+| supply_ramp | at most 1 % | 1.8e-7 % | ss_cold, 1 us ramp | met, extracted core |
+| wake_time | at most 10 us | 5.37 us | ss_cold, -20 C | met, extracted core |
 | function_tt | 1.188 to 1.212 V | 1.2007 V | tt | met, extracted core |
-| function | 1.152 to 1.248 V | 1.1965 to 1.2065 V | every corner and temperature end | met, extracted core |
-| startup_cold_mismatch | 1.152 to 1.248 V | 1.1973 to 1.2101 V | ss_cold, 10 samples | met, extracted core |
-| active_current | at most 40 uA | 21.3 uA | tt | met, extracted core |
-| pd_current | at most 200 nA | 3.5 nA | ff_hot | met, extracted core |
+| function | 1.152 to 1.248 V | 1.1964 to 1.2065 V | every corner and temperature end | met, extracted core |
+| startup_cold_mismatch | 1.152 to 1.248 V | 1.1792 to 1.2209 V | ss_cold, 10 samples | met, extracted core |
+| active_current | at most 40 uA | 23.6 uA | tt | met, extracted core |
+| pd_current | at most 200 nA | 3.4 nA | ff_hot | met, extracted core |
 | pm_core | at least 50 deg | 66.7 deg | ff_hot, 50 pF | met, extracted core |
-| pm_buffer | at least 50 deg | 82.1 deg | ff_hot, 5 pF | met, extracted core |
-| noise (stretch) | at most 50 uVrms | 42.1 uVrms | ff_hot | met, extracted core, estimated from .noise |
-| overshoot (project) | at most 20 mV | 0.06 mV | ff_hot, 85 C | met, extracted core |
+| pm_buffer | at least 50 deg | 61.3 deg | ff_hot, 50 pF | met, extracted core |
+| noise (stretch) | at most 50 uVrms | 42.6 uVrms | ff_hot | met, extracted core, estimated from .noise |
+| overshoot (project) | at most 20 mV | 0.28 mV | ff_hot, 85 C | met, extracted core |
+| wake_dip (project) | at most 5 mV | 1.02 mV | ff_hot, -20 C | met, extracted core |
+| load_source (project) | at most 1 mV | 0.93 uV | ss_cold, 85 C | met, extracted core |
+| load_sink (project) | at most 1 mV | 0.18 uV | ff_hot, 85 C | met, extracted core |
+| load_step (project) | at most 5 us | 2.09 us | ss_cold, -20 C | met, extracted core |
+| pm_buffer_loaded (project) | at least 50 deg | 78.9 deg | ff_hot, 50 pF, 10 uA drawn | met, extracted core |
 | dvdd_loss (project) | at most 10 us | 3.05 us | ss_cold, -20 C | met, extracted core |
-| dvdd_missing_current (project) | at most 200 nA | 2.9 nA | ff_hot, 85 C | met, extracted core |
-| npn_vce_wake (project) | at most 1.2 V | 0.80 V | ff_hot, -20 C | met, extracted core |
-| npn_vce_ramp (project) | at most 1.2 V | 0.80 V | ss_cold, 1 us ramp | met, extracted core |
-| ready_margin (project) | at least 0 us | 2.50 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
-| model_wake | at most 15 % | 3.62 % | ff_hot | met, model against extracted core |
+| dvdd_missing_current (project) | at most 200 nA | 2.7 nA | ff_hot, 85 C | met, extracted core |
+| npn_vce_wake (project) | at most 1.2 V | 0.82 V | ff_hot, -20 C | met, extracted core |
+| npn_vce_ramp (project) | at most 1.2 V | 0.81 V | ss_cold, 1 us ramp | met, extracted core |
+| ready_margin (project) | at least 0 us | 2.63 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
+| model_wake | at most 15 % | 2.69 % | ff_hot | met, model against extracted core |
 | logic_bench | 0 failed checks | 0 | Icarus | met, RTL around the model |
 | logic_reset | 0 unknown output bits | 0 | Icarus | met, RTL |
 | flow_slack_slow | at least 0 ns | 0.521 ns | slow corner, 5 % derate | met, routed sequencer |
 | flow_slack_fast | at least 0 ns | 0.156 ns | fast corner, 5 % derate | met, routed sequencer |
 | flow_route | 0 markers | 0 | detailed routing | met, routed sequencer |
+
+The load rows hold VREF to far less than their limits, because the buffer's loop has 91 to 97 dB of gain at 1 Hz (stab bench of the same run). signoff judges those figures as printed. The mismatch figures moved against the run of commit cfdd786 because the tapered kick added devices to lw_bias, which shifts the seeded mismatch draw of every device after them (doc/failures.md). Two budgets of the plan are no rows of the specification:
+
+| Budget | Target | Result | Source |
+|---|---|---|---|
+| buffer quiescent current at tt | at most 12 uA | 9.94 uA, and 0.95 uA of bias from lw_bias | schematic, a scratch operating point of lw_ctl, lw_bias and lw_buf |
+| macro active current at tt | at most 25 uA | 23.6 uA | active_current above |
 
 The drawn core has its own configuration, signoff/lampwake_core.toml, which ends SIGNOFF PASS in the same run.
 
@@ -120,17 +132,18 @@ The drawn core has its own configuration, signoff/lampwake_core.toml, which ends
 | metal_spacing, wide-metal space violations | 0 | 0 | layout |
 | lw_core.area_um2 | | 62,644 um2 | layout |
 
-Five planted faults are caught in that run.
+Six planted faults are caught in that run.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| cut_startup | the start-up switch of lw_bias wired to its own source node instead of the start pin | wake_time, 18.7 us at ff_hot, -20 C |
-| float_output_gate | the power-down pull-up of the amplifier's output gate left out, in the schematic and the drawn core | overshoot, 0.28 to 1.53 V at every corner and temperature end |
-| trim_segment_half | segment 5 of the trim drawn with half its units, in the schematic and the drawn core | function_tt, 1.16496 V at tt |
+| cut_startup | the start-up switch of lw_bias wired to its own source node instead of the start pin | wake_time, 19.1 us at ff_hot, -20 C |
+| float_output_gate | the power-down pull-up of the amplifier's output gate left out, in the schematic and the drawn core | overshoot, 41 mV to 1.08 V at five of the six corners and temperature ends |
+| trim_segment_half | segment 5 of the trim drawn with half its units, in the schematic and the drawn core | function_tt, 1.16495 V at tt |
+| sink_single_unit | the follower sink of lw_buf drawn as one unit, a 1:1 mirror of the bias diode, instead of five | load_source, 14.8 to 17.6 mV at every corner and temperature end |
 | trim_ties_missing | the substrate ties of the trim row left out of the drawn core | lu_b, 5 regions |
 | ready_early | READY raised one clock cycle early in lampwake_seq | logic_bench, 2 failed checks |
 
-The first three are circuit faults, trim_ties_missing is the layout fault, and ready_early is the logic fault. trim_segment_half also moves the model's vref_27_v, which the model bench measures from the same circuit.
+cut_startup, float_output_gate, trim_segment_half and sink_single_unit are circuit faults, trim_ties_missing is the layout fault, and ready_early is the logic fault. trim_segment_half also moves the model's vref_27_v, which the model bench measures from the same circuit.
 
 ## Running it
 
@@ -154,8 +167,8 @@ make sim
 | `make cosim` | compiles lampwake_seq with its co-simulation wrapper for the ready deck |
 | `make logic` | runs the sequencer's logic bench and reset test in Icarus into build/logic |
 | `make flow` | takes the sequencer through the OpenROAD flow into build/flow |
-| `make sweeps` | sweeps the wake-up load and the trim code at tt into build/sweeps, outside CI |
-| `make plots` | draws the datasheet plots into doc/plots from build/signoff/lampwake and build/sweeps |
+| `make sweeps` | sweeps the wake-up load and the trim code at tt into build/sweeps, and the load current and the AVDD and load steps at every corner into build/sweeps_corners, outside CI |
+| `make plots` | draws the datasheet plots into doc/plots from build/signoff/lampwake, build/sweeps and build/sweeps_corners |
 
 The project needs the `signoff` command, the project's sign-off tool, as well as ngspice 45, KLayout with its Python module, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), gnuplot and the ihp-sg13g2 kit under `$PDK_ROOT`. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. Every part of the specification that is not met or not built yet is listed in signoff/pending with its reason.
 

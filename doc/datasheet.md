@@ -8,13 +8,15 @@ The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors an
 
 A small sequencer, lampwake_seq, goes beside the macro on DVDD. It releases PD on a request, raises READY a programmed number of clock cycles later, and latches the trim code only while the macro sleeps.
 
-Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean clone of commit cfdd786 (run folder build/signoff/lampwake). In that run the core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout and the other blocks (lw_ctl, lw_bias and lw_buf) from their schematics. Such figures are marked "extracted core".
+Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean clone of commit ae46528 (run folder build/signoff/lampwake). In that run the core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout and the other blocks (lw_ctl, lw_bias and lw_buf) from their schematics. Such figures are marked "extracted core".
 
 ## Normal operation
 
-You hold PD high while AVDD comes up, and you write the trim code of the part on TRIM[5:0]. To wake the macro, you set PD low. The bias comes up and the start-up kick drives vref_core, which starts to rise 0.4 to 1.2 us after PD falls (model bench, extracted core) and approaches its final value from below, and VREF follows it through the buffer. Into 20 pF, VREF is within 2 mV of its final value 2.3 to 5.5 us after PD falls, depending on corner and temperature, and it rises at most 0.06 mV above that value (extracted core, CI run). Into 5 pF at tt it rises 0.17 mV above it (extracted core, `make sweeps`). You can start conversions when READY from lampwake_seq rises.
+You hold PD high while AVDD comes up, and you write the trim code of the part on TRIM[5:0]. To wake the macro, you set PD low. The bias comes up and the start-up kick drives vref_core, which starts to rise 0.1 to 0.7 us after PD falls (the model bench's core_delay_us, extracted core, CI run). The kick fades out as the cell comes alive, so vref_core passes to its loop without a dip and approaches its final value from below. The buffer holds VREF at 0 V until its own bias has settled, 0.65 to 1.45 us after PD falls (the model bench's buffer_hold_us), then catches up with vref_core and follows it. Into 20 pF, VREF is within 2 mV of its final value 2.1 to 5.4 us after PD falls, depending on corner and temperature. On its way up it never falls more than 1.02 mV below its highest value so far, and it rises at most 0.28 mV above its final value (extracted core, CI run). You can start conversions when READY from lampwake_seq rises.
 
-To put the macro to sleep, you set PD high. VREF then falls to 0 V within about 0.2 us (tt, 85 C, wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
+Once awake, VREF drives your ADC's reference input or an excitation resistor. The buffer's NMOS source follower carries the load current, so VREF moves by less than a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, CI run). A step of the load current is first taken by the load capacitance, and VREF then recovers within a few microseconds (see Load and supply steps).
+
+To put the macro to sleep, you set PD high. VREF then falls below 10 mV within 0.1 us (wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
 
 TRIM[5:0] is a static input. Change it only while PD is high, which lampwake_seq does for you.
 
@@ -37,6 +39,7 @@ TRIM[5:0] is a static input. Change it only while PD is high, which lampwake_seq
 | DVDD | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -20 | 27 | 85 | C |
 | Load capacitance on VREF | 5 | 20 | 50 | pF |
+| Load current drawn from VREF, negative when pushed in | -1 | 0 | 10 | uA |
 | Source resistance of PD and TRIM | | 1 | | kohm |
 
 ## Electrical characteristics
@@ -45,28 +48,34 @@ The typical figure is the one at tt, 27 C and 3.3 V. Minimum and maximum are tak
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| VREF, untrimmed | code 32, after wake-up, -20 and 85 C, and 27 C at tt | 1.1965 | 1.2007 | 1.2065 | V | 1.152 to 1.248, 1.188 to 1.212 at tt |
-| VREF, untrimmed, mismatch | code 32, ss_cold, 10 samples | 1.1973 | | 1.2101 | V | 1.152 to 1.248 |
-| VREF error after trim | 27 C, 3.3 V, corners and 10 mismatch samples | 0.11 | 0.70 | 0.80 | mV | at most 3 |
-| Trimmed code | corners and 10 mismatch samples | 28 | 32 | 35 | | |
-| Trim range left beyond the trimmed code | corners and 10 mismatch samples | 28 | 31 | 31 | codes | at least 16 |
-| Temperature coefficient after trim | box method, -20 to 85 C | 8.6 | 9.0 | 9.4 | ppm/C | at most 60 |
-| Temperature coefficient after trim, mismatch | tt, 20 samples | 8.8 | | 20.2 | ppm/C | at most 100 (stretch) |
-| Line regulation | AVDD 2.7 to 3.6 V | 0.029 | 0.045 | 0.062 | mV | at most 2 |
-| Supply rejection | worst from DC to 10 kHz | 53.0 | 54.2 | 55.1 | dB | at least 40 |
-| Wake-up time | PD release to 2 mV of final, 20 pF, -20 and 85 C | 2.27 | 3.50 to 4.02 | 5.50 | us | at most 10 |
-| Overshoot after wake-up | 20 pF, -20 and 85 C | 0.00 | 0.005 | 0.059 | mV | at most 20 |
-| VREF error after an AVDD ramp | 1 us and 1 ms ramps, 20 us after AVDD settles | 4.1e-9 | 4.1e-9 to 1.4e-8 | 1.6e-7 | % | at most 1 |
-| AVDD current, awake | tt, 27 C, 3.3 V | | 21.3 | | uA | at most 40 |
-| AVDD current, power-down | ff_hot, 85 C, 3.6 V | | | 3.5 | nA | at most 200 |
-| Phase margin, error-amplifier loop | 5, 20 and 50 pF | 66.7 | 72.8 | 79.3 | deg | at least 50 |
-| Phase margin, buffer | 5, 20 and 50 pF | 82.1 | 88.5 | 89.5 | deg | at least 50 |
-| Output noise | 0.1 to 10 Hz, estimated from .noise | 35.8 | 38.4 | 42.1 | uVrms | at most 50 (stretch) |
-| Largest npn13G2 collector-emitter voltage | DC, wake-up and AVDD ramps | | | 0.80 | V | at most 1.2 |
+| VREF, untrimmed | code 32, after wake-up, -20 and 85 C, and 27 C at tt | 1.1964 | 1.2007 | 1.2065 | V | 1.152 to 1.248, 1.188 to 1.212 at tt |
+| VREF, untrimmed, mismatch | code 32, ss_cold, 10 samples | 1.1792 | | 1.2209 | V | 1.152 to 1.248 |
+| VREF error after trim | 27 C, 3.3 V, corners and 10 mismatch samples | 0.10 | 0.69 | 0.98 | mV | at most 3 |
+| Trimmed code | corners and 10 mismatch samples | 24 | 32 | 45 | | |
+| Trim range left beyond the trimmed code | corners and 10 mismatch samples | 18 | 31 | 31 | codes | at least 16 |
+| Temperature coefficient after trim | box method, -20 to 85 C | 8.7 | 9.0 | 9.4 | ppm/C | at most 60 |
+| Temperature coefficient after trim, mismatch | tt, 20 samples | 8.7 | | 30.6 | ppm/C | at most 100 (stretch) |
+| Line regulation | AVDD 2.7 to 3.6 V | 0.028 | 0.043 | 0.060 | mV | at most 2 |
+| Supply rejection | worst from DC to 10 kHz | 51.1 | 52.5 | 53.6 | dB | at least 40 |
+| Load regulation, source | VREF change from no load to 10 uA drawn, -20 and 85 C | 0.40 | 0.44 to 0.78 | 0.93 | uV | at most 1 mV |
+| Load regulation, sink | VREF change from no load to 1 uA pushed in, -20 and 85 C | 0.07 | 0.09 to 0.15 | 0.18 | uV | at most 1 mV |
+| Output resistance | DC, 0 to 10 uA drawn, 27 C at ss_cold, 85 C at ff_hot | 0.055 | 0.055 | 0.084 | ohm | |
+| Load step settling | 0 to 10 uA and back, 10 ns edges, to 1 mV, 20 pF, -20 and 85 C | 1.10 | 1.52 to 1.53 | 2.09 | us | at most 5 |
+| Wake-up time | PD release to 2 mV of final, 20 pF, -20 and 85 C | 2.09 | 3.17 to 3.75 | 5.37 | us | at most 10 |
+| Overshoot after wake-up | 20 pF, -20 and 85 C | 0.00 | 0.010 to 0.023 | 0.28 | mV | at most 20 |
+| Fall of VREF during the wake-up | below its highest value so far, 20 pF, -20 and 85 C | 0.47 | 0.75 to 0.77 | 1.02 | mV | at most 5 |
+| VREF error after an AVDD ramp | 1 us and 1 ms ramps, 20 us after AVDD settles | 4.5e-9 | 4.5e-9 to 1.9e-8 | 1.8e-7 | % | at most 1 |
+| AVDD current, awake | tt, 27 C, 3.3 V | | 23.6 | | uA | at most 40 |
+| AVDD current, power-down | ff_hot, 85 C, 3.6 V | | | 3.4 | nA | at most 200 |
+| Phase margin, error-amplifier loop | 5, 20 and 50 pF | 66.7 | 72.9 | 79.2 | deg | at least 50 |
+| Phase margin, buffer | 5, 20 and 50 pF | 61.3 | 89.8 | 112.3 | deg | at least 50 |
+| Phase margin, buffer, 10 uA drawn | 5, 20 and 50 pF | 78.9 | 103.2 | 116.3 | deg | at least 50 |
+| Output noise | 0.1 to 10 Hz, estimated from .noise | 36.3 | 38.9 | 42.6 | uVrms | at most 50 (stretch) |
+| Largest npn13G2 collector-emitter voltage | DC, wake-up and AVDD ramps | | | 0.82 | V | at most 1.2 |
 | PD asserted after DVDD is lost | -20 and 85 C | 1.77 | 2.06 to 2.50 | 3.05 | us | at most 10 |
-| AVDD current while DVDD is missing | -20 and 85 C | 0.10 | 0.10 to 0.65 | 2.87 | nA | at most 200 |
+| AVDD current while DVDD is missing | -20 and 85 C | 0.10 | 0.10 to 0.64 | 2.74 | nA | at most 200 |
 
-The typical figures of the phase margins are at 20 pF.
+The typical figures of the phase margins are at 20 pF. The load regulation lies far inside its limit, because the buffer's loop has 91 to 97 dB of gain at 1 Hz. The output resistance comes from the model bench, which reads it from the buffer alone at each corner's own temperature. It leaves out the resistance of the route from the buffer to your load, which you add.
 
 The noise figure is an estimate from the .noise analysis, because ngspice devices are silent in a transient.
 
@@ -80,16 +89,29 @@ The table gives the time from PD falling to VREF within 2 mV of its final value,
 
 | Corner | Temperature | VREF within 2 mV | READY | Margin |
 |---|---|---|---|---|
-| tt | -20 C | 4.02 us | 8.0 us | 3.98 us |
-| tt | 85 C | 3.50 us | 8.0 us | 4.50 us |
-| ss_cold | -20 C | 5.50 us | 8.0 us | 2.50 us |
-| ss_cold | 85 C | 4.78 us | 8.0 us | 3.22 us |
-| ff_hot | -20 C | 2.72 us | 8.0 us | 5.28 us |
-| ff_hot | 85 C | 2.27 us | 8.0 us | 5.73 us |
+| tt | -20 C | 3.75 us | 8.0 us | 4.25 us |
+| tt | 85 C | 3.17 us | 8.0 us | 4.83 us |
+| ss_cold | -20 C | 5.37 us | 8.0 us | 2.63 us |
+| ss_cold | 85 C | 4.53 us | 8.0 us | 3.47 us |
+| ff_hot | -20 C | 2.55 us | 8.0 us | 5.45 us |
+| ff_hot | 85 C | 2.10 us | 8.0 us | 5.91 us |
 
-The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.059 mV above its final value (ff_hot, 85 C, extracted core, CI run). The load sets the time of the last approach. At tt and 27 C, VREF is within 2 mV after 2.77 us into 5 pF, 3.72 us into 20 pF and 5.74 us into 50 pF, with at most 0.17 mV of overshoot (extracted core, `make sweeps`).
+The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.28 mV above its final value (ff_hot, 85 C, extracted core, CI run). The ten mismatch samples at ss_cold wake in 5.11 to 5.82 us, which still leaves 2.18 us before READY (wake bench, extracted core, CI run). A resistive load that stays on VREF through power-down slows the wake-up a little. With 120 kohm beside the 20 pF, 10 uA at 1.2 V, VREF is within 2 mV after 2.50 to 5.89 us, 0.41 to 0.52 us later than without it, and still 2.11 us before READY at ss_cold, -20 C (extracted core, a scratch copy of the wake deck with the resistor added, at every corner and temperature end, circuits of commit ae46528). At tt and 27 C, VREF is within 2 mV after 3.61 us into 5 pF, 3.47 us into 20 pF and 3.20 us into 50 pF, and it rises at most 1.20 mV above its final value, into 50 pF (extracted core, `make sweeps`).
 
-VREF follows vref_core from the start of its rise, without a step of its own. It leads vref_core by at most 33 mV during the rise and falls by at most 0.9 mV below its running maximum before it settles into 20 pF (extracted core, scratch runs of the wake deck on the follower buffer at every corner and temperature end). The wake-up times above come from the buffer before the follower stage and are read again in the next CI run.
+VREF stays at 0 V for 0.65 to 1.45 us after PD falls, while the buffer's bias settles, and then rises without a step of its own. It never falls by more than 1.02 mV below its highest value so far before it is within 2 mV of its final value (extracted core, CI run). Do not read VREF before READY.
+
+## Load and supply steps
+
+VREF holds within a microvolt over the load range once it has settled, but a fast step of the load is first taken by the load capacitance. The corner sweeps of `make sweeps` step the load and AVDD on the awake macro into 20 pF at tt, ss_cold and ff_hot (extracted core, bench/sweep_step.sp).
+
+| Event | Edge | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 10 uA drawn, VREF falls by | 10 ns | 23.8 mV | 23.6 mV | 24.4 mV |
+| 10 uA released, VREF rises by | 10 ns | 21.8 mV | 21.6 mV | 22.6 mV |
+| AVDD falls to 2.7 V, VREF falls by | 1 us | 24.5 mV | no step, AVDD is already 2.7 V | 37.2 mV |
+| AVDD rises to 3.6 V, VREF rises by | 1 us | 26.7 mV | 26.9 mV | 26.9 mV |
+
+After a load step, VREF is back within 1 mV in 1.1 to 2.1 us (load bench, extracted core, CI run). If your ADC draws charge in steps, put the load capacitance near the top of its range, and wait a few microseconds after a large change of the load before a critical conversion. The excursions on an AVDD step come from the core, whose vref_core moves by about as much, not from the buffer. They fade within a few microseconds. The steps move AVDD by 0.6 to 0.9 V in 1 us, and a slower or smaller change of AVDD moves VREF less, but keep AVDD quiet during conversions.
 
 ## Trim procedure
 
@@ -105,7 +127,7 @@ Take every reading through lampwake_seq, because the sequencer takes a new code 
 
 trim::read_in_sequence does these steps for one reading. A code that you write while the macro is awake is ignored until its next wake-up, so a reader that skips the first step reads the previous code.
 
-One code moves VREF by 2.23 mV on average at tt, from 1.1293 V at code 0 to 1.2695 V at code 63, and every step lies between 2.15 and 2.57 mV, so the trim is monotonic (extracted core, `make sweeps`). The trimmed code lies between 28 and 35 over the corners and the 10 mismatch samples of the trim rows, which leaves at least 28 codes of range on either side. In the 20-sample run of the mismatch temperature coefficient, one sample trimmed to code 39, which still leaves 24 codes (extracted core, CI run).
+One code moves VREF by 2.23 mV on average at tt, from 1.1293 V at code 0 to 1.2695 V at code 63, and every step lies between 2.15 and 2.57 mV, so the trim is monotonic (extracted core, `make sweeps`). The trimmed code lies between 24 and 45 over the corners and the 10 mismatch samples of the trim rows, which leaves at least 18 codes of range on either side. The 20 samples of the mismatch temperature coefficient trimmed to the same range of codes (extracted core, CI run).
 
 ## Layout
 
@@ -135,7 +157,7 @@ Connect iload to the current that your ADC draws from VREF, or tie it to 0. Once
 
 VREF = output level - iload output_resistance_ohm.
 
-The output resistance is a DC figure, and the model shows no transient when the load changes. In the buffer deck of the run named below, drawing 10 uA with a 10 ns edge pulls VREF down by 24 mV, and VREF is back within 1 mV of its level after 1.1 to 2.1 us (schematic of lw_buf, read from that deck's records). In power-down and during the hold after a release, VREF stays at 0 V whatever the load current, because the model leaves out the resistance of the clamps that hold it there. The load bench judges the transistors from 1 uA pushed in to 10 uA drawn, so keep iload within that range.
+The output resistance is a DC figure, and the model shows no transient when the load changes. In the buffer deck of the CI run, drawing 10 uA with a 10 ns edge pulls VREF down by 24 mV, and VREF is back within 1 mV of its level after 1.1 to 2.1 us (schematic of lw_buf, read from that deck's records). In power-down and during the hold after a release, VREF stays at 0 V whatever the load current, because the model leaves out the resistance of the clamps that hold it there. The load bench judges the transistors from 1 uA pushed in to 10 uA drawn, so keep iload within that range.
 
 ### Wake-up
 
@@ -162,11 +184,11 @@ The model bench (`model`) measures every parameter at each corner from simulatio
 
 The buffer deck holds the input at 0.4 V through the release, ramps it to 1.2 V at 0.25 V/us and then at 0.5 V/us, the rates at which VREF follows vref_core late in a wake-up, and steps it down to 1.0 V at the end. The catch-up with 0.4 V after the release gives the hold and the slew rate, extended back to 0 V. The line through the two lags at which VREF follows the ramps gives the boost's threshold and time constant, the approach after the ramps the time constant, and the fall after the step down the sink rate. 10 uA drawn from 20 to 32 us gives the output resistance from the settled levels before and after, each read over 2 us that end at least 11 us after the last change, because VREF moves by less than a microvolt. The bench fails on a negative or infinite resistance, or on a level whose window halves differ by more than 50 nV.
 
-The boost is fitted to the ramps and not to a step, because it now charges the follower's gate. After a step, VREF slews on while the follower catches up with its gate. A boost fitted to the falling branch of a step let the model follow vref_core about three times as fast as the transistors at the lag with which they follow a ramp of 0.25 V/us (the model bench before this fit, scratch run at tt, extracted core). At ff_hot the fitted threshold lies above the slower ramp's lag, because the transistors' rate grows less than linearly with the lag there, so the model follows a ramp of 0.25 V/us there with 56 mV of lag where the transistors take 70 mV.
+The boost is fitted to ramps and not to a step, because after a step VREF slews on while the follower catches up with its gate, which would make the boost look stronger than it is. At ff_hot the fitted threshold lies above the slower ramp's lag, because the transistors' rate grows less than linearly with the lag there, so the model follows a ramp of 0.25 V/us there with 56 mV of lag where the transistors take 70 mV.
 
 ### Results
 
-The parameters and wake-up times below come from a run of the model bench with signoff sim on the extracted core, `signoff sim signoff/lampwake.toml model --corner tt,ss_cold,ff_hot --samples 0`, on the circuits of the tapered kick and the follower buffer. The parameters are measured on the blocks with the core extracted, wake_model_us comes from the model, and wake_transistor_us from the whole macro with the core extracted.
+The parameters and wake-up times below come from the model bench of the CI run named at the top. The parameters are measured on the blocks with the core extracted, wake_model_us comes from the model, and wake_transistor_us from the whole macro with the core extracted.
 
 | Parameter | Quantity | Unit | tt, 27 C | ss_cold, -20 C | ff_hot, 85 C |
 |---|---|---|---|---|---|
@@ -198,17 +220,17 @@ The defaults in model/lampwake.sv are the tt column. For another corner, overrid
 
 ## Curves
 
-Every plot is drawn by doc/plots.tcl (`make plots`) from the records of a named run, which its title gives. The temperature, supply rejection, loop gain and noise plots come from the CI run above. The wake-up and trim code plots come from `make sweeps`, a run of bench/sweeps.toml at tt outside CI, whose figures are recorded here.
+Every plot is drawn by doc/plots.tcl (`make plots`) from the records of a named run, which its title gives. The temperature, supply rejection, loop gain and noise plots come from the CI run above. The wake-up and trim code plots come from `make sweeps`, a run of bench/sweeps.toml at tt outside CI, and the load and step plots from its runs at every corner, whose figures are recorded here.
 
 ### VREF against temperature after trim
 
-Each corner is trimmed at 27 C and 3.3 V and then swept from -20 to 85 C. The curves bow by 1.09 to 1.19 mV over the range, 8.6 to 9.4 ppm/C by the box method, at codes 32 (tt), 29 (ss_cold) and 33 (ff_hot) (extracted core, CI run).
+Each corner is trimmed at 27 C and 3.3 V and then swept from -20 to 85 C. The curves bow by 1.09 to 1.19 mV over the range, 8.7 to 9.4 ppm/C by the box method, at codes 32 (tt), 29 (ss_cold) and 33 (ff_hot) (extracted core, CI run).
 
 ![VREF against temperature after trim](plots/temperature.png)
 
 ### Wake-up into 5, 20 and 50 pF
 
-VREF after PD release at tt, 27 C and 3.3 V (extracted core, `make sweeps`). The step near 0.5 us after the release is the early boost described under the wake-up timing.
+VREF after PD release at tt, 27 C and 3.3 V (extracted core, `make sweeps`).
 
 ![Wake-up of VREF](plots/wake.png)
 
@@ -218,22 +240,34 @@ VREF at tt, 27 C and 3.3 V for every code (extracted core, `make sweeps`).
 
 ![VREF against trim code](plots/code.png)
 
+### VREF against load current
+
+The change of VREF from its level without load, from 1 uA pushed in to 10 uA drawn, into 20 pF at each corner, read over the last microsecond of each 6 us level (extracted core, `make sweeps`). VREF moves by at most 0.84 uV over the range. Changes this small lie near the resolution of the simulation, which is why the ss_cold curve bends.
+
+![VREF against load current](plots/load.png)
+
+### AVDD and load steps
+
+The steps of the table under Load and supply steps, at each corner (extracted core, `make sweeps`).
+
+![AVDD and load steps](plots/steps.png)
+
 ### Supply rejection
 
-Rejection of AVDD ripple at VREF into 20 pF. It is 77 to 90 dB at low frequency and falls above about 1 kHz, to 53.0 dB at 10 kHz at worst (ss_cold) (extracted core, CI run).
+Rejection of AVDD ripple at VREF into 20 pF. It is 77 to 91 dB at low frequency and falls above about 1 kHz, to 51.1 dB at 10 kHz at worst (ss_cold) (extracted core, CI run).
 
 ![Supply rejection against frequency](plots/psrr.png)
 
 ### Loop gains
 
-The error-amplifier loop and the buffer loop at tt into 20 pF, each measured with a Tian probe in its own feedback path. The low-frequency gains are 114.8 dB and 95.9 dB, and the phase margins 72.8 and 88.5 degrees (extracted core, CI run).
+The error-amplifier loop and the buffer loop at tt into 20 pF, each measured with a Tian probe in its own feedback path. The low-frequency gains are 114.8 dB and 96.5 dB, and the phase margins 72.9 and 89.8 degrees (extracted core, CI run). The buffer has one loop, because its follower stage has no feedback of its own.
 
 ![Loop gains with phase](plots/stab.png)
 
 ### Output noise density
 
-Output noise density of VREF at tt from the .noise analysis, 64.3 uV/sqrt(Hz) at 0.1 Hz falling to 5.0 uV/sqrt(Hz) at 10 Hz, 38.4 uVrms from 0.1 to 10 Hz (extracted core, CI run).
+Output noise density of VREF at tt from the .noise analysis, 65.2 uV/sqrt(Hz) at 0.1 Hz falling to 5.0 uV/sqrt(Hz) at 10 Hz, 38.9 uVrms from 0.1 to 10 Hz (extracted core, CI run).
 
 ![Output noise density](plots/noise.png)
 
-The sweeps of `make sweeps` met all of their own rows: the wake-up within 10 us and the overshoot within 20 mV at each load, both power-down states before the release, a monotonic trim whose largest step is under 6 mV, and live collector currents at every code. No sweep failed.
+The sweeps of `make sweeps` met all of their own rows: the wake-up within 10 us and the overshoot within 20 mV at each load, both power-down states before the release, a monotonic trim whose largest step is under 6 mV, live collector currents at every code, and VREF within 1 mV of its level without load at 1 uA pushed in and 10 uA drawn at every corner. No sweep failed.

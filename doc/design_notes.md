@@ -71,16 +71,16 @@ The phase margins are the worst of 5, 20 and 50 pF. At ss_wcs_cold_high the oper
 
 ## Amplifier offset at start-up
 
-The design review asked for a wake-up at ss, -20 C with the error amplifier's input offset at plus and minus 3 sigma. The offset sigma is 1.36 mV from a 400-sample mismatch run of lw_ea alone at ss, -20 C, and 1.27 mV by hand from the kit's mismatch parameters (input pair 0.99 mV, folding sources 0.72 mV, mirror 0.31 mV). A voltage source of plus or minus 4.08 mV was put in series with the amplifier's non-inverting input, at the gates of its four input fingers in the extracted netlist, in scratch copies of the wake deck of `signoff sim signoff/lampwake.toml wake --corner ss_cold --samples 0` (extracted core, with the tapered start-up kick). Both wake-ups of each run reached their final value without parking, VREF moved by about 2.8 mV per mV of offset, and vref_core fell by at most 0.07 mV below its running maximum once it had passed 0.3 V. The wake time is that of the second wake-up.
+The design review asked for a wake-up at ss, -20 C with the error amplifier's input offset at plus and minus 3 sigma. The offset sigma is 1.36 mV from a 400-sample mismatch run of lw_ea alone at ss, -20 C, and 1.27 mV by hand from the kit's mismatch parameters (input pair 0.99 mV, folding sources 0.72 mV, mirror 0.31 mV). A voltage source of plus or minus 4.08 mV was put in series with the amplifier's non-inverting input, at the gates of its four input fingers in the extracted netlist, in scratch copies of the wake deck of `signoff sim signoff/lampwake.toml wake --corner ss_cold --samples 0 --at temp=-20,85` (extracted core, with the tapered start-up kick and the follower buffer of commit ae46528). Both wake-ups of each run reached their final value without parking, and VREF moved by about 2.8 mV per mV of offset. The wake time and the fall are those of the wake bench's figures, the fall being the largest drop of VREF below its running maximum before it settles.
 
-| Temperature | Offset | Final VREF | Wake time | Overshoot |
-|---|---|---|---|---|
-| -20 C | 0 | 1.20415 V | 5.25 us | 0.00 mV |
-| -20 C | +4.08 mV | 1.21554 V | 5.23 us | 0.00 mV |
-| -20 C | -4.08 mV | 1.19247 V | 5.26 us | 0.00 mV |
-| 85 C | 0 | 1.20648 V | 4.69 us | 0.00 mV |
-| 85 C | +4.08 mV | 1.21793 V | 4.68 us | 0.00 mV |
-| 85 C | -4.08 mV | 1.19482 V | 4.69 us | 0.00 mV |
+| Temperature | Offset | Final VREF | Wake time | Overshoot | Fall |
+|---|---|---|---|---|---|
+| -20 C | 0 | 1.20414 V | 5.37 us | 0.00 mV | 0.47 mV |
+| -20 C | +4.08 mV | 1.21553 V | 5.36 us | 0.00 mV | 0.47 mV |
+| -20 C | -4.08 mV | 1.19246 V | 5.39 us | 0.00 mV | 0.47 mV |
+| 85 C | 0 | 1.20647 V | 4.53 us | 0.00 mV | 0.48 mV |
+| 85 C | +4.08 mV | 1.21792 V | 4.53 us | 0.00 mV | 0.48 mV |
+| 85 C | -4.08 mV | 1.19481 V | 4.53 us | 0.00 mV | 0.48 mV |
 
 ## Buffer output stage
 
@@ -118,20 +118,20 @@ In power-down the follower's gate, the replica and VREF sit at AVSS, so the foll
 
 | Figure | Target | Worst | Where | Source |
 |---|---|---|---|---|
-| VREF change, 0 to 10 uA drawn | at most 1 mV | 0.9 uV | ss_cold, 85 C, 20 pF | extracted core, scratch load deck |
-| VREF change, 1 uA pushed in | at most 1 mV | 0.2 uV | ff_hot, 85 C, 20 pF | extracted core, scratch load deck |
-| settling to 1 mV after a 10 uA step and back | at most 5 us | 2.29 us | ss_cold, 85 C, 50 pF, the step back | extracted core, scratch load deck |
-| pm_buffer, no load | at least 50 deg | 61.3 deg | ff_hot, 50 pF | extracted core, stab bench |
-| pm_buffer_loaded, 10 uA drawn | at least 50 deg | 78.9 deg | ff_hot, 50 pF | extracted core, stab bench |
-| pm_core | at least 50 deg | 66.7 deg | ff_hot, 50 pF | extracted core, stab bench |
-| wake_time, 20 pF | at most 10 us | 5.61 us | ss_cold, -20 C | extracted core, wake bench |
-| overshoot, 20 pF | at most 20 mV | 0.37 mV | ff_hot, 85 C | extracted core, wake bench |
-| sag of VREF below its running maximum during the wake-up, 20 pF | at most 5 mV | 0.86 mV | ff_hot, -20 C | extracted core, scratch wake deck |
-| psrr | at least 40 dB | 51.1 dB | ss_cold | extracted core, psrr bench |
-| noise, 0.1 to 10 Hz | at most 50 uVrms | 42.6 uVrms | ff_hot | extracted core, noise bench |
-| line_regulation | at most 2 mV | 0.060 mV | ff_hot | extracted core, line bench |
-| active_current | at most 25 uA at tt | 23.6 uA | tt | extracted core, wake bench |
+| load_source, VREF change from no load to 10 uA drawn | at most 1 mV | 0.93 uV | ss_cold, 85 C | extracted core, load bench, CI run |
+| load_sink, VREF change from no load to 1 uA pushed in | at most 1 mV | 0.18 uV | ff_hot, 85 C | extracted core, load bench, CI run |
+| load_step, to 1 mV after a 10 uA step and back | at most 5 us | 2.09 us | ss_cold, -20 C | extracted core, load bench, CI run |
+| pm_buffer, no load | at least 50 deg | 61.3 deg | ff_hot, 50 pF | extracted core, stab bench, CI run |
+| pm_buffer_loaded, 10 uA drawn | at least 50 deg | 78.9 deg | ff_hot, 50 pF | extracted core, stab bench, CI run |
+| pm_core | at least 50 deg | 66.7 deg | ff_hot, 50 pF | extracted core, stab bench, CI run |
+| wake_time, 20 pF | at most 10 us | 5.37 us | ss_cold, -20 C | extracted core, wake bench, CI run |
+| overshoot, 20 pF | at most 20 mV | 0.28 mV | ff_hot, 85 C | extracted core, wake bench, CI run |
+| wake_dip, 20 pF | at most 5 mV | 1.02 mV | ff_hot, -20 C | extracted core, wake bench, CI run |
+| psrr | at least 40 dB | 51.1 dB | ss_cold | extracted core, psrr bench, CI run |
+| noise, 0.1 to 10 Hz | at most 50 uVrms | 42.6 uVrms | ff_hot | extracted core, noise bench, CI run |
+| line_regulation | at most 2 mV | 0.060 mV | ff_hot | extracted core, line bench, CI run |
+| active_current | at most 25 uA at tt | 23.6 uA | tt | extracted core, wake bench, CI run |
 | buffer current, AVDD pin of lw_buf | at most 12 uA at tt | 9.94 uA, and 0.95 uA of bias from lw_bias | tt | schematic, scratch operating point |
-| pd_current | at most 200 nA | 3.29 nA | ff_hot | extracted core, wake bench |
+| pd_current | at most 200 nA | 3.35 nA | ff_hot | extracted core, wake bench, CI run |
 
-The benches are `signoff sim signoff/lampwake.toml BENCH --corner tt,ss_cold,ff_hot --samples 0`, run on the circuits of this section. The scratch load deck wakes the whole macro, draws 10 uA from VREF, pushes 1 uA into it, each with 10 ns edges, and reads VREF over the last 3 us before each change. It ran into 20 pF at every corner at its own temperature and at -20 and 85 C, and into 5 and 50 pF at tt, at ss_cold at both temperature ends and at ff_hot, 85 C, and into 5 pF at ff_hot, -20 C. The scratch wake deck is the wake bench saving vref_core and the buffer's inner nodes as well, run into 20 pF at every corner and temperature end. The sag is measured from PD release until VREF last enters its 2 mV band. Into 5 pF it is 2.7 mV at ss_cold, -20 C and 1.2 mV at tt.
+The CI run is the run of `.ci/run` on a clean clone of commit ae46528. Before the load bench existed, a scratch load deck on the same circuits also ran into 5 and 50 pF. It woke the whole macro, drew 10 uA from VREF and pushed 1 uA into it, each with 10 ns edges, and read VREF over the last 3 us before each change. Its worst settling was 2.29 us, at ss_cold, 85 C into 50 pF, and the fall of VREF during a wake-up into 5 pF was 2.7 mV at ss_cold, -20 C and 1.2 mV at tt.

@@ -54,6 +54,8 @@ These misses break no row of the specification, but they move budgets of the pla
 
 The buffer's tail was raised from 4 to 4.6 uA to shorten its final settling at ss and 85 C. Its input pair stays large for offset, and its gate is no longer bootstrapped above the buffer's loop bandwidth. The core loop, loaded by that input, keeps 65.4 deg of phase margin at worst in the stab bench of the same CI run.
 
+The plan later raised the buffer's budget to 12 uA and the macro's to 25 uA for the follower output stage. The follower buffer draws 9.94 uA at tt with 0.95 uA of bias from lw_bias (scratch schematic operating point of lw_ctl, lw_bias and lw_buf), and the macro 23.6 uA (wake bench, CI run of commit ae46528), so both now lie within their budgets. Its input pair, now at 1.5 uA of tail, loads vref_core with about 50 fF.
+
 ## Power-down missed after DVDD is lost
 
 lw_ctl saw PD as asserted only once leakage had charged its DVDD detector node. In a scratch schematic simulation of lw_ctl in which DVDD fell while AVDD stayed up, pd_h rose within 20 ms at ff_hot but not at tt or ss_cold. lw_bias now sources 36 to 60 nA into that node while the macro is awake, and XMND sinks it while DVDD is up, so a falling DVDD forces the PD latch within 1.5 to 3.0 us (schematic, ctl bench and corner crossings). In the first sizing XMND tripped at 0.529 V at ff, 85 C, only about 36 mV below the level at which the PD input releases the latch again, so a slowly moving DVDD could make pd_h oscillate. XMND was widened to 1u/2u, which moved the trip point to 0.45 V (schematic, scratch simulation of lw_ctl with a 200 us DVDD ramp).
@@ -132,6 +134,8 @@ The d_cosim outputs read low until Icarus has processed its first event, so PD w
 
 The false boost of the schematic (see "Early boost in the buffer") is still there on the extracted core. About 0.45 us after PD falls, vcn passes its threshold and releases the lag detector while vref_core is only near 0.1 V, and the boost lifts VREF to 0.25, 0.38 or 0.60 V into 50, 20 or 5 pF for about 0.6 us, before vref_core catches up (extracted core, `make sweeps` at tt). At ss_cold the step into 20 pF reaches 0.42 V and lasts about 1.1 us (extracted core, scratch run of the model bench at ss_cold). It neither lengthens the wake-up nor raises the overshoot, so it is kept and documented in the datasheet. The model does not reproduce it, and its wake-up times still agree with the transistors' within 4 % at every corner (model bench, CI run of commit cfdd786).
 
+The follower buffer removed the step. Its boost charges the follower's gate against a replica of the follower, and a clamp holds VREF at AVSS until the buffer's bias has settled, so VREF stays at 0 V for 0.65 to 1.45 us and then rises without a step. The project row wake_dip now holds the largest fall of VREF during a wake-up to 5 mV, and it reads 1.02 mV at worst (extracted core, CI run of commit ae46528).
+
 ## KLU in the wake deck
 
 The wake and ready decks were first given the KLU solver, which ran them about a sixth faster with the same figures on the working circuit. In the CI run on a clean clone of commit b7e8967, the fault copy of float_output_gate then failed every operating-point method at ss_cold, 85 C, on a singular matrix, so its overshoot row gave no value and the fault was not caught. With the default solver the same copy solved and read 284.8 mV of overshoot (extracted core of the patched copy, scratch run of `signoff sim signoff/lampwake.toml wake --corner ss_cold --at temp=85` on a patched copy). The wake and ready decks use the default solver again. The trim bench and the sweeps outside CI keep KLU.
@@ -193,7 +197,7 @@ The dip is the amplifier's slewing state at the instant the kick is cut, not an 
 | ff_hot, -20 C | 75.2 mV | 0.15 mV | 2.12 mV | 2.23 us | 2.17 us |
 | ff_hot, 85 C | 75.9 mV | 5.34 mV | 7.21 mV | 2.05 us | 1.96 us |
 
-The falls are the largest fall of vref_core below its running maximum from 0.5 us after the release until it enters the 2 mV band, from the same scratch runs, which load vref_core with the buffer's input capacitance. Through the buffer into 20 pF, VREF reaches 2 mV of its final value in 2.54 to 5.25 us, against 2.27 to 5.50 us before, and rises at most 0.04 mV above it (extracted core, `signoff sim signoff/lampwake.toml wake ramp ctl --corner tt,ss_cold,ff_hot`). Every wake-up is faster except at ff_hot, where VREF took 2.72 us instead of 2.71 us at -20 C and 2.54 us instead of 2.27 us at 85 C. The present buffer settles VREF's last 50 mV slowly once its boost has ended, and the old kick's overshoot of vref_core used to carry VREF through that range. In the full wake bench at ss_cold, vref_core fell by at most 0.07 mV below its running maximum once it had passed 0.3 V. Below that, about 0.55 us after the release, it rises to 0.12 V and drops back by up to 32 mV at -20 C, against 41 mV with the abrupt kick in the same deck. The copy of the core deck, which loads vref_core with a capacitor in place of the buffer, shows at most 2.4 mV there, so this step comes with the buffer's own start-up, and it is left to the buffer's rework. Two tries failed on the way. A dead zone that held the kick full up to about 20 nA of sense current, and then cut it more steeply, brought dips of 4 to 22 mV back at -20 C, because the taper then started late and ended in a fast cut at about the detector's release. Doubling the amplifier bias during the kick and cutting it at the release made vref_core settle 0.4 to 0.9 us sooner than the taper alone, but it overshot by 33 mV at ff_hot, 85 C and stepped vref_core down by 6 mV at tt when the bias was cut. The added bias is therefore a quarter of the bias, and the taper fades it out early.
+The falls are the largest fall of vref_core below its running maximum from 0.5 us after the release until it enters the 2 mV band, from the same scratch runs, which load vref_core with the buffer's input capacitance. Through the buffer into 20 pF, VREF reaches 2 mV of its final value in 2.54 to 5.25 us, against 2.27 to 5.50 us before, and rises at most 0.04 mV above it (extracted core, `signoff sim signoff/lampwake.toml wake ramp ctl --corner tt,ss_cold,ff_hot`). Every wake-up is faster except at ff_hot, where VREF took 2.72 us instead of 2.71 us at -20 C and 2.54 us instead of 2.27 us at 85 C. The present buffer settles VREF's last 50 mV slowly once its boost has ended, and the old kick's overshoot of vref_core used to carry VREF through that range. In the full wake bench at ss_cold, vref_core fell by at most 0.07 mV below its running maximum once it had passed 0.3 V. Below that, about 0.55 us after the release, it rises to 0.12 V and drops back by up to 32 mV at -20 C, against 41 mV with the abrupt kick in the same deck. The copy of the core deck, which loads vref_core with a capacitor in place of the buffer, shows at most 2.4 mV there, so this step came with the buffer's own start-up. With the follower buffer it is gone: from 0.5 us after the release vref_core falls by at most 0.06 mV below its running maximum at ss_cold, -20 and 85 C (extracted core, the zero-offset runs of the design notes' offset table, circuits of commit ae46528). Two tries failed on the way. A dead zone that held the kick full up to about 20 nA of sense current, and then cut it more steeply, brought dips of 4 to 22 mV back at -20 C, because the taper then started late and ended in a fast cut at about the detector's release. Doubling the amplifier bias during the kick and cutting it at the release made vref_core settle 0.4 to 0.9 us sooner than the taper alone, but it overshot by 33 mV at ff_hot, 85 C and stepped vref_core down by 6 mV at tt when the bias was cut. The added bias is therefore a quarter of the bias, and the taper fades it out early.
 
 With mismatch, 10 samples at each corner, vref_core fell by at most 0.11 mV at tt and 0.12 mV at ss_cold once it had passed 0.3 V (extracted core, the same deck under `signoff sim` with a scratch configuration). At ff_hot, 85 C vref_core still rises 7.2 mV above its final value after the kick has ended, and falls by 5.3 mV before it enters the 2 mV band, and 3.0 to 8.0 mV over the 10 mismatch samples. The loop makes this overshoot, not the kick. With the start current cut off entirely, the loop alone started the cell at ff_hot, 85 C after 7 us and overshot by 12 mV. A larger amplifier bias raises it (24 mV at 1.5 times the bias). Through the wake-up the loop's mirror lags the folding node's current as the input pair comes out of its full swing, and the surplus mirror current keeps vref_core rising through the Miller capacitor. In scratch copies of the extracted netlist with the new lw_bias at ff_hot, 85 C, a Miller capacitor of 1.35 pF in place of 0.75 pF removed the overshoot but settled 1.1 us later, and the mirror devices of lw_ea at a fifth of their length and width removed it and settled 0.27 us later. The remedy lies in lw_ea, in its compensation or its mirror pole, which is a layout change of the core, so it is left open here.
 
