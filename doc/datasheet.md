@@ -96,7 +96,7 @@ The table gives the time from PD falling to VREF within 2 mV of its final value,
 | ff_hot | -20 C | 2.55 us | 8.0 us | 5.45 us |
 | ff_hot | 85 C | 2.10 us | 8.0 us | 5.91 us |
 
-The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.28 mV above its final value (ff_hot, 85 C, extracted core, CI run). The ten mismatch samples at ss_cold wake in 5.11 to 5.82 us, which still leaves 2.18 us before READY (wake bench, extracted core, CI run). A resistive load that stays on VREF through power-down slows the wake-up a little. With 120 kohm beside the 20 pF, 10 uA at 1.2 V, VREF is within 2 mV after 2.50 to 5.89 us, 0.41 to 0.52 us later than without it, and still 2.11 us before READY at ss_cold, -20 C (extracted core, a scratch copy of the wake deck with the resistor added, at every corner and temperature end, circuits of commit ae46528). At tt and 27 C, VREF is within 2 mV after 3.61 us into 5 pF, 3.47 us into 20 pF and 3.20 us into 50 pF, and it rises at most 1.20 mV above its final value, into 50 pF (extracted core, `make sweeps`).
+The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.28 mV above its final value (ff_hot, 85 C, extracted core, CI run). The ten mismatch samples at ss_cold wake in 5.11 to 5.82 us, which still leaves 2.18 us before READY (wake bench, extracted core, CI run). A resistive load that stays on VREF through power-down slows the wake-up a little. With 120 kohm beside the 20 pF, 10 uA at 1.2 V, VREF is within 2 mV after 2.50 to 5.89 us, 0.36 to 0.52 us later than without it, and still 2.11 us before READY at ss_cold, -20 C (extracted core, a scratch copy of the wake deck with the resistor added, at every corner and temperature end, circuits of commit ae46528). At tt and 27 C, VREF is within 2 mV after 3.61 us into 5 pF, 3.47 us into 20 pF and 3.20 us into 50 pF, and it rises at most 1.20 mV above its final value, into 50 pF (extracted core, `make sweeps`).
 
 VREF stays at 0 V for 0.65 to 1.45 us after PD falls, while the buffer's bias settles, and then rises without a step of its own. It never falls by more than 1.02 mV below its highest value so far before it is within 2 mV of its final value (extracted core, CI run). Do not read VREF before READY.
 
