@@ -3,7 +3,8 @@
 .include circuit/lampwake.sp
 * Tighten abstol for the nanoamp currents of the bias and DVDD detector nodes. With the default
 * 1 pA, the DC solution of the line sweep wandered by 4 mV from one supply step to the next.
-.option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14
+* Solve with KLU, which halves the time of the five operating points and gave the same margins.
+.option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 klu
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}
