@@ -217,3 +217,7 @@ With the follower output stage, the model bench still fitted the buffer's boost 
 ## Output resistance read before VREF had settled
 
 A first version of the buffer deck drew the 10 uA 5 us after a step of its input. At ss_cold VREF still moved by tens of microvolts then, against a change of about half a microvolt from the load, and the fitted resistance came out at -6.9 ohm (scratch run of that deck, schematic of lw_buf). VREF's slowest tail takes about 10 us to fall below 50 nV. The deck now reads each level at least 11 us after the last change, and the bench fails when the halves of a reading window differ by more than 50 nV or the resistance is negative.
+
+## CI time over 30 minutes
+
+The clean-clone CI run of commit ae46528 took 25 min 44 s on 8 cores, and a run of the same circuits at commit 2eb4ad9, whose change touched only documents, took 32 min 3 s. Its simulations used 182.6 CPU minutes against 155.1, with the same figures, so the machine was slower for that run, not the work larger. The stability bench was its largest share that could be cut without a coarser measurement: every one of its five analyses solves the operating point again with gmin stepping, and its 18 runs took 1,194 CPU seconds. It now solves with KLU, which gave the same margins to 0.0001 degree at every corner and took 604 CPU seconds for the 18 runs (`signoff sim signoff/lampwake.toml stab --corner tt,ss_cold,ff_hot`). The clean-clone run of commit 20e98b2 with that change took 25 min 36 s.
