@@ -8,7 +8,7 @@ set_clock_uncertainty 0.1 [get_clocks clock]
 set_max_fanout 8 [current_design]
 
 # Inputs
-set data_inputs [get_ports {request ready_cycles[*] trim_code[*]}]
+set data_inputs [get_ports {request ready_cycles[*] trim_code[*] hold_enable refresh_cycles[*] settle_cycles[*] sample_cycles[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_input_delay -clock clock -max 4.0 $data_inputs
 set_input_delay -clock clock -min 1.0 $data_inputs

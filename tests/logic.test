@@ -33,6 +33,10 @@ test logic_bench_failed {a run with READY one cycle early counts two failed chec
     logic::read_bench [logic_lines logic_bench_failed.log]
 } -result 2
 
+test logic_bench_refresh_early {a run with SAMPLE one cycle early after a hold counts five failed checks} -body {
+    logic::read_bench [logic_lines logic_bench_refresh_early.log]
+} -result 5
+
 test logic_bench_stopped {a run stopped at the cycle limit fails} -body {
     logic::read_bench [logic_lines logic_bench_stopped.log]
 } -returnCodes error -match glob -result {*no summary line*}
@@ -63,6 +67,10 @@ test logic_reset_pass {a clean reset counts no unknown bit} -body {
 test logic_reset_unknown {TRIM left out of reset counts six unknown bits} -body {
     logic::read_reset [logic_lines logic_reset_unknown.log]
 } -result 6
+
+test logic_reset_hold_unknown {HOLD and SAMPLE left out of reset count two unknown bits} -body {
+    logic::read_reset [logic_lines logic_reset_hold_unknown.log]
+} -result 2
 
 test logic_reset_truncated {a reset test without its summary fails} -body {
     logic::read_reset [lrange [logic_lines logic_reset_unknown.log] 0 5]

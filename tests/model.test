@@ -587,3 +587,135 @@ test model_pins {code slope, load current, power-down and unknown controls} -bod
         [dict get $readings loadasleep] [dict get $readings nodvdd] \
         [dict get $readings unknown] [dict get $readings floating]
 } -result {0.000000 1 1 1 1 0.000000 0.000000 0.000000 0.000000}
+
+# Hold mode
+
+# Write a bench that takes the model through a hold, a refresh, a power-down and an unknown
+# HOLD, and prints VREF and vref_core at each check. PD moves on the model's 10 ns grid and
+# HOLD and SAMPLE 5 ns off it, so no step races an edge.
+proc model_hold_bench {} {
+    return {`timescale 1ns/1ps
+module model_hold;
+    real avdd = 3.3;
+    real dvdd = 1.2;
+    real temperature = 27.0;
+    real iload = 0.0;
+    real vref;
+    logic pd = 1'b1;
+    logic hold = 1'b1;
+    logic sample = 1'b0;
+    logic [5:0] trim = 6'd32;
+    lampwake_model #(.slope_mv_per_code(2.0), .tempco_ppm_per_c(0.0), .curvature_ppm_per_c2(0.0),
+        .line_mv_per_v(0.0), .vref_27_v(1.2), .output_resistance_ohm(0.0), .hold_droop_mv_per_ms(1.0),
+        .hold_step_mv(0.3), .refresh_step_mv(-0.7), .sample_tau_us(2.0)) model (.*);
+    initial begin
+        #1000 pd = 1'b0;
+        #10005 $display("ignored %.9f", vref);
+        $display("ignoredcore %.9f", model.core);
+        sample = 1'b1;
+        #20000 $display("tracked %.9f", vref);
+        sample = 1'b0;
+        #3000 $display("heldstart %.9f", vref);
+        $display("asleepcore %.9f", model.core);
+        #1000000 $display("drooped %.9f", vref);
+        hold = 1'b0;
+        #150 $display("wakingcore %.9f", model.core);
+        #5850 $display("refreshcore %.9f", model.core);
+        $display("settling %.9f", vref);
+        sample = 1'b1;
+        #6000 $display("topping %.9f", vref);
+        #20000 $display("refreshed %.9f", vref);
+        #3995 pd = 1'b1;
+        #5 sample = 1'b0;
+        #500 $display("asleep %.9f", vref);
+        #9500 pd = 1'b0;
+        #20005 $display("released %.9f", vref);
+        sample = 1'b1;
+        #100 sample = 1'b0;
+        #3000 $display("quickhold %.9f", vref);
+        hold = 1'bx;
+        #500 $display("unknownhold %.9f", vref);
+        $finish;
+    end
+endmodule}
+}
+
+# Run the hold bench with droop 1 mV/ms, hold step 0.3 mV, refresh step -0.7 mV and a sample
+# time constant of 2 us, and return its readings.
+proc model_hold_readings {} {
+    set here [pwd]
+    cd [makeDirectory model_hold]
+    try {
+        set channel [open model_hold.sv w]
+        puts $channel [model_hold_bench]
+        close $channel
+        exec iverilog -g2012 -o model_hold.vvp model_hold.sv [file join $::root model lampwake.sv]
+        set output [exec vvp -n model_hold.vvp]
+    } finally {
+        cd $here
+    }
+    set readings [dict create]
+    foreach {all name value} [regexp -all -inline -line {^(\w+) (-?[0-9.]+)$} $output] {
+        dict set readings $name $value
+    }
+    return $readings
+}
+
+# Give VREF of a first-order buffer (tau_b) whose input approaches final with tau_s from a
+# step, t after the step, from the input's and VREF's distances at the step.
+proc model_two_pole {final input_gap output_gap tau_s tau_b t} {
+    set slow [expr {$input_gap * $tau_s / ($tau_s - $tau_b)}]
+    set fast [expr {$output_gap - $slow}]
+    expr {$final + $slow * exp(-$t / $tau_s) + $fast * exp(-$t / $tau_b)}
+}
+
+test model_hold_ignored {HOLD high at PD release is ignored until a sample is taken} -body {
+    set readings [model_hold_readings]
+    list [model_close [dict get $readings ignored] 1.2 1e-6] [model_close [dict get $readings ignoredcore] 1.2 1e-6] \
+        [model_close [dict get $readings tracked] 1.2 1e-6]
+} -result {1 1 1}
+
+test model_hold_step {the hold step raises VREF by 0.3 mV as SAMPLE falls, and the core sleeps} -body {
+    set readings [model_hold_readings]
+
+    # Take 3 us of droop at 1 mV/ms after the step
+    list [model_close [dict get $readings heldstart] [expr {1.2 + 0.3e-3 - 3e-6}] 1e-6] \
+        [dict get $readings asleepcore]
+} -result {1 0.000000000}
+
+test model_hold_droop {VREF droops by 1 mV over 1 ms of hold, downwards} -body {
+    set readings [model_hold_readings]
+    model_close [dict get $readings drooped] [expr {1.2 + 0.3e-3 - 1.003e-3}] 1e-6
+} -result 1
+
+test model_hold_core_restart {the core restarts its wake-up when HOLD falls, and the capacitor stays isolated} -body {
+    set readings [model_hold_readings]
+    list [dict get $readings wakingcore] [model_close [dict get $readings refreshcore] 1.2 1e-6] \
+        [model_close [dict get $readings settling] [expr {1.2 + 0.3e-3 - 1.009e-3}] 1e-6]
+} -result {0.000000000 1 1}
+
+test model_hold_refresh {the refresh steps by -0.7 mV and tops up with a 2 us time constant} -body {
+    set readings [model_hold_readings]
+
+    # Start from the settling reading, with the refresh step on the input only
+    set before [expr {1.2 + 0.3e-3 - 1.009e-3}]
+    set expected [model_two_pole 1.2 [expr {$before - 0.7e-3 - 1.2}] [expr {$before - 1.2}] 2.0 0.364 6.0]
+    list [model_close [dict get $readings topping] $expected 3e-6] [model_close [dict get $readings refreshed] 1.2 2e-6]
+} -result {1 1}
+
+test model_hold_after_pd {power-down clears the armed state and empties the capacitor} -body {
+    set readings [model_hold_readings]
+    list [dict get $readings asleep] [model_close [dict get $readings released] 1.2 1e-6]
+} -result {0.000000000 1}
+
+test model_hold_follows_vref {before arming the capacitor follows VREF, so a short sample holds near 1.2 V} -body {
+    set readings [model_hold_readings]
+
+    # Take ten 10 ns steps of the 2 us top-up, the 0.3 mV hold step and 3 us of droop
+    set expected [expr {1.2 - 0.7e-3 * (1.0 - 0.01 / 2.0) ** 10 + 0.3e-3 - 3e-6}]
+    model_close [dict get $readings quickhold] $expected 2e-6
+} -result 1
+
+test model_hold_unknown {an unknown HOLD holds VREF at 0 V} -body {
+    dict get [model_hold_readings] unknownhold
+} -result 0.000000000
