@@ -865,6 +865,10 @@ module logic_tb;
                  1e3 * distance(vref_drooping));
         wait_output("sample", 1'b1, 2 * RECOMMENDED_SETTLE, edges);
         wait_output("sample", 1'b0, 2 * RECOMMENDED_SAMPLE, edges);
+        if (departure_ns >= 0.0) begin
+            $display("logic_tb: drooping VREF left the %.0f mV band %.3f ms into the hold", 1e3 * BAND_V,
+                     1e-6 * (departure_ns - hold_start_ns));
+        end
         recovered = distance(vref_drooping) < 0.25 * BAND_V;
         $display("logic_tb: drooping VREF %.3f mV from its settled value after the refresh",
                  1e3 * distance(vref_drooping));

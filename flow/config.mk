@@ -9,10 +9,10 @@ export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
 # Floorplan
-# The core is far larger than the cells need, because the platform's power ring and
-# TopMetal stripes set its least size.
-export DIE_AREA = 0 0 110 110
-export CORE_AREA = 20 20 90 90
+# The core holds the cells and the port buffers at about half of its area, which the
+# placement density of 0.5 needs. The 20 um margin carries the platform's power ring.
+export DIE_AREA = 0 0 140 140
+export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.5
 
 # Corners
