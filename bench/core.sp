@@ -25,7 +25,7 @@ Rshort2 short_high short2 2k
 Rshort1 short_high short1 2k
 Rshort0 short_high short0 2k
 
-Xbias avdd 0 pd_h pdb_h sense start bias_ea bias_buf bias_ctl_unused lw_bias
+Xbias avdd 0 pd_h pdb_h pd_h pdb_h sense start bias_ea bias_buf bias_ctl_unused lw_bias
 Xcore avdd 0 pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start vref_core vref_core lw_core
 Xbuffer avdd 0 pd_h pdb_h bias_buf vref_core vref vref lw_buf
 

@@ -20,6 +20,12 @@ Rlogic logic dvdd 10
 .param b5 = 1 b4 = 0 b3 = 0 b2 = 0 b1 = 0 b0 = 0
 Vpd pd_drive 0 PWL(0 {dvdd} 2u {dvdd} 2.01u 0)
 Rpd pd_drive pd 1k
+
+* HOLD and SAMPLE low
+Vhold hold_drive 0 0
+Rhold hold_drive hold 1k
+Vsample sample_drive 0 0
+Rsample sample_drive sample 1k
 Vtrim5 trim5_drive 0 {dvdd * b5}
 Vtrim4 trim4_drive 0 {dvdd * b4}
 Vtrim3 trim3_drive 0 {dvdd * b3}
@@ -33,7 +39,7 @@ Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim0 trim0_drive trim0 1k
 
-Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
 * ADC input load
 Cload vref 0 20p

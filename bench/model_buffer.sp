@@ -13,17 +13,26 @@ Rlogic logic dvdd 10
 * PD released at 2 us, trim at code 0 because the buffer does not use it
 Vpd pd_drive 0 PWL(0 {dvdd} 2u {dvdd} 2.01u 0)
 Rpd pd_drive pd 1k
+
+* HOLD and SAMPLE low
+Vhold hold_drive 0 0
+Rhold hold_drive hold 1k
+Vsample sample_drive 0 0
+Rsample sample_drive sample 1k
 Vtrim_low trim_low 0 0
 Rtrim trim_low trim 1k
 
 * Control, bias and buffer
-Xcontrol avdd 0 dvdd pd trim trim trim trim trim trim pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ctl lw_ctl
-Xbias avdd 0 pd_h pdb_h sense start bias_ea bias_buf bias_ctl lw_bias
+Xcontrol avdd 0 dvdd pd hold sample trim trim trim trim trim trim pd_h pdb_h
++ core_pd_h core_pdb_h direct_h direct_b coarse_h coarse_b fine_h fine_b short5 short4 short3 short2 short1 short0 bias_ctl lw_ctl
+Xbias avdd 0 pd_h pdb_h core_pd_h core_pdb_h sense start bias_ea bias_buf bias_ctl lw_bias
 Xbuffer avdd 0 pd_h pdb_h bias_buf vin vref vref lw_buf
 
 * Wire loads of lampwake_loops
 Xwire_pd pd_h 0 cparasitic c=60f
 Xwire_pdb pdb_h 0 cparasitic c=60f
+Xwire_core_pd core_pd_h 0 cparasitic c=60f
+Xwire_core_pdb core_pdb_h 0 cparasitic c=60f
 Xwire_core vin 0 cparasitic c=30f
 Xwire_bias_buf bias_buf 0 cparasitic c=30f
 Xwire_vref vref 0 cparasitic c=50f

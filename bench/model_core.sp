@@ -14,6 +14,12 @@ Rlogic logic dvdd 10
 Vpd pd_drive 0 PWL(0 {dvdd} 2u {dvdd} 2.01u 0)
 Rpd pd_drive pd 1k
 
+* HOLD and SAMPLE low
+Vhold hold_drive 0 0
+Rhold hold_drive hold 1k
+Vsample sample_drive 0 0
+Rsample sample_drive sample 1k
+
 * Mid trim code through the logic's output resistance
 Vtrim5 trim5_drive 0 {dvdd}
 Vtrim_low trim_low 0 0
@@ -25,13 +31,16 @@ Rtrim1 trim_low trim1 1k
 Rtrim0 trim_low trim0 1k
 
 * Blocks up to the buffer's input
-Xcontrol avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ctl lw_ctl
-Xbias avdd 0 pd_h pdb_h sense start bias_ea bias_buf bias_ctl lw_bias
-Xcore avdd 0 pd_h pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start vref_core vref_core lw_core
+Xcontrol avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 pd_h pdb_h
++ core_pd_h core_pdb_h direct_h direct_b coarse_h coarse_b fine_h fine_b short5 short4 short3 short2 short1 short0 bias_ctl lw_ctl
+Xbias avdd 0 pd_h pdb_h core_pd_h core_pdb_h sense start bias_ea bias_buf bias_ctl lw_bias
+Xcore avdd 0 core_pd_h core_pdb_h short5 short4 short3 short2 short1 short0 bias_ea sense start vref_core vref_core lw_core
 
 * Wire loads of lampwake_loops
 Xwire_pd pd_h 0 cparasitic c=60f
 Xwire_pdb pdb_h 0 cparasitic c=60f
+Xwire_core_pd core_pd_h 0 cparasitic c=60f
+Xwire_core_pdb core_pdb_h 0 cparasitic c=60f
 Xwire_core vref_core 0 cparasitic c=30f
 Xwire_sense sense 0 cparasitic c=20f
 Xwire_start start 0 cparasitic c=20f

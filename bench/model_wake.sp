@@ -14,6 +14,12 @@ Rlogic logic dvdd 10
 Vpd pd_drive 0 PWL(0 {dvdd} 2u {dvdd} 2.01u 0)
 Rpd pd_drive pd 1k
 
+* HOLD and SAMPLE low
+Vhold hold_drive 0 0
+Rhold hold_drive hold 1k
+Vsample sample_drive 0 0
+Rsample sample_drive sample 1k
+
 * Mid trim code through the logic's output resistance
 Vtrim5 trim5_drive 0 {dvdd}
 Vtrim_low trim_low 0 0
@@ -24,7 +30,7 @@ Rtrim2 trim_low trim2 1k
 Rtrim1 trim_low trim1 1k
 Rtrim0 trim_low trim0 1k
 
-Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
 * ADC input load
 Cload vref 0 20p

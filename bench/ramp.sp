@@ -15,6 +15,13 @@ Rlogic logic dvdd 10
 * Awake at the mid trim code
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
+
+* SAMPLE low, HOLD low unless a row sets hold
+.param hold=0
+Vhold hold_drive 0 {dvdd * hold}
+Rhold hold_drive hold 1k
+Vsample sample_drive 0 0
+Rsample sample_drive sample 1k
 Vtrim5 trim5_drive 0 {dvdd}
 Vtrim_low trim_low 0 0
 Rtrim5 trim5_drive trim5 1k
@@ -24,7 +31,7 @@ Rtrim2 trim_low trim2 1k
 Rtrim1 trim_low trim1 1k
 Rtrim0 trim_low trim0 1k
 
-Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
 * ADC input load
 Cload vref 0 20p

@@ -42,7 +42,13 @@ Rtrim2 trim2_out trim2 1k
 Rtrim1 trim1_out trim1 1k
 Rtrim0 trim0_out trim0 1k
 
-Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+* HOLD and SAMPLE low through the logic's output resistance
+Vhold hold_out 0 0
+Rhold hold_out hold 1k
+Vsample sample_out 0 0
+Rsample sample_out sample 1k
+
+Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
 * ADC input load
 Cload vref 0 20p

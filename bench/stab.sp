@@ -15,6 +15,13 @@ Rlogic logic dvdd 10
 * Awake at the mid trim code
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
+
+* HOLD low, SAMPLE low unless a row sets sample
+.param sample=0
+Vhold hold_drive 0 0
+Rhold hold_drive hold 1k
+Vsample sample_drive 0 {dvdd * sample}
+Rsample sample_drive sample 1k
 Vtrim5 trim5_drive 0 {dvdd}
 Vtrim_low trim_low 0 0
 Rtrim5 trim5_drive trim5 1k
@@ -24,7 +31,7 @@ Rtrim2 trim_low trim2 1k
 Rtrim1 trim_low trim1 1k
 Rtrim0 trim_low trim0 1k
 
-Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 core_drive core_feedback vref buffer_feedback lampwake_loops
+Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 core_drive core_feedback vref buffer_feedback lampwake_loops
 
 * Tian probes, one loop at a time
 Vcore_probe core_feedback core_drive DC 0 AC 0
@@ -37,7 +44,8 @@ Ibuffer_probe 0 buffer_feedback DC 0 AC 0
 .nodeset v(core_drive)=1.2 v(vref)=1.2 v(xlampwake.xcore.vbase)=1.065
 + v(xlampwake.xbias.flag)=0 v(xlampwake.xbias.detect)={vdd} v(xlampwake.xbias.enable_b)={vdd}
 
-* ADC input load
+* ADC input load, 20 pF unless a row sets cload
+.param cload=20p
 Cload vref 0 {cload}
 
 * DC load drawn from VREF, none unless a row sets iload

@@ -14,6 +14,12 @@ Rlogic logic dvdd 10
 * Awake, with each trim bit through the logic's output resistance
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k
+
+* HOLD and SAMPLE low
+Vhold hold_drive 0 0
+Rhold hold_drive hold 1k
+Vsample sample_drive 0 0
+Rsample sample_drive sample 1k
 Vtrim5 trim5_drive 0 0
 Vtrim4 trim4_drive 0 0
 Vtrim3 trim3_drive 0 0
@@ -27,7 +33,7 @@ Rtrim2 trim2_drive trim2 1k
 Rtrim1 trim1_drive trim1 1k
 Rtrim0 trim0_drive trim0 1k
 
-Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
 * Give each operating point the live state as its starting guess
 .nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v(xlampwake.xloops.xcore.vbase)=1.065

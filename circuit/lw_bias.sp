@@ -1,6 +1,6 @@
 * Bias and start-up
 
-.subckt lw_bias avdd avss pd_h pdb_h sense start bias_ea bias_buf bias_ctl
+.subckt lw_bias avdd avss pd_h pdb_h core_pd_h core_pdb_h sense start bias_ea bias_buf bias_ctl
 
 * Beta multiplier, 0.5 uA a branch
 * Repeat one 5u/1u NMOS unit, two for the diode and sixteen for the degenerated side
@@ -39,8 +39,10 @@ XMNS vp flag kick avss sg13_hv_nmos w=0.5u l=6u $ a few uA of kick, stronger onl
 XMNK kick pdb_h vn avss sg13_hv_nmos w=1u l=1u $ cuts the kick in power-down
 
 * Source the amplifier currents, 1 uA each
-XMPEA bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
-XMPEB bias_ea vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
+XMPEA ea_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
+XMPEB ea_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
+* Cut the amplifier feed at its source while the core sleeps, or it flows into the clamped bias_ea
+XMPES bias_ea core_pd_h ea_feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops a few millivolts at 1 uA
 XMPBA bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
 XMPBB bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 
@@ -88,17 +90,22 @@ XMNI dead detect avss avss sg13_hv_nmos w=0.5u l=2u $ limits the crossing curren
 XMPF running flag avdd avdd sg13_hv_pmos w=0.5u l=8u $ weak pull-up, so running trips low early on the flag
 XMNF running flag avss avss sg13_hv_nmos w=0.5u l=0.45u $ strong pull-down, weak pull-up
 
-* Enable the core start-up once the multiplier runs
+* Enable the core start-up once the multiplier runs and while the core is awake
 * Wait for the flag to clear so that the multiplier's start-up overshoot stays out of the core.
-* The flag is high in power-down, which also disables it there.
-XMPNA enable_b dead avdd avdd sg13_hv_pmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
-XMPNB enable_b running avdd avdd sg13_hv_pmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
-XMNNA enable_b dead stack avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
-XMNNB stack running avss avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead and running, drives one 1u gate
+* The flag is high in power-down, which also disables it there. While the core sleeps in hold the
+* multiplier runs, so core_pdb_h disables it, and a refresh enables it at once.
+XMPNA enable_b dead avdd avdd sg13_hv_pmos w=0.5u l=1u $ NAND of dead, running and core_pdb_h, drives one 1u gate
+XMPNB enable_b running avdd avdd sg13_hv_pmos w=0.5u l=1u $ NAND of dead, running and core_pdb_h, drives one 1u gate
+XMPNC enable_b core_pdb_h avdd avdd sg13_hv_pmos w=0.5u l=1u $ NAND of dead, running and core_pdb_h, drives one 1u gate
+XMNNA enable_b dead stack avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead, running and core_pdb_h, drives one 1u gate
+XMNNB stack running stack_awake avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead, running and core_pdb_h, drives one 1u gate
+XMNNC stack_awake core_pdb_h avss avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead, running and core_pdb_h, drives one 1u gate
 
 * Source 1 uA into the core while enabled
-XMPTA feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make about 1 uA of start current
-XMPTB feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
+XMPTA start_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make about 1 uA of start current
+XMPTB start_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
+* Cut the start feed at its source while the core sleeps
+XMPTS feed core_pd_h start_feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
 XMPSW start enable_b feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
 
 * Taper the kick
@@ -139,13 +146,15 @@ XMNSTOP start enable_b avss avss sg13_hv_nmos w=1u l=0.45u $ holds start at AVSS
 * Hold power-down
 XMPP1 vp pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP1 vn pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
-XMPP2 sense pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
-XMNP2 detect pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
-XMNP3 bias_ea pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP4 bias_buf pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
-XMPP3 feed pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
-XMPP4 taper_copy pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
-XMPP5 boost pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
+
+* Hold the core's share asleep in power-down and in hold
+XMPP2 sense core_pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ sleep switch, minimum size, no current once settled
+XMNP2 detect core_pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ sleep switch, minimum size, no current once settled
+XMNP3 bias_ea core_pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ sleep switch, minimum size, no current once settled
+XMPP3 feed core_pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ sleep switch, minimum size, no current once settled
+XMPP4 taper_copy core_pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ sleep switch, minimum size, no current once settled
+XMPP5 boost core_pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ sleep switch, minimum size, no current once settled
 
 * Wire loads
 XCW1 bias_ea avss cparasitic c=30f $ estimated route to the core amplifier

@@ -1,0 +1,45 @@
+* Hold capacitor and its switches
+
+.subckt lw_sh avdd avss direct_h direct_b coarse_h coarse_b fine_h fine_b vref_core vref buffer_in
+
+* Hold capacitor, 16 equal units
+XCH01 held avss cap_cmim w=20.5u l=20.5u $ 16 units of about 0.64 pF make 10 pF, kT/C of 20 uVrms
+XCH02 held avss cap_cmim w=20.5u l=20.5u
+XCH03 held avss cap_cmim w=20.5u l=20.5u
+XCH04 held avss cap_cmim w=20.5u l=20.5u
+XCH05 held avss cap_cmim w=20.5u l=20.5u
+XCH06 held avss cap_cmim w=20.5u l=20.5u
+XCH07 held avss cap_cmim w=20.5u l=20.5u
+XCH08 held avss cap_cmim w=20.5u l=20.5u
+XCH09 held avss cap_cmim w=20.5u l=20.5u
+XCH10 held avss cap_cmim w=20.5u l=20.5u
+XCH11 held avss cap_cmim w=20.5u l=20.5u
+XCH12 held avss cap_cmim w=20.5u l=20.5u
+XCH13 held avss cap_cmim w=20.5u l=20.5u
+XCH14 held avss cap_cmim w=20.5u l=20.5u
+XCH15 held avss cap_cmim w=20.5u l=20.5u
+XCH16 held avss cap_cmim w=20.5u l=20.5u
+
+* Buffer input from vref_core until armed
+* Shunt the middle node to VREF while open, so the switch beside buffer_in sees only the buffer's offset.
+XMD1 vref_core direct_h direct_mid avss sg13_hv_nmos w=1u l=0.45u $ drives only the buffer's input, minimum size
+XMD2 direct_mid direct_h buffer_in avss sg13_hv_nmos w=1u l=0.45u $ drives only the buffer's input, minimum size
+XMD3 direct_mid direct_b vref avss sg13_hv_nmos w=0.5u l=0.45u $ shunt, minimum size
+
+* Buffer input from the hold capacitor once armed
+XMH held direct_b buffer_in avss sg13_hv_nmos w=1u l=0.45u $ drives only the buffer's input, minimum size
+
+* Charge the capacitor from VREF until the first sample
+XMCN held coarse_h vref avss sg13_hv_nmos w=2u l=0.45u $ about 5 kohm at 1.2 V, follows VREF's rise within tens of millivolts
+XMCP held coarse_b vref avdd sg13_hv_pmos w=2u l=0.45u $ with XMCN a transmission gate, its charge opposes the NMOS's
+
+* Fine path
+* Isolate the capacitor from the amplifier's output by 1 Mohm, so that the amplifier sees a resistive
+* load above 16 kHz and its loop keeps its margin. The top-up time constant is then 10 us.
+XRI vref_core fine_top avss rhigh w=0.5u l=368u b=0 $ about 1 Mohm
+XMF1 fine_top fine_h fine_mid avss sg13_hv_nmos w=1u l=0.45u $ minimum size, small against 1 Mohm
+XMF2 fine_mid fine_h held avss sg13_hv_nmos w=1u l=0.45u $ minimum size, its charge sets the hold step
+XMF3 fine_mid fine_b vref avss sg13_hv_nmos w=0.5u l=0.45u $ shunt, so the open switch sees only the buffer's offset
+XMFD held fine_b held avss sg13_hv_nmos w=0.5u l=0.45u $ half-size dummy takes back the charge that XMF2 leaves on held
+
+.ends lw_sh
