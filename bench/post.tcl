@@ -242,7 +242,7 @@ proc post_load {} {
     }
 }
 
-# READY against the transistor wake-up
+# READY and the refresh against the transistor wake-up
 
 proc post_ready {} {
     set record [table ready.dat]
@@ -250,7 +250,10 @@ proc post_ready {} {
     set vref [measure::column $record vref]
     set pd [measure::column $record pd]
     set ready [measure::column $record ready]
+    set hold [measure::column $record hold]
+    set sample [measure::column $record sample]
     set trim5 [measure::column $record trim5]
+    set core [measure::column $record core]
     set level [expr {0.5 * [measure::peak $pd]}]
     set end [lindex $times end]
 
@@ -274,14 +277,43 @@ proc post_ready {} {
         error "ready: TRIM5 is low at the end, so the sequencer did not apply the mid code"
     }
 
+    # Find the first sample, the hold, its refresh and the second hold
+    set sample_falls [measure::crossings $times $sample $level fall]
+    set hold_rises [measure::crossings $times $hold $level rise]
+    set hold_falls [measure::crossings $times $hold $level fall]
+    if {[llength $sample_falls] != 2 || [llength $hold_rises] != 2 || [llength $hold_falls] != 1} {
+        error "ready: expected two falls of SAMPLE and two rises and one fall of HOLD, found [llength $sample_falls], [llength $hold_rises] and [llength $hold_falls]"
+    }
+    lassign $sample_falls first_sample_end sample_end
+    set hold_fall [lindex $hold_falls 0]
+    puts "HOLD fell at [format %.3f [expr {1e6 * $hold_fall}]] us and the refresh's sample ended at [format %.3f [expr {1e6 * $sample_end}]] us"
+
+    # Check that READY stayed high through the hold and the refresh
+    if {[llength [measure::crossings $times $ready $level fall]] > 0} {
+        error "ready: READY fell during the hold or the refresh"
+    }
+
     # Measure READY against VREF settling
-    set final [measure::window_mean $times $vref [expr {$end - 2e-6}] $end]
+    # Take VREF's final value before the first hold. VREF must then stay within the band through
+    # the hold and the refresh to the end of the record.
+    set final [measure::window_mean $times $vref [expr {$first_sample_end - 2e-6}] $first_sample_end]
     set settle [measure::settle_time $times $vref $release $final 0.002]
     set margin [measure::ready_margin $times $vref $ready $release $final 0.002 $level]
     puts "VREF settles [format %.3f [expr {1e6 * $settle}]] us after the release, READY follows [format %.3f [expr {1e6 * $margin}]] us later"
     figure settle_us [expr {1e6 * $settle}]
     figure ready_margin_us [expr {1e6 * $margin}]
     figure vref_v $final
+
+    # Measure SAMPLE's rise against vref_core settling after HOLD fell
+    # Cut the record where the sample ends, because the core sleeps again one cycle later.
+    lassign [measure::window $times $core $hold_fall $sample_end] cut_times cut_core
+    lassign [measure::window $times $sample $hold_fall $sample_end] - cut_sample
+    set core_final [measure::window_mean $cut_times $cut_core [expr {$sample_end - 2.05e-6}] [expr {$sample_end - 0.05e-6}]]
+    set core_settle [measure::settle_time $cut_times $cut_core $hold_fall $core_final 0.002]
+    set refresh_margin [measure::ready_margin $cut_times $cut_core $cut_sample $hold_fall $core_final 0.002 $level]
+    puts "vref_core settles [format %.3f [expr {1e6 * $core_settle}]] us after HOLD fell, SAMPLE rises [format %.3f [expr {1e6 * $refresh_margin}]] us later"
+    figure core_settle_us [expr {1e6 * $core_settle}]
+    figure refresh_margin_us [expr {1e6 * $refresh_margin}]
 }
 
 # Supply ramp

@@ -3,27 +3,27 @@
 
 module ready_seq (
     input  logic [2:0] inputs,
-    output logic [7:0] outputs
+    output logic [9:0] outputs
 );
 
-    // Recommended count at a 1 MHz clock, mid trim code, hold disabled
-    // HOLD and SAMPLE are left out of the output vector, because this deck judges the
-    // wake-up alone.
+    // Recommended wake and settle counts at a 1 MHz clock, mid trim code, hold enabled
+    // Hold and sample for a few cycles only, because the deck judges READY and the core's
+    // wake-up in the refresh, and not the droop or the top-up.
     lampwake_seq sequencer (
         .clock          (inputs[2]),
         .reset_n        (inputs[1]),
         .request        (inputs[0]),
         .ready_cycles   (10'd8),
         .trim_code      (6'd32),
-        .hold_enable    (1'b0),
-        .refresh_cycles (16'd1000),
+        .hold_enable    (1'b1),
+        .refresh_cycles (16'd2),
         .settle_cycles  (10'd8),
-        .sample_cycles  (10'd16),
-        .pd             (outputs[7]),
-        .ready          (outputs[6]),
-        .trim           (outputs[5:0]),
-        .hold           (),
-        .sample         ()
+        .sample_cycles  (10'd4),
+        .pd             (outputs[9]),
+        .ready          (outputs[8]),
+        .hold           (outputs[7]),
+        .sample         (outputs[6]),
+        .trim           (outputs[5:0])
     );
 
 endmodule
