@@ -31,12 +31,20 @@ namespace eval model_bench {
     variable load_window 2e-6
     variable load_drift 5e-8
 
+    # Hold deck: the source's step in the first sample, the fall of SAMPLE, the hold, and the
+    # refresh's sample
+    variable hold_step_at 14e-6
+    variable hold_sample_end 70e-6
+    variable hold_span {80e-6 270e-6}
+    variable hold_refresh 279e-6
+
     # Order of the model's parameters
     variable parameters {
         vref_27_v tempco_ppm_per_c curvature_ppm_per_c2 slope_mv_per_code line_mv_per_v
         core_delay_us core_slew_v_per_us core_handover_mv core_tau_us core_overshoot_mv core_overshoot_tau_us
         buffer_hold_us buffer_slew_v_per_us buffer_tau_us buffer_boost_lag_mv buffer_boost_tau_us buffer_sink_v_per_us
         output_resistance_ohm
+        hold_droop_mv_per_ms hold_step_mv refresh_step_mv sample_tau_us
     }
 }
 source [file join $model_bench::root bench measure.tcl]
@@ -468,6 +476,64 @@ proc model_bench::buffer_fit {record} {
         output_resistance_ohm [output_resistance $record]]
 }
 
+# Return the hold's droop, the steps of VREF when the fine switch opens and closes, and the time
+# constant with which the capacitor follows vref_core.
+proc model_bench::hold_fit {record} {
+    variable hold_step_at
+    variable hold_sample_end
+    variable hold_span
+    variable hold_refresh
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set core [measure::column $record core]
+    set held [measure::column $record held]
+    set sample [measure::column $record sample]
+    set hold [measure::column $record hold]
+    set level [expr {0.5 * [measure::peak $sample]}]
+
+    # Check the deck's edges against the times held here
+    measure::require_edges hold $times $sample $level rise [list 12e-6 $hold_refresh] 0.1e-6
+    measure::require_edges hold $times $sample $level fall [list $hold_sample_end 289e-6] 0.1e-6
+    measure::require_edges hold $times $hold $level rise {71e-6} 0.1e-6
+    measure::require_edges hold $times $hold $level fall {271e-6} 0.1e-6
+
+    # Fit the capacitor's approach to the stepped source
+    set gap {}
+    foreach c $core h $held {
+        lappend gap [expr {$h - $c}]
+    }
+    lassign [measure::exponential_fit $times $gap [expr {$hold_step_at + 0.5e-6}] [expr {$hold_step_at + 20e-6}] 0.0] tau amplitude
+    if {$amplitude < 2e-3 || $amplitude > 20e-3} {
+        error "hold: the capacitor starts [format %.3g [expr {1e3 * $amplitude}]] mV from the stepped source, not about 10 mV"
+    }
+
+    # Step of VREF as the fine switch opens, less what the capacitor still had to follow
+    set before [expr {$hold_sample_end - 0.1e-6}]
+    set residue [expr {[measure::value_at $times $held $before] - [measure::value_at $times $core $before]}]
+    set hold_step [expr {[measure::value_at $times $vref [expr {$hold_sample_end + 1e-6}]] - [measure::value_at $times $vref $before] - $residue}]
+
+    # Droop over the quiet hold, positive when VREF falls
+    # A volt a second is a millivolt a millisecond.
+    lassign [measure::window $times $vref {*}$hold_span] span_times span_vref
+    set droop [expr {-[lindex [measure::line_fit $span_times $span_vref] 1]}]
+
+    # Step of VREF as the fine switch closes
+    # Take the capacitor's first microsecond of approach out of the change, from the gap it had to
+    # close less the step itself.
+    set before [expr {$hold_refresh - 0.1e-6}]
+    set gap [expr {[measure::value_at $times $core $before] - [measure::value_at $times $held $before]}]
+    set change [expr {[measure::value_at $times $vref [expr {$hold_refresh + 1e-6}]] - [measure::value_at $times $vref $before]}]
+    set kept [expr {exp(-1e-6 / $tau)}]
+    set refresh_step [expr {($change - $gap * (1.0 - $kept)) / $kept}]
+
+    puts "hold: time constant [format %.3f [expr {1e6 * $tau}]] us, steps [format %.4f [expr {1e3 * $hold_step}]] and [format %.4f [expr {1e3 * $refresh_step}]] mV, droop [format %.4f $droop] mV/ms"
+    return [dict create \
+        hold_droop_mv_per_ms $droop \
+        hold_step_mv [expr {1e3 * $hold_step}] \
+        refresh_step_mv [expr {1e3 * $refresh_step}] \
+        sample_tau_us [expr {1e6 * $tau}]]
+}
+
 # Return the transistors' wake time in seconds.
 proc model_bench::macro_wake {record} {
     variable band
@@ -593,6 +659,8 @@ proc model_bench::main {} {
         set values [dict merge $values [core_fit [simulate model_core]]]
         template model_buffer
         set values [dict merge $values [buffer_fit [simulate model_buffer]]]
+        template model_hold
+        set values [dict merge $values [hold_fit [simulate model_hold]]]
 
         # Keep the parameters beside the run
         set lines {}

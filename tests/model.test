@@ -110,7 +110,8 @@ proc model_values {args} {
         core_delay_us 1.0 core_slew_v_per_us 1000.0 core_handover_mv 0.0 core_tau_us 0.01 \
         core_overshoot_mv 0.0 core_overshoot_tau_us 1.0 \
         buffer_hold_us 0.0 buffer_slew_v_per_us 0.5 buffer_tau_us 0.01 buffer_boost_lag_mv 10000.0 \
-        buffer_boost_tau_us 1.0 buffer_sink_v_per_us 0.5 output_resistance_ohm 0.0]
+        buffer_boost_tau_us 1.0 buffer_sink_v_per_us 0.5 output_resistance_ohm 0.0 \
+        hold_droop_mv_per_ms 0.0 hold_step_mv 0.0 refresh_step_mv 0.0 sample_tau_us 5.0]
     return [dict merge $values $args]
 }
 
@@ -719,3 +720,93 @@ test model_hold_follows_vref {before arming the capacitor follows VREF, so a sho
 test model_hold_unknown {an unknown HOLD holds VREF at 0 V} -body {
     dict get [model_hold_readings] unknownhold
 } -result 0.000000000
+
+# Hold fit
+
+# Sample the hold deck's record for a capacitor with time constant tau, the given steps of VREF as
+# the fine switch opens and closes, and a droop in volts a second.
+proc model_hold_record {tau hold_step refresh_step droop} {
+    set record [dict create]
+    set held 1.2
+    for {set i 0} {$i <= 2920} {incr i} {
+        set t [expr {$i * 0.1e-6}]
+        set sample [expr {($t > 12.005e-6 && $t < 70.005e-6) || ($t > 279.005e-6 && $t < 289.005e-6) ? 1.2 : 0.0}]
+        set hold [expr {$t > 71.005e-6 && $t < 271.005e-6 ? 1.2 : 0.0}]
+        if {$t < 2e-6} {
+            set core 0.0
+        } elseif {$t < 4e-6} {
+            set core [expr {0.6 * ($t - 2e-6) / 1e-6}]
+        } elseif {$t < 14e-6} {
+            set core 1.2
+        } elseif {$t < 72e-6 || $t >= 272e-6} {
+            set core 1.21
+        } else {
+            set core 0.0
+        }
+
+        # Follow the core, open the fine switch at 70 us, droop, and close it at 279 us
+        if {$t < 14e-6} {
+            set held $core
+            set vref $core
+        } elseif {$t < 70.005e-6} {
+            set held [expr {1.21 - 0.01 * exp(-($t - 14e-6) / $tau)}]
+            set opened $held
+            set vref $core
+        } elseif {$t < 279.005e-6} {
+            set held [expr {$opened + $hold_step - $droop * ($t - 70.005e-6)}]
+            set closed $held
+            set vref $held
+        } else {
+            set start [expr {$closed + $refresh_step}]
+            set held [expr {1.21 + ($start - 1.21) * exp(-($t - 279.005e-6) / $tau)}]
+            set vref $held
+        }
+        dict lappend record time $t
+        dict lappend record vref $vref
+        dict lappend record core $core
+        dict lappend record held $held
+        dict lappend record sample $sample
+        dict lappend record hold $hold
+    }
+    return $record
+}
+
+test model_hold_fit {the hold's figures come back, with either sign of the steps and the droop} -body {
+    set results {}
+    foreach case {{10e-6 -0.1e-3 0.2e-3 0.05} {5e-6 0.1e-3 -0.2e-3 -0.05}} {
+        lassign $case tau hold_step refresh_step droop
+        set values [model_bench::hold_fit [model_hold_record {*}$case]]
+        lappend results [model_close [dict get $values sample_tau_us] [expr {1e6 * $tau}] [expr {0.02e6 * $tau}]] \
+            [model_close [dict get $values hold_step_mv] [expr {1e3 * $hold_step}] 0.005] \
+            [model_close [dict get $values refresh_step_mv] [expr {1e3 * $refresh_step}] 0.01] \
+            [model_close [dict get $values hold_droop_mv_per_ms] $droop 0.002]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test model_hold_fit_edges {a refresh that starts away from the deck's time fails} -body {
+    set record [model_hold_record 10e-6 -0.1e-3 0.2e-3 0.05]
+    set sample [lmap t [dict get $record time] v [dict get $record sample] {
+        expr {$t > 275.005e-6 && $t < 279.005e-6 ? 1.2 : $v}
+    }]
+    dict set record sample $sample
+    model_bench::hold_fit $record
+} -returnCodes error -match glob -result {*rise edge through 0.6 at 0.000275* expected at 0.000279*}
+
+test model_hold_fit_no_step {a capacitor that does not follow the stepped source fails} -body {
+    set record [model_hold_record 10e-6 -0.1e-3 0.2e-3 0.05]
+    dict set record held [dict get $record core]
+    model_bench::hold_fit $record
+} -returnCodes error -match glob -result {*reaches its final value*}
+
+test model_hold_fit_missing {a record without the hold node fails} -body {
+    set record [model_hold_record 10e-6 -0.1e-3 0.2e-3 0.05]
+    dict unset record held
+    model_bench::hold_fit $record
+} -returnCodes error -match glob -result {*held*}
+
+test model_hold_fit_garbled {a garbled VREF sample in the hold fails} -body {
+    set record [model_hold_record 10e-6 -0.1e-3 0.2e-3 0.05]
+    dict set record vref [lreplace [dict get $record vref] 1500 1500 1.2x]
+    model_bench::hold_fit $record
+} -returnCodes error -match glob -result {*not a finite number*}
