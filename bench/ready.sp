@@ -1,8 +1,8 @@
 * lampwake READY and refresh co-simulation bench
 
 .include circuit/lampwake.sp
-* Use the wake bench's options
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
+* Use the wake bench's options with the default chgtol, because this bench reads no nanoamp figure
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-14 rshunt=1e14
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}
