@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 
-set plots {temperature wake code load steps psrr stab noise}
+set plots {temperature wake code load steps hold psrr stab noise}
 set corners {tt ss_cold ff_hot}
 set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728" 5p "#2ca02c" 20p "#1f77b4" 50p "#d62728"}
 
@@ -358,6 +358,61 @@ set format y '%.3f'
 set yrange \[1.15:1.24\]
 plot [join $vref_curves {, }]
 unset multiplot
+"
+}
+
+# Hold and refresh
+
+# Return the run folder of the hold bench at a corner and temperature.
+proc hold_folder {base corner temperature} {
+    foreach name [list ${corner}_temp_$temperature ${corner}_temp_$temperature.0] {
+        if {![catch {record_folder $base hold $name} folder]} {
+            return $folder
+        }
+    }
+    error "missing hold record of $corner at $temperature C under $base"
+}
+
+proc plot_hold {} {
+    global run colours
+    set blocks {}
+    set curves {}
+    set folders {}
+    foreach {corner temperature} {tt 85 ss_cold -20 ff_hot 85} {
+        set folder [hold_folder $run $corner $temperature]
+        lappend folders $folder
+        set table [record $folder hold.dat]
+        set times [measure::column $table time]
+        set vref [measure::column $table vref]
+        set sample [measure::column $table sample]
+        set level [expr {0.5 * [measure::peak $sample]}]
+
+        # Refer VREF to its awake value before the first SAMPLE fall, and time to that fall
+        set end_of_sample [lindex [measure::crossings $times $sample $level fall] 0]
+        if {$end_of_sample eq ""} {
+            error "SAMPLE never falls in $folder"
+        }
+        set awake [measure::window_mean $times $vref [expr {$end_of_sample - 2e-6}] [expr {$end_of_sample - 0.1e-6}]]
+        set milliseconds [lmap t $times {expr {1e3 * ($t - $end_of_sample)}}]
+        set changes [lmap v $vref {expr {1e3 * ($v - $awake)}}]
+        set droop [printed $folder post.log droop_mv]
+        set refresh [printed $folder post.log refresh_step_mv]
+        puts "hold: $corner, $temperature C VREF [format %.5f $awake] V awake, droop [format %+.3f $droop] mV over 1 ms, refresh step [format %.3f $refresh] mV"
+
+        set name hold_$corner
+        lappend blocks [datablock $name $milliseconds $changes]
+        lappend curves "\$$name using 1:2 with lines linewidth 1.5 [style $corner] title '$corner, $temperature C, droop [format %+.3f $droop] mV'"
+    }
+    set view [common_view $folders]
+    draw hold "VREF through a 1 ms hold and its refresh, 20 pF ($view, $run)" $blocks "
+set key bottom left
+set xlabel 'Time from the end of the first sample (ms)'
+set ylabel 'VREF change from its awake value (mV)'
+set xrange \[-0.02:1.06\]
+set yrange \[-1:1\]
+set arrow from 0.001, graph 0 to 0.001, graph 1 nohead dashtype 2
+set label 'hold' at 0.001, graph 0.92 offset 0.5, 0
+plot [join $curves {, }]
 "
 }
 

@@ -70,6 +70,16 @@ test plots-folder-missing {a missing bench folder fails} -body {
     record_folder [temporaryDirectory] trim tt_temp_27_vdd_3.3
 } -returnCodes error -match glob -result {missing record folder *}
 
+test plots-hold-folder {a hold run is found under either spelling of its temperature} -body {
+    set base [file join [temporaryDirectory] hold_runs]
+    file mkdir [file join $base spec hold tt_temp_85] [file join $base spec hold ff_hot_temp_85.0]
+    list [file tail [hold_folder $base tt 85]] [file tail [hold_folder $base ff_hot 85]]
+} -result {tt_temp_85 ff_hot_temp_85.0}
+
+test plots-hold-folder-missing {a missing hold run fails} -body {
+    hold_folder [file join [temporaryDirectory] hold_runs] ss_cold -20
+} -returnCodes error -match glob -result {missing hold record of ss_cold at -20 C *}
+
 test plots-block {a data block lists its rows in order} -body {
     datablock curve {1 2 3} {0.5 0.25 0.125}
 } -result "\$curve << EOD\n1 0.5\n2 0.25\n3 0.125\nEOD"
