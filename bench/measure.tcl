@@ -809,3 +809,316 @@ proc measure::require_edges {name times values level direction expected toleranc
         }
     }
 }
+
+# Hold mode
+
+namespace eval measure {
+    # Read a settled level 10 us after a hold starts, in a 2 us window whose halves agree within 10 uV
+    variable hold_settle 10e-6
+    variable level_window 2e-6
+    variable level_drift 10e-6
+
+    # Read a level "just before" an edge as the mean of the last 0.5 us
+    variable before_window 0.5e-6
+
+    # Average the hold current from 100 us after HOLD rises to 10 us before it falls
+    variable quiet_start 100e-6
+    variable quiet_stop 10e-6
+
+    # Average a sleep's current over the 5 us that end 0.2 us before it ends
+    variable sleep_window 5e-6
+    variable sleep_guard 0.2e-6
+
+    # Boltzmann's constant in J/K
+    variable boltzmann 1.380649e-23
+}
+
+# Return the times at which values cross level in direction, failing unless there are count of them.
+proc measure::edge_times {name times values level direction count} {
+    set found [crossings $times $values $level $direction]
+    if {[llength $found] != $count} {
+        error "$name: expected $count $direction edges through [format %.3g $level], found [llength $found]"
+    }
+    return $found
+}
+
+# Fail unless the named times in the dict events come in the order given.
+proc measure::require_order {name events order} {
+    set previous {}
+    foreach event $order {
+        if {![dict exists $events $event]} {
+            error "$name: no time for $event"
+        }
+        set t [dict get $events $event]
+        require_numbers $name [list $t]
+        if {$previous ne "" && $t <= [dict get $events $previous]} {
+            error "$name: $event at [format %.6g $t] s does not follow $previous at [format %.6g [dict get $events $previous]] s"
+        }
+        set previous $event
+    }
+}
+
+# Return the mean of the signal over the window that ends at t.
+proc measure::level_before {times values t} {
+    variable before_window
+    window_mean $times $values [expr {$t - $before_window}] $t
+}
+
+# Return the largest departure of the signal from reference between t0 and t1, with its sign.
+proc measure::largest_departure {times values t0 t1 reference} {
+    require_window largest_departure $times $values $t0 $t1
+    require_numbers largest_departure [list $reference]
+    set largest {}
+    foreach t $times v $values {
+        if {$t < $t0 || $t > $t1} {
+            continue
+        }
+        set departure [expr {$v - $reference}]
+        if {$largest eq "" || abs($departure) > abs($largest)} {
+            set largest $departure
+        }
+    }
+    if {$largest eq ""} {
+        error "largest_departure: no sample between $t0 and $t1"
+    }
+    return $largest
+}
+
+# Return the time from t_start until the signal stays within band of reference up to t_end.
+# The time is never shorter than t_connect less t_start, because a refresh has not ended before
+# the capacitor is connected, however close VREF already was.
+proc measure::refresh_time {times values t_start t_connect t_end reference band} {
+    require_window refresh_time $times $values $t_start $t_end
+    require_numbers refresh_time [list $t_connect $reference $band]
+    if {$t_connect < $t_start || $t_connect > $t_end} {
+        error "refresh_time: the connection at $t_connect lies outside $t_start to $t_end"
+    }
+    lassign [window $times $values [lindex $times 0] $t_end] kept_times kept_values
+    set settle [settle_time $kept_times $kept_values $t_start $reference $band]
+    return [expr {max($settle, $t_connect - $t_start)}]
+}
+
+# Return the held noise in volts rms, the awake noise in quadrature with the in-band share of
+# the kT/C sampled onto the hold capacitor and held for one refresh period.
+# The share 2 (kT/C) T (f_high - f_low) holds only while the period is much shorter than 1/f_high.
+proc measure::held_noise {awake capacitance temperature period f_low f_high} {
+    variable boltzmann
+    require_numbers held_noise [list $awake $capacitance $temperature $period $f_low $f_high]
+    if {$awake < 0} {
+        error "held_noise: negative awake noise $awake"
+    }
+    if {$capacitance <= 0 || $temperature <= 0 || $period <= 0} {
+        error "held_noise: capacitance, temperature and period must be positive, not $capacitance, $temperature and $period"
+    }
+    if {$f_low < 0 || $f_high <= $f_low} {
+        error "held_noise: no band from $f_low to $f_high Hz"
+    }
+    if {$period * $f_high > 0.1} {
+        error "held_noise: a period of $period s is not short against 1/$f_high Hz"
+    }
+    set sampled [expr {2.0 * $boltzmann * $temperature / $capacitance * $period * ($f_high - $f_low)}]
+    return [expr {sqrt($awake * $awake + $sampled)}]
+}
+
+# Hold bench
+
+# Return the edge times of the hold bench's record: PD released once, SAMPLE high twice, HOLD
+# high twice with a refresh between.
+proc measure::hold_edges {record} {
+    set times [column $record time]
+    foreach pin {pd hold sample} {
+        set $pin [column $record $pin]
+        set level($pin) [expr {0.5 * [peak [set $pin]]}]
+    }
+    set release [edge_times "hold PD" $times $pd $level(pd) fall 1]
+    edge_times "hold PD" $times $pd $level(pd) rise 0
+    lassign [edge_times "hold SAMPLE" $times $sample $level(sample) rise 2] sample_rise refresh_sample
+    lassign [edge_times "hold SAMPLE" $times $sample $level(sample) fall 2] sample_fall refresh_end
+    lassign [edge_times "hold HOLD" $times $hold $level(hold) rise 2] hold_rise second_hold
+    set refresh [edge_times "hold HOLD" $times $hold $level(hold) fall 1]
+    set edges [dict create release $release sample_rise $sample_rise sample_fall $sample_fall \
+        hold_rise $hold_rise refresh $refresh refresh_sample $refresh_sample refresh_end $refresh_end \
+        second_hold $second_hold end [lindex $times end]]
+    require_order hold $edges {release sample_rise sample_fall hold_rise refresh refresh_sample refresh_end second_hold end}
+    return $edges
+}
+
+# Return VREF just before SAMPLE first falls, the awake value that the hold keeps.
+proc measure::awake_level {times vref edges} {
+    level_before $times $vref [dict get $edges sample_fall]
+}
+
+# Return the settled VREF at the start of the hold, once the hold step has settled.
+proc measure::hold_start_level {times vref edges} {
+    variable hold_settle
+    variable level_window
+    variable level_drift
+    set t [expr {[dict get $edges hold_rise] + $hold_settle}]
+    if {$t > [dict get $edges refresh]} {
+        error "hold_start_level: the hold ends before [format %.3g $hold_settle] s of settling"
+    }
+    settled_level $times $vref $t $level_window $level_drift
+}
+
+# Return the change of VREF from the awake value to the settled start of the hold.
+proc measure::hold_step {times vref edges} {
+    expr {[hold_start_level $times $vref $edges] - [awake_level $times $vref $edges]}
+}
+
+# Return the change of VREF from the settled start of the hold to its end, with its sign.
+proc measure::hold_droop {times vref edges} {
+    variable level_window
+    variable level_drift
+    set start [hold_start_level $times $vref $edges]
+    set end [settled_level $times $vref [dict get $edges refresh] $level_window $level_drift]
+    expr {$end - $start}
+}
+
+# Return the largest departure of VREF over the refresh's sample time from its value just before
+# SAMPLE connects the capacitor.
+proc measure::refresh_step {times vref edges} {
+    set connect [dict get $edges refresh_sample]
+    set before [level_before $times $vref $connect]
+    largest_departure $times $vref $connect [dict get $edges refresh_end] $before
+}
+
+# Return the time from HOLD falling until VREF stays within band of the awake value, up to the
+# next hold.
+proc measure::refresh_settle {times vref edges band} {
+    refresh_time $times $vref [dict get $edges refresh] [dict get $edges refresh_sample] \
+        [dict get $edges second_hold] [awake_level $times $vref $edges] $band
+}
+
+# Return the mean AVDD current over the quiet middle of the hold.
+proc measure::hold_current {times current edges} {
+    variable quiet_start
+    variable quiet_stop
+    set t0 [expr {[dict get $edges hold_rise] + $quiet_start}]
+    set t1 [expr {[dict get $edges refresh] - $quiet_stop}]
+    if {$t1 <= $t0} {
+        error "hold_current: the hold is too short for a quiet stretch"
+    }
+    window_mean $times $current $t0 $t1
+}
+
+# Mode-change bench
+
+# Return the edge times of the mode-change bench's record: a hold ended by PD, a release with
+# HOLD still high, a SAMPLE pulse that starts a hold, and a refresh ended by PD.
+proc measure::modes_edges {record} {
+    set times [column $record time]
+    foreach pin {pd hold sample} {
+        set $pin [column $record $pin]
+        set level($pin) [expr {0.5 * [peak [set $pin]]}]
+    }
+    lassign [edge_times "modes PD" $times $pd $level(pd) fall 2] release wake_release
+    lassign [edge_times "modes PD" $times $pd $level(pd) rise 2] hold_sleep refresh_sleep
+    lassign [edge_times "modes SAMPLE" $times $sample $level(sample) rise 3] sample_rise pulse_rise refresh_sample
+    lassign [edge_times "modes SAMPLE" $times $sample $level(sample) fall 2] sample_fall pulse_fall
+    set hold_rise [edge_times "modes HOLD" $times $hold $level(hold) rise 1]
+    set refresh [edge_times "modes HOLD" $times $hold $level(hold) fall 1]
+    set edges [dict create release $release sample_rise $sample_rise sample_fall $sample_fall \
+        hold_rise $hold_rise hold_sleep $hold_sleep wake_release $wake_release pulse_rise $pulse_rise \
+        pulse_fall $pulse_fall refresh $refresh refresh_sample $refresh_sample refresh_sleep $refresh_sleep \
+        end [lindex $times end]]
+    require_order modes $edges {release sample_rise sample_fall hold_rise hold_sleep wake_release pulse_rise pulse_fall refresh refresh_sample refresh_sleep end}
+    return $edges
+}
+
+# Return the mean current over the last stretch of a sleep that ends at t_end.
+proc measure::sleep_current {times current t_sleep t_end} {
+    variable sleep_window
+    variable sleep_guard
+    set t1 [expr {$t_end - $sleep_guard}]
+    set t0 [expr {$t1 - $sleep_window}]
+    if {$t0 <= $t_sleep} {
+        error "sleep_current: the sleep from $t_sleep to $t_end is too short"
+    }
+    window_mean $times $current $t0 $t1
+}
+
+# Return the time from the release with HOLD high until VREF stays within band of the level it
+# reaches before SAMPLE rises.
+proc measure::wake_with_hold {times vref edges band} {
+    set release [dict get $edges wake_release]
+    set stop [dict get $edges pulse_rise]
+    set final [level_before $times $vref $stop]
+    lassign [window $times $vref [lindex $times 0] $stop] kept_times kept_values
+    settle_time $kept_times $kept_values $release $final $band
+}
+
+# Return the change of VREF from just before the pulse of SAMPLE falls to the settled start of
+# the hold that its fall begins.
+proc measure::hold_after_wake {times vref edges} {
+    variable hold_settle
+    variable level_window
+    variable level_drift
+    set fall [dict get $edges pulse_fall]
+    set t [expr {$fall + $hold_settle}]
+    if {$t > [dict get $edges refresh]} {
+        error "hold_after_wake: the hold ends before [format %.3g $hold_settle] s of settling"
+    }
+    expr {[settled_level $times $vref $t $level_window $level_drift] - [level_before $times $vref $fall]}
+}
+
+# Fail unless the signal stays above (high) or below (low) level from t0 to t1.
+proc measure::require_state {name times values t0 t1 side level} {
+    if {$side ni {high low}} {
+        error "require_state: side must be high or low, not '$side'"
+    }
+    require_numbers require_state [list $level]
+    lassign [extreme $times $values $t0 $t1 [expr {$side eq "high" ? "min" : "max"}]] at value
+    if {($side eq "high" && $value <= $level) || ($side eq "low" && $value >= $level)} {
+        error "$name is not $side from [format %.6g $t0] s to [format %.6g $t1] s: [format %.4g $value] V at [format %.6g $at] s"
+    }
+}
+
+# Netlists
+
+# Return how many instances of model inside subcircuit subckt of a SPICE netlist's text have
+# node among their nodes.
+proc measure::count_units {text subckt node model} {
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set found 0
+    set count 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq [string tolower $subckt]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] ne "x"} {
+            continue
+        }
+
+        # Split off the parameters, then the model, which leaves the nodes
+        set positional {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] < 0} {
+                lappend positional $word
+            }
+        }
+        if {[lindex $positional end] eq [string tolower $model] && [string tolower $node] in [lrange $positional 0 end-1]} {
+            incr count
+        }
+    }
+    if {!$found} {
+        error "count_units: no subcircuit $subckt"
+    }
+    return $count
+}

@@ -353,6 +353,135 @@ proc post_noise {} {
     figure vn_uvrms [expr {1e6 * [lindex [measure::column $record onoise_total] 0]}]
 }
 
+# Hold mode
+
+# Band of the refresh time around the awake value
+set refresh_band 0.5e-3
+
+# Band of the noise analysis
+set noise_band {0.1 10}
+
+proc print_edges {edges} {
+    set words {}
+    dict for {name t} $edges {
+        lappend words "$name [format %.2f [expr {1e6 * $t}]]"
+    }
+    puts "edges in us: [join $words {, }]"
+}
+
+# Check that the core sleeps while its line says so, from a microsecond after each edge.
+proc check_core {times core_pd_h pd_h spans} {
+    set level [expr {0.5 * [measure::peak $pd_h]}]
+    foreach {side t0 t1} $spans {
+        measure::require_state "core_pd_h" $times $core_pd_h [expr {$t0 + 1e-6}] $t1 $side $level
+    }
+}
+
+proc post_hold {} {
+    global refresh_band noise_band
+    set record [table hold.dat]
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set edges [measure::hold_edges $record]
+    print_edges $edges
+
+    # Check that the core sleeps in each hold and is awake around it
+    dict with edges {
+        check_core $times [measure::column $record core_pd_h] [measure::column $record pd_h] \
+            [list low $release $hold_rise high $hold_rise $refresh low $refresh $second_hold high $second_hold $end]
+    }
+    puts "core_pd_h low until the hold, high through it, low through the refresh and high again"
+
+    # Read the hold figures
+    set awake [measure::awake_level $times $vref $edges]
+    puts "VREF [format %.6f $awake] V before SAMPLE falls"
+    try_figure step_mv {
+        expr {1e3 * [measure::hold_step $times $vref $edges]}
+    }
+    try_figure droop_mv {
+        expr {1e3 * [measure::hold_droop $times $vref $edges]}
+    }
+    try_figure refresh_step_mv {
+        set departure [measure::refresh_step $times $vref $edges]
+        puts "VREF departs by [format %+.4f [expr {1e3 * $departure}]] mV while the refresh samples"
+        expr {1e3 * abs($departure)}
+    }
+    try_figure refresh_us {
+        expr {1e6 * [measure::refresh_settle $times $vref $edges $refresh_band]}
+    }
+    try_figure current_ua {
+        expr {1e6 * [measure::hold_current $times [measure::column $record iavdd] $edges]}
+    }
+
+    # Estimate the held noise
+    try_figure noise_uvrms {
+        set noise [table hold_noise.dat]
+        foreach column {ic1 ic2} {
+            measure::require_live_cell [lindex [measure::column $noise $column] 0] $::nominal_collector
+        }
+        puts "live cell in the operating point of the noise analysis"
+        set temperatures [measure::column $record temperature]
+        if {[measure::span [list [measure::peak $temperatures] [lindex $temperatures 0]]] > 1e-6} {
+            error "the temperature record is not constant"
+        }
+        set kelvin [expr {[lindex $temperatures 0] + 273.15}]
+        set awake_noise [lindex [measure::column $noise onoise_total] 0]
+        set capacitance [lindex [measure::column $noise capacitance] 0]
+
+        # Check that the deck summed every unit of the hold capacitor in the simulated netlist
+        set units [expr {int(round([lindex [measure::column $noise units] 0]))}]
+        set channel [open [file join $::env(SIGNOFF_DIR) cells.spice] r]
+        set netlist [read $channel]
+        close $channel
+        set drawn [measure::count_units $netlist lw_sh held cap_cmim]
+        if {$units != $drawn} {
+            error "the deck sums $units units of the hold capacitor, and lw_sh has $drawn"
+        }
+        set period [lindex [measure::column $noise period] 0]
+        set held [measure::held_noise $awake_noise $capacitance $kelvin $period {*}$noise_band]
+        puts "held noise, an estimate: [format %.2f [expr {1e6 * $awake_noise}]] uVrms awake from .noise,\
+            [format %.2f [expr {1e6 * sqrt($held * $held - $awake_noise * $awake_noise)}]] uVrms of kT/C on\
+            [format %.2f [expr {1e12 * $capacitance}]] pF held for [format %.3g [expr {1e3 * $period}]] ms at [format %.1f $kelvin] K"
+        expr {1e6 * $held}
+    }
+}
+
+# Mode changes
+
+set wake_band 2e-3
+
+proc post_modes {} {
+    global wake_band
+    set record [table modes.dat]
+    set times [measure::column $record time]
+    set vref [measure::column $record vref]
+    set current [measure::column $record iavdd]
+    set edges [measure::modes_edges $record]
+    print_edges $edges
+
+    # Check that the core sleeps in each hold and wakes with HOLD high until the first sample
+    dict with edges {
+        check_core $times [measure::column $record core_pd_h] [measure::column $record pd_h] \
+            [list low $release $hold_rise high $hold_rise $wake_release low $wake_release $pulse_fall \
+                high $pulse_fall $refresh low $refresh $refresh_sleep high $refresh_sleep $end]
+    }
+    puts "core_pd_h follows each hold and each sleep, and stays low after the release with HOLD high"
+
+    # Read the sleeps, the wake-up with HOLD high and the hold that follows it
+    try_figure pd_hold_na {
+        expr {1e9 * [measure::sleep_current $times $current [dict get $edges hold_sleep] [dict get $edges wake_release]]}
+    }
+    try_figure pd_refresh_na {
+        expr {1e9 * [measure::sleep_current $times $current [dict get $edges refresh_sleep] [dict get $edges end]]}
+    }
+    try_figure wake_hold_us {
+        expr {1e6 * [measure::wake_with_hold $times $vref $edges $wake_band]}
+    }
+    try_figure hold_after_wake_mv {
+        expr {1e3 * [measure::hold_after_wake $times $vref $edges]}
+    }
+}
+
 # Run the bench named on the command line
 set bench [lindex $argv 0]
 if {[info commands post_$bench] eq ""} {
@@ -364,7 +493,7 @@ if {[catch {
     if {$bench in {psrr stab} && [measure::fell_back $log]} {
         puts "the operating point came from a transient solution, so its state is checked"
         check_awake op.dat
-    } elseif {$bench in {wake ready load} && [measure::fell_back $log]} {
+    } elseif {$bench in {wake ready load hold modes} && [measure::fell_back $log]} {
         puts "the power-down operating point came from a transient solution, so its state is checked"
         check_asleep $bench.dat
     } else {
