@@ -78,6 +78,8 @@ wrdata hold.dat vref iavdd pd hold sample temperature vref_core held pd_h core_p
 * Estimate the held noise
 * ngspice has no periodic noise analysis, so bench/post.tcl adds the in-band share of the kT/C
 * sampled onto the hold capacitor to the awake macro's 0.1 to 10 Hz noise from this .noise.
+* Clear the transient's save list first, or the noise analysis finds nothing of its own to save.
+delete all
 noise v(vref) vsupply dec 20 0.1 10
 setplot noise2
 let ic1 = 16 * @q.xlampwake.xloops.xcore.xq1_01.qnpn13g2[ic]
