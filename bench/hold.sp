@@ -43,9 +43,13 @@ Rtrim0 trim_low trim0 1k
 
 Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
-* Give the noise analysis's operating point the live state as its starting guess
+* Give the noise analysis's operating point the live, tracking state as its starting guess
+* Without the mode latches and lines, it fell back to a transient solution with a dead cell at
+* ss, -20 C. The power-down operating point of the transient still converges with these guesses.
 .nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v(xlampwake.xloops.xcore.vbase)=1.065
 + v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)={vdd} v(xlampwake.xloops.xbias.enable_b)={vdd}
++ v(xlampwake.xloops.core_pd_h)=0 v(xlampwake.xloops.xhold.held)=1.2
++ v(xlampwake.xloops.xcontrol.xmode.taken)={vdd} v(xlampwake.xloops.xcontrol.xmode.armed)=0
 
 * ADC input load
 Cload vref 0 20p

@@ -43,6 +43,10 @@ Rtrim0 trim_low trim0 1k
 
 Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
+* Give the power-down operating point its state as the starting guess
+* Without it every stepping method and the transient fallback failed at ss, -20 C.
+.nodeset v(xlampwake.xloops.pd_h)={vdd} v(xlampwake.xloops.core_pd_h)={vdd} v(xlampwake.vref_core)=0 v(vref)=0
+
 * ADC input load
 Cload vref 0 20p
 
