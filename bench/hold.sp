@@ -1,10 +1,10 @@
 * lampwake hold bench
 
 .include circuit/lampwake.sp
-* Use the wake bench's options with the default chgtol
-* This bench reads no nanoamp figure. With the wake bench's 1e-16 a run at ss, -20 C took 162 s
-* against 96 s, and its figures moved by at most 9 uV.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-14 rshunt=1e14
+* Use the wake bench's options
+* Keep its chgtol too. The default of 1e-14 halved the run time, but the core's start-up then
+* stopped on a time step too small in four of nine corner runs.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
 
 * Sequence
 * SAMPLE and settle times as lampwake_seq recommends, a hold of 1 ms for the droop row, and the

@@ -421,7 +421,7 @@ proc post_hold {} {
         }
         puts "live cell in the operating point of the noise analysis"
         set temperatures [measure::column $record temperature]
-        if {[measure::span [list [measure::peak $temperatures] [lindex $temperatures 0]]] > 1e-6} {
+        if {[measure::span $temperatures] > 1e-6} {
             error "the temperature record is not constant"
         }
         set kelvin [expr {[lindex $temperatures 0] + 273.15}]
