@@ -7,8 +7,8 @@
 .option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
 
 * Sequence
-* SAMPLE and settle times as lampwake_seq recommends, a hold of 1 ms for the droop row, and the
-* recommended refresh period, which sets the held share of the sampled kT/C
+* SAMPLE for 10 us, a settle of 8 us, a hold of 1 ms for the droop row, and the recommended
+* refresh period, which sets the held share of the sampled kT/C
 .param sample_time=10u settle_time=8u hold_time=1m refresh_period=1m
 .param t_release=2u t_sample=12u t_sample_end={t_sample + sample_time} t_hold={t_sample_end + 1u}
 .param t_refresh={t_hold + hold_time} t_refresh_sample={t_refresh + settle_time}
@@ -46,8 +46,9 @@ Rtrim0 trim_low trim0 1k
 Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
 
 * Give the noise analysis's operating point the live, tracking state as its starting guess
-* Without the mode latches and lines, it fell back to a transient solution with a dead cell at
-* ss, -20 C. The power-down operating point of the transient still converges with these guesses.
+* Guess the mode latches and lines too, without which it fell back to a transient solution with a
+* dead cell at ss, -20 C. bench/post.tcl checks the cell current of the solution that it used.
+* The power-down operating point of the transient still converges with these guesses.
 .nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v(xlampwake.xloops.xcore.vbase)=1.065
 + v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)={vdd} v(xlampwake.xloops.xbias.enable_b)={vdd}
 + v(xlampwake.xloops.core_pd_h)=0 v(xlampwake.xloops.xhold.held)=1.2
