@@ -51,13 +51,13 @@ save v(xhold.held) v(buffer_in) v(fine_h) v(fine_b) v(direct_h) v(coarse_h) v(vr
 run
 
 * Check the mode lines in each phase
-meas tran coarse_on_v avg v(coarse_h) from=5u to=9u
-meas tran fine_on_v avg v(fine_h) from=70u to=79u
-meas tran direct_off_v avg v(direct_h) from=85u to=89u
+meas tran coarse_on_v find v(coarse_h) at=9u
+meas tran fine_on_v find v(fine_h) at=79u
+meas tran direct_off_v find v(direct_h) at=89u
 
 * Read the pedestal that the fine switch leaves as it opens
-meas tran held_before_v avg v(xhold.held) from=78u to=79.9u
-meas tran held_after_v avg v(xhold.held) from=82u to=84u
+meas tran held_before_v find v(xhold.held) at=79.9u
+meas tran held_after_v find v(xhold.held) at=84u
 let pedestal = 1e3 * (held_after_v - held_before_v)
 print pedestal
 let pedestal_mv = abs(pedestal)
@@ -73,8 +73,6 @@ let droop = 1e3 * (held_asleep_v - held_end_v)
 print droop
 let droop_mv = abs(droop)
 print droop_mv
-let leak_pa = 1e12 * droop * 1e-3 * 10e-12 / 1e-3
-print leak_pa
 
 * Supply current of the mode logic and the switches in hold
 let iavdd_na = -1e9 * i(vsupply)

@@ -40,9 +40,12 @@ Vbuffer_probe buffer_feedback vref DC 0 AC 0
 Ibuffer_probe 0 buffer_feedback DC 0 AC 0
 
 * Give the operating point the live state as its starting guess
-* Without it the operating point fell back to a transient solution at ss, -20 C and 3.6 V.
+* Without it the operating point fell back to a transient solution at ss, -20 C and 3.6 V. Start the
+* mode latches of lw_ctl as they power up, with a sample taken only while SAMPLE is high, and never armed.
 .nodeset v(core_drive)=1.2 v(vref)=1.2 v(xlampwake.xcore.vbase)=1.065
 + v(xlampwake.xbias.flag)=0 v(xlampwake.xbias.detect)={vdd} v(xlampwake.xbias.enable_b)={vdd}
++ v(xlampwake.xcontrol.xmode.taken)={vdd * sample} v(xlampwake.xcontrol.xmode.taken_b)={vdd * (1 - sample)}
++ v(xlampwake.xcontrol.xmode.armed)=0 v(xlampwake.xcontrol.xmode.armed_b)={vdd} v(xlampwake.xhold.held)=1.2
 
 * ADC input load, 20 pF unless a row sets cload
 .param cload=20p

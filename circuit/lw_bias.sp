@@ -38,23 +38,13 @@ XMNX flag vn avss avss sg13_hv_nmos w=10u l=1u $ clears the flag within tens of 
 XMNS vp flag kick avss sg13_hv_nmos w=0.5u l=6u $ a few uA of kick, stronger only adds overshoot
 XMNK kick pdb_h vn avss sg13_hv_nmos w=1u l=1u $ cuts the kick in power-down
 
-* Copy vp for the core's feeds
-* Give the amplifier, start and boost feeds their own PMOS diode. Their drains swing by up to AVDD at
-* every sleep and refresh of the core, and fed from vp they coupled that charge into the multiplier,
-* whose bias_buf then moved VREF by up to 1.5 mV while the buffer held it.
-XMNCG core_gate vn avss avss sg13_hv_nmos w=5u l=1u ng=1 $ one multiplier unit, 0.25 uA
-* Widen the diode by a fifth, because the copy's drain sits 1.8 V above the multiplier's diodes and
-* carries about a fifth more than its width gives.
-XMPCG core_gate core_gate avdd avdd sg13_hv_pmos w=0.65u l=2u $ so core_gate sits within 10 mV of vp
-
 * Source the amplifier currents, 1 uA each
-XMPEA ea_feed core_gate avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
-XMPEB ea_feed core_gate avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
+XMPEA ea_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
+XMPEB ea_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 * Cut the amplifier feed at its source while the core sleeps, or it flows into the clamped bias_ea
 XMPES bias_ea core_pd_h ea_feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops a few millivolts at 1 uA
 XMPBA bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make 1 uA
 XMPBB bias_buf vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
-
 
 * Bias the DVDD detector of lw_ctl
 XMPC bias_ctl vp avdd avdd sg13_hv_pmos w=0.5u l=10u $ 36 to 60 nA, lifts dvdd_low in about 2 us and costs nothing asleep
@@ -76,10 +66,6 @@ XMPSC4 detect sense avdd avdd sg13_hv_pmos w=1u l=4u $ same copy unit
 XMNBL sense vn avss avss sg13_hv_nmos w=2.5u l=4u $ 78 nA, one threshold unit
 
 * Compare against about 90 nA of sense current, about 78 nA once released
-* Hang the threshold sinks below a cascode, so that the swing of detect does not couple into vn. Without
-* it, detect falling at each sleep of the core moved vn by 35 mV and VREF by 1.5 mV. The cascode's gate
-* is the amplifier bias, which is up before the cell conducts and at AVSS while the core sleeps.
-XMNCD detect bias_ea detect_sink avss sg13_hv_nmos w=8u l=1u $ 0.7 uA in weak inversion, wide so that the sinks keep about 0.2 V
 * Size the sinks by simulation, because narrow devices and the drain voltage move their
 * currents well away from the width ratio.
 XMNT1A detect_sink vn avss avss sg13_hv_nmos w=2.5u l=4u $ eight units of 78 nA, four for the bleed and four for the release
@@ -95,6 +81,12 @@ XMNT2B hold vn avss avss sg13_hv_nmos w=1u l=10u $ same hysteresis unit
 XMNT2C hold vn avss avss sg13_hv_nmos w=1u l=10u $ same hysteresis unit
 XMNT2D hold vn avss avss sg13_hv_nmos w=1u l=10u $ same hysteresis unit
 XMNH detect_sink dead hold avss sg13_hv_nmos w=4u l=1u $ switch, wide for the 4:1 copy
+
+* Hang the sinks below a cascode
+* Keep the swing of detect off the sinks' drains, whose gates are vn. Without the cascode, detect
+* falling as the core went to sleep in hold moved vn by 35 mV, the buffer's bias with it, and VREF
+* by 1.5 mV. The cascode's gate is the amplifier bias, which is up before the cell conducts.
+XMNCD detect bias_ea detect_sink avss sg13_hv_nmos w=8u l=1u $ 0.7 uA in weak inversion, leaves the sinks 0.15 to 0.19 V, above the 0.1 V they need
 
 * Decide on start-up
 * Keep the inverters long, their inputs move slowly
@@ -116,8 +108,8 @@ XMNNB stack running stack_awake avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead, ru
 XMNNC stack_awake core_pdb_h avss avss sg13_hv_nmos w=0.5u l=1u $ NAND of dead, running and core_pdb_h, drives one 1u gate
 
 * Source 1 uA into the core while enabled
-XMPTA start_feed core_gate avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make about 1 uA of start current
-XMPTB start_feed core_gate avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
+XMPTA start_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ two 0.5 uA units make about 1 uA of start current
+XMPTB start_feed vp avdd avdd sg13_hv_pmos w=1u l=2u $ second unit
 * Cut the start feed at its source while the core sleeps
 XMPTS feed core_pd_h start_feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
 XMPSW start enable_b feed avdd sg13_hv_pmos w=1u l=0.45u $ minimum L, drops little
@@ -146,7 +138,7 @@ XMNTC taper enable_b avss avss sg13_hv_nmos w=1u l=0.45u $ holds the taper off o
 * Add about a quarter to the amplifier bias while the cell is still off, and fade it with the taper
 * before about 30 nA of sense current. The amplifier's bias nodes then settle sooner after a release,
 * which wins back the time that the gentler hand-over takes.
-XMPBO boost core_gate avdd avdd sg13_hv_pmos w=1u l=4u $ about 0.25 uA, a larger boost lifts the ff_hot overshoot
+XMPBO boost vp avdd avdd sg13_hv_pmos w=1u l=4u $ about 0.25 uA, a larger boost lifts the ff_hot overshoot
 XMPBS bias_ea enable_b boost avdd sg13_hv_pmos w=1u l=0.45u $ switch, open once released
 XMNBA boost taper avss avss sg13_hv_nmos w=2u l=4u $ two taper units sink eight times the sense current
 XMNBB boost taper avss avss sg13_hv_nmos w=2u l=4u $ same sink unit
@@ -159,7 +151,6 @@ XMNSTOP start enable_b avss avss sg13_hv_nmos w=1u l=0.45u $ holds start at AVSS
 
 * Hold power-down
 XMPP1 vp pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
-XMPP6 core_gate pdb_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP1 vn pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 XMNP4 bias_buf pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ power-down switch, minimum size, no current once settled
 

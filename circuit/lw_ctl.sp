@@ -30,7 +30,10 @@ XMNL low latch avss avss sg13_hv_nmos w=1u l=0.45u $ output inverter, under 40 n
 .ends lw_ctl_shifter
 
 * Mode logic on AVDD
-* Every gate is static CMOS, so no state draws current once its inputs settle.
+* Every gate is static CMOS, so no state draws current once its inputs settle. Give the middle node of
+* every series pair a weak keeper to the level that the gate's output takes whenever the rail-side
+* device is off. Left floating, these nodes held only junction leakage at ss, -20 C, and the operating
+* point of every deck fell back to a transient solution that left nanoamps flowing.
 .subckt lw_ctl_mode avdd avss pd_h hold_h sample_h core_pd_h core_pdb_h direct_h direct_b coarse_h coarse_b fine_h fine_b
 
 * Invert power-down and sample
@@ -48,8 +51,11 @@ XMPTP taken_b pd_low taken_up avdd sg13_hv_pmos w=2u l=0.45u $ strong, taken_b p
 XMNTS taken_b sample_h taken_set avss sg13_hv_nmos w=0.5u l=1u $ weak set stack, meets no opposing pull-up
 XMNTP taken_set pd_low avss avss sg13_hv_nmos w=0.5u l=1u $ weak set stack, meets no opposing pull-up
 XMNTK taken_b taken avss avss sg13_hv_nmos w=0.5u l=2u $ weak keeper
+XMKTU taken_up taken avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
+XMKTS taken_set pd_low avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMPTC taken_clear pd_h avdd avdd sg13_hv_pmos w=0.5u l=4u $ weak, taken powers up low
 XMPTB taken taken_b taken_clear avdd sg13_hv_pmos w=0.5u l=4u $ weak, taken powers up low
+XMKTC taken_clear pd_h avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMNTC taken pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ clears on power-down
 XMNTB taken taken_b avss avss sg13_hv_nmos w=2u l=0.45u $ strong, taken powers up low
 XCTB taken_b avdd cap_cmim w=4u l=4u $ about 25 fF, follows a fast AVDD ramp
@@ -59,11 +65,14 @@ XCTT taken avss cap_cmim w=4u l=4u $ about 25 fF, stays at AVSS on a fast AVDD r
 XMPAU armed_up armed avdd avdd sg13_hv_pmos w=2u l=0.45u $ strong, armed_b powers up high
 XMPAT armed_b taken armed_up avdd sg13_hv_pmos w=2u l=0.45u $ strong, armed_b powers up high
 XMPAS armed_b sample_low armed_up avdd sg13_hv_pmos w=2u l=0.45u $ strong, armed_b powers up high
-XMNAT armed_b taken armed_set avss sg13_hv_nmos w=0.5u l=1u $ weak set stack, meets no opposing pull-up
-XMNAS armed_set sample_low avss avss sg13_hv_nmos w=0.5u l=1u $ weak set stack, meets no opposing pull-up
+XMNAS armed_b sample_low armed_set avss sg13_hv_nmos w=0.5u l=1u $ weak set stack, meets no opposing pull-up
+XMNAT armed_set taken avss avss sg13_hv_nmos w=0.5u l=1u $ weak set stack, taken on the rail side for its keeper
 XMNAK armed_b armed avss avss sg13_hv_nmos w=0.5u l=2u $ weak keeper
+XMKAU armed_up armed avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
+XMKAS armed_set taken avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMPAC armed_clear taken_b avdd avdd sg13_hv_pmos w=0.5u l=4u $ weak, armed powers up low
 XMPAB armed armed_b armed_clear avdd sg13_hv_pmos w=0.5u l=4u $ weak, armed powers up low
+XMKAC armed_clear taken_b avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMNAC armed taken_b avss avss sg13_hv_nmos w=1u l=0.45u $ clears while no sample is taken
 XMNAB armed armed_b avss avss sg13_hv_nmos w=2u l=0.45u $ strong, armed powers up low
 XCAB armed_b avdd cap_cmim w=4u l=4u $ about 25 fF, follows a fast AVDD ramp
@@ -74,8 +83,10 @@ XMPKP core_up pd_h avdd avdd sg13_hv_pmos w=2u l=0.45u $ in series, twice the NM
 XMPKH core_awake hold_h core_up avdd sg13_hv_pmos w=2u l=0.45u $ in series, twice the NMOS
 XMPKA core_awake armed core_up avdd sg13_hv_pmos w=2u l=0.45u $ in series, twice the NMOS
 XMNKP core_awake pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ drives two inverters
-XMNKH core_awake hold_h core_stack avss sg13_hv_nmos w=1u l=0.45u $ in series, twice the single NMOS
-XMNKA core_stack armed avss avss sg13_hv_nmos w=1u l=0.45u $ in series, twice the single NMOS
+XMNKA core_awake armed core_stack avss sg13_hv_nmos w=1u l=0.45u $ in series, twice the single NMOS
+XMNKH core_stack hold_h avss avss sg13_hv_nmos w=1u l=0.45u $ in series, hold_h on the rail side for its keeper
+XMKKU core_up pd_h avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
+XMKKS core_stack hold_h avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMPKI core_asleep core_awake avdd avdd sg13_hv_pmos w=1u l=0.45u $ drives three gates
 XMNKI core_asleep core_awake avss avss sg13_hv_nmos w=0.5u l=0.45u $ drives three gates
 
@@ -84,6 +95,7 @@ XMPUT untracked_up taken avdd avdd sg13_hv_pmos w=1u l=0.45u $ in series
 XMPUS untracked sample_h untracked_up avdd sg13_hv_pmos w=1u l=0.45u $ in series
 XMNUT untracked taken avss avss sg13_hv_nmos w=0.5u l=0.45u $ drives one gate pair
 XMNUS untracked sample_h avss avss sg13_hv_nmos w=0.5u l=0.45u $ drives one gate pair
+XMKUT untracked_up taken avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 
 * Coarse switch off unless pd_h or untracked
 * Take the taken latch here, not armed, so that the coarse switch does not close for the
@@ -92,6 +104,7 @@ XMPCP coarse_up pd_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ in series
 XMPCU coarse_off untracked coarse_up avdd sg13_hv_pmos w=1u l=0.45u $ in series
 XMNCP coarse_off pd_h avss avss sg13_hv_nmos w=0.5u l=0.45u $ drives two inverters
 XMNCU coarse_off untracked avss avss sg13_hv_nmos w=0.5u l=0.45u $ drives two inverters
+XMKCP coarse_up pd_h avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMPCI coarse_on coarse_off avdd avdd sg13_hv_pmos w=1u l=0.45u $ drives one inverter
 XMNCI coarse_on coarse_off avss avss sg13_hv_nmos w=0.5u l=0.45u $ drives one inverter
 
@@ -100,6 +113,7 @@ XMPFS fine_off sample_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ drives two inverte
 XMPFA fine_off core_awake avdd avdd sg13_hv_pmos w=1u l=0.45u $ drives two inverters
 XMNFS fine_off sample_h fine_stack avss sg13_hv_nmos w=1u l=0.45u $ in series, twice the PMOS share
 XMNFA fine_stack core_awake avss avss sg13_hv_nmos w=1u l=0.45u $ in series, twice the PMOS share
+XMKFA fine_stack core_awake avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMPFI fine_on fine_off avdd avdd sg13_hv_pmos w=1u l=0.45u $ drives one inverter
 XMNFI fine_on fine_off avss avss sg13_hv_nmos w=0.5u l=0.45u $ drives one inverter
 

@@ -31,14 +31,16 @@ XMH held direct_b buffer_in avss sg13_hv_nmos w=1u l=0.45u $ drives only the buf
 
 * Charge the capacitor from VREF until the first sample
 XMCN held coarse_h vref avss sg13_hv_nmos w=2u l=0.45u $ about 5 kohm at 1.2 V, follows VREF's rise within tens of millivolts
-XMCP held coarse_b vref avdd sg13_hv_pmos w=2u l=0.45u $ with XMCN a transmission gate, its charge opposes the NMOS's
+* Tie the PMOS's well to VREF, not AVDD. With the well on AVDD its drain junction leaked 2.9 pA into
+* held at ff, 85 C, and held rose by 0.29 mV in 1 ms.
+XMCP held coarse_b vref vref sg13_hv_pmos w=2u l=0.45u $ with XMCN a transmission gate, its junction sees only the buffer's offset
 
 * Fine path
 * Isolate the capacitor from the amplifier's output by 1 Mohm, so that the amplifier sees a resistive
 * load above 16 kHz and its loop keeps its margin. The top-up time constant is then 10 us.
 XRI vref_core fine_top avss rhigh w=0.5u l=368u b=0 $ about 1 Mohm
-XMF1 fine_top fine_h fine_mid avss sg13_hv_nmos w=1u l=0.45u $ minimum size, small against 1 Mohm
-XMF2 fine_mid fine_h held avss sg13_hv_nmos w=1u l=0.45u $ minimum size, its charge sets the hold step
+XMF1 fine_top fine_h fine_mid avss sg13_hv_nmos w=0.6u l=0.45u $ narrow, its channel charge comes from held when the path closes
+XMF2 fine_mid fine_h held avss sg13_hv_nmos w=1u l=0.45u $ twice the dummy, whose 0.5 um stays clear of the narrow-width effect of 0.3 um devices
 XMF3 fine_mid fine_b vref avss sg13_hv_nmos w=0.5u l=0.45u $ shunt, so the open switch sees only the buffer's offset
 XMFD held fine_b held avss sg13_hv_nmos w=0.5u l=0.45u $ half-size dummy takes back the charge that XMF2 leaves on held
 
