@@ -395,3 +395,38 @@ test units_other_node {a unit on another node or of another model does not count
 test units_missing {a netlist without the subcircuit fails} -body {
     measure::count_units $units_netlist lw_hold held cap_cmim
 } -returnCodes error -match glob -result {*no subcircuit lw_hold*}
+
+# Garbled records
+
+test hold_figures_garbled {every hold figure fails on a garbled VREF or current sample} -body {
+    set record [hold_record]
+    set times [dict get $record time]
+    set edges [measure::hold_edges $record]
+    set vref [lreplace [dict get $record vref] 20700 20700 x]
+    set current [lreplace [dict get $record iavdd] 3000 3000 nan]
+    set messages {}
+    foreach script {
+        {measure::hold_step $times $vref $edges}
+        {measure::hold_droop $times $vref $edges}
+        {measure::refresh_step $times $vref $edges}
+        {measure::refresh_settle $times $vref $edges 0.5e-3}
+        {measure::hold_current $times $current $edges}
+    } {
+        catch $script message
+        lappend messages [string match "*not a finite number*" $message]
+    }
+    set messages
+} -result {1 1 1 1 1}
+
+test modes_figures_garbled {every mode-change figure fails on a garbled VREF sample} -body {
+    set record [modes_record]
+    set times [dict get $record time]
+    set edges [measure::modes_edges $record]
+    set vref [lreplace [dict get $record vref] 1700 1700 x]
+    set messages {}
+    foreach script {{measure::wake_with_hold $times $vref $edges 2e-3} {measure::hold_after_wake $times $vref $edges}} {
+        catch $script message
+        lappend messages [string match "*not a finite number*" $message]
+    }
+    set messages
+} -result {1 1}
