@@ -707,8 +707,8 @@ proc measure::trim_level {code bit dvdd} {
     expr {($code >> $bit) & 1 ? $dvdd : 0}
 }
 
-# Return the deck lines of the whole macro held awake at a trim code, with its supplies, PD and
-# trim driven through their source resistances, the ADC's 20 pF and the operating point's nodesets.
+# Return the deck lines of the whole macro held awake at a trim code, with its supplies, PD, HOLD,
+# SAMPLE and trim driven through their source resistances, the ADC's 20 pF and the operating point's nodesets.
 proc measure::awake_macro {vdd dvdd code} {
     require_numbers awake_macro [list $vdd $dvdd]
     set cell xlampwake.xloops.xcore
@@ -719,14 +719,20 @@ proc measure::awake_macro {vdd dvdd code} {
     lappend lines "Rlogic logic dvdd 10"
     lappend lines "Vpd pd_drive 0 0"
     lappend lines "Rpd pd_drive pd 1k"
+    lappend lines "Vhold hold_drive 0 0"
+    lappend lines "Rhold hold_drive hold 1k"
+    lappend lines "Vsample sample_drive 0 0"
+    lappend lines "Rsample sample_drive sample 1k"
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         lappend lines "Vtrim$bit trim${bit}_drive 0 [trim_level $code $bit $dvdd]"
         lappend lines "Rtrim$bit trim${bit}_drive trim$bit 1k"
     }
-    lappend lines "Xlampwake avdd 0 dvdd pd trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake"
+    lappend lines "Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake"
     lappend lines "Cload vref 0 20p"
     lappend lines ".nodeset v(xlampwake.vref_core)=1.2 v(vref)=1.2 v($cell.vbase)=1.065"
     lappend lines "+ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)=$vdd v(xlampwake.xloops.xbias.enable_b)=$vdd"
+    lappend lines "+ v(xlampwake.xloops.core_pd_h)=0 v(xlampwake.xloops.xhold.held)=1.2"
+    lappend lines "+ v(xlampwake.xloops.xcontrol.xmode.taken)=0 v(xlampwake.xloops.xcontrol.xmode.armed)=0"
     return $lines
 }
 

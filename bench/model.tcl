@@ -49,28 +49,6 @@ namespace eval model_bench {
 }
 source [file join $model_bench::root bench measure.tcl]
 
-# Give the awake macro its HOLD and SAMPLE pins, both low
-# measure::awake_macro writes the macro without them, so add them to its lines here, once.
-proc model_bench::awake_lines {vdd dvdd code} {
-    set lines {}
-    set found 0
-    foreach line [measure::awake_macro $vdd $dvdd $code] {
-        if {[string match "Xlampwake avdd 0 dvdd pd trim5 *" $line]} {
-            lappend lines "Vhold hold_drive 0 0" "Rhold hold_drive hold 1k"
-            lappend lines "Vsample sample_drive 0 0" "Rsample sample_drive sample 1k"
-            set line [string map {" dvdd pd trim5 " " dvdd pd hold sample trim5 "} $line]
-            incr found
-        } elseif {[string match "Xlampwake avdd 0 dvdd pd hold sample *" $line]} {
-            incr found
-        }
-        lappend lines $line
-    }
-    if {$found != 1} {
-        error "awake_lines: found $found macro instances in the awake deck lines, not one"
-    }
-    return $lines
-}
-
 proc model_bench::write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -113,7 +91,7 @@ proc model_bench::static_deck {dvdd} {
     set cell xlampwake.xloops.xcore
     set lines {}
     lappend lines ".option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14"
-    lappend lines {*}[awake_lines 3.3 $dvdd 0]
+    lappend lines {*}[measure::awake_macro 3.3 $dvdd 0]
     lappend lines ".control"
     lappend lines "set wr_vecnames"
     lappend lines "set wr_singlescale"

@@ -4,28 +4,6 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim trim.tcl]
 source [file join $root bench measure.tcl]
 
-# Give the awake macro its HOLD and SAMPLE pins, both low
-# measure::awake_macro writes the macro without them, so add them to its lines here, once.
-proc awake_lines {vdd dvdd code} {
-    set lines {}
-    set found 0
-    foreach line [measure::awake_macro $vdd $dvdd $code] {
-        if {[string match "Xlampwake avdd 0 dvdd pd trim5 *" $line]} {
-            lappend lines "Vhold hold_drive 0 0" "Rhold hold_drive hold 1k"
-            lappend lines "Vsample sample_drive 0 0" "Rsample sample_drive sample 1k"
-            set line [string map {" dvdd pd trim5 " " dvdd pd hold sample trim5 "} $line]
-            incr found
-        } elseif {[string match "Xlampwake avdd 0 dvdd pd hold sample *" $line]} {
-            incr found
-        }
-        lappend lines $line
-    }
-    if {$found != 1} {
-        error "awake_lines: found $found macro instances in the awake deck lines, not one"
-    }
-    return $lines
-}
-
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_DVDD} {
     if {![info exists env($name)]} {
         puts stderr "trim: $name is not set"
@@ -54,7 +32,7 @@ proc deck {name code {temperatures {}}} {
     # Solve with KLU, which took a third less time than the default solver on the typical
     # corner's temperature run and agreed with it to 10 nV.
     lappend lines ".option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 klu"
-    lappend lines {*}[awake_lines $vdd $dvdd $code]
+    lappend lines {*}[measure::awake_macro $vdd $dvdd $code]
     lappend lines ".control"
     lappend lines "set wr_vecnames"
     lappend lines "set wr_singlescale"

@@ -561,13 +561,15 @@ test trim_level_garbled {a code that is not a number fails} -body {
     measure::trim_level 3x 0 1.2
 } -returnCodes error -match glob -result {*not a trim code*}
 
-test awake_macro_sources {the deck drives each trim pin at its bit's level and PD low} -body {
+test awake_macro_sources {the deck drives each trim pin at its bit's level, PD, HOLD and SAMPLE low} -body {
     set lines [measure::awake_macro 3.6 1.2 37]
     list [lsearch -exact $lines "Vtrim5 trim5_drive 0 1.2"] [lsearch -exact $lines "Vtrim3 trim3_drive 0 0"] \
         [lsearch -exact $lines "Vtrim2 trim2_drive 0 1.2"] [lsearch -exact $lines "Vtrim0 trim0_drive 0 1.2"] \
         [lsearch -exact $lines "Vsupply supply 0 3.6"] [lsearch -exact $lines "Vpd pd_drive 0 0"] \
-        [string match "*detect)=3.6 *" [lindex $lines end]]
-} -match glob -result {[0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* 1}
+        [lsearch -exact $lines "Vhold hold_drive 0 0"] [lsearch -exact $lines "Vsample sample_drive 0 0"] \
+        [llength [lsearch -all -glob $lines "Xlampwake avdd 0 dvdd pd hold sample trim5 * vref lampwake"]] \
+        [string match "*detect)=3.6 *" [join [lrange $lines end-2 end]]]
+} -match glob -result {[0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* 1 1}
 
 test awake_macro_supply {a supply that is not a number fails} -body {
     measure::awake_macro {} 1.2 32
