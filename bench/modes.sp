@@ -50,7 +50,9 @@ Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref la
 * ADC input load
 Cload vref 0 20p
 
-.tran 10n {t_stop} 0 0.1u
+* Limit the step to 50 ns as the wake bench does
+* With 100 ns the core's npn13G2 stopped on a time step too small as PD rose at tt, -20 C.
+.tran 10n {t_stop} 0 50n
 
 .control
 set wr_vecnames
