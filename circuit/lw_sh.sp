@@ -30,13 +30,10 @@ XMD3 direct_mid direct_b vref avss sg13_hv_nmos w=0.5u l=0.45u $ shunt, minimum 
 XMH held direct_b buffer_in avss sg13_hv_nmos w=1u l=0.45u $ drives only the buffer's input, minimum size
 
 * Charge the capacitor from VREF until the first sample
-* Isolate the capacitor from VREF by 50 kohm, so that it adds no pole inside the buffer's loop. Through
-* the switch alone it cut the buffer's phase margin at 50 pF from 61.3 to 57.5 deg at ff_hot.
-XMCN held coarse_h coarse_end avss sg13_hv_nmos w=2u l=0.45u $ about 5 kohm at 1.2 V
+XMCN held coarse_h vref avss sg13_hv_nmos w=2u l=0.45u $ about 5 kohm at 1.2 V, follows VREF's rise within tens of millivolts
 * Tie the PMOS's well to VREF, not AVDD. With the well on AVDD its drain junction leaked 2.9 pA into
 * held at ff, 85 C, and held rose by 0.29 mV in 1 ms.
-XMCP held coarse_b coarse_end vref sg13_hv_pmos w=2u l=0.45u $ with XMCN a transmission gate, its junction sees only the buffer's offset
-XRC coarse_end vref avss rhigh w=0.5u l=18.4u b=0 $ about 50 kohm, 0.5 us with the capacitor, so held follows VREF's rise within 1 mV by READY
+XMCP held coarse_b vref vref sg13_hv_pmos w=2u l=0.45u $ with XMCN a transmission gate, its junction sees only the buffer's offset
 
 * Fine path
 * Isolate the capacitor from the amplifier's output by 1 Mohm, so that the amplifier sees a resistive
