@@ -733,6 +733,9 @@ proc measure::awake_macro {vdd dvdd code} {
     lappend lines "+ v(xlampwake.xloops.xbias.flag)=0 v(xlampwake.xloops.xbias.detect)=$vdd v(xlampwake.xloops.xbias.enable_b)=$vdd"
     lappend lines "+ v(xlampwake.xloops.core_pd_h)=0 v(xlampwake.xloops.xhold.held)=1.2"
     lappend lines "+ v(xlampwake.xloops.xcontrol.xmode.taken)=0 v(xlampwake.xloops.xcontrol.xmode.armed)=0"
+    lappend lines "+ v(xlampwake.xloops.xcontrol.xmode.taken_b)=$vdd v(xlampwake.xloops.xcontrol.xmode.armed_b)=$vdd"
+    lappend lines "+ v(xlampwake.xloops.core_pdb_h)=$vdd v(xlampwake.xloops.direct_h)=$vdd v(xlampwake.xloops.direct_b)=0"
+    lappend lines "+ v(xlampwake.xloops.coarse_h)=$vdd v(xlampwake.xloops.coarse_b)=0 v(xlampwake.xloops.fine_h)=0 v(xlampwake.xloops.fine_b)=$vdd"
     return $lines
 }
 

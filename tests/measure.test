@@ -568,8 +568,8 @@ test awake_macro_sources {the deck drives each trim pin at its bit's level, PD, 
         [lsearch -exact $lines "Vsupply supply 0 3.6"] [lsearch -exact $lines "Vpd pd_drive 0 0"] \
         [lsearch -exact $lines "Vhold hold_drive 0 0"] [lsearch -exact $lines "Vsample sample_drive 0 0"] \
         [llength [lsearch -all -glob $lines "Xlampwake avdd 0 dvdd pd hold sample trim5 * vref lampwake"]] \
-        [string match "*detect)=3.6 *" [join [lrange $lines end-2 end]]]
-} -match glob -result {[0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* 1 1}
+        [string match "*detect)=3.6 *" [join $lines]] [string match "*armed_b)=3.6 *" [join $lines]]
+} -match glob -result {[0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* [0-9]* 1 1 1}
 
 test awake_macro_supply {a supply that is not a number fails} -body {
     measure::awake_macro {} 1.2 32
