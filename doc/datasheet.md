@@ -6,9 +6,11 @@ lampwake is a 1.200 V bandgap reference for IHP SG13G2, delivered as a hard macr
 
 The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage Miller error amplifier drives an rppd divider whose tap is the base node, so its output, vref_core, sits at 1.200 V. A folded-cascode amplifier buffers vref_core into the load through an NMOS source follower, so the load current comes from the follower. A lag detector in the buffer charges the follower's gate while VREF lags vref_core, which lets the buffer slew into the load without raising its quiescent current. A 6-bit trim switches binary rsil segments of the PTAT resistor.
 
-A small sequencer, lampwake_seq, goes beside the macro on DVDD. It releases PD on a request, raises READY a programmed number of clock cycles later, and latches the trim code only while the macro sleeps.
+A hold capacitor in lw_sh lets the core sleep between conversions while the buffer keeps VREF driven, refreshed from the core at a programmed period.
 
-Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean clone of commit ae46528 (run folder build/signoff/lampwake). In that run the core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout and the other blocks (lw_ctl, lw_bias and lw_buf) from their schematics. Such figures are marked "extracted core".
+A small sequencer, lampwake_seq, goes beside the macro on DVDD. It releases PD on a request, raises READY a programmed number of clock cycles later, latches the trim code only while the macro sleeps, and runs the holds and refreshes when you enable them.
+
+Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean clone of commit ae46528 (run folder build/signoff/lampwake), before the hold mode was added. The figures of the Hold mode section come from the run on a clean clone of commit c25c79f, which carries the hold mode. The hold capacitor on VREF moved some of the older figures a little, for example the largest wake-up overshoot from 0.28 to 1.39 mV, and the README's Results table gives every row's worst figure from the newer run. In that run the core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout and the other blocks (lw_ctl, lw_bias and lw_buf) from their schematics. Such figures are marked "extracted core".
 
 ## Normal operation
 
@@ -17,6 +19,8 @@ You hold PD high while AVDD comes up, and you write the trim code of the part on
 Once awake, VREF drives your ADC's reference input or an excitation resistor. The buffer's NMOS source follower carries the load current, so VREF moves by less than a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, CI run). A step of the load current is first taken by the load capacitance, and VREF then recovers within a few microseconds (see Load and supply steps).
 
 To put the macro to sleep, you set PD high. VREF then falls below 10 mV within 0.1 us (wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
+
+If you enable the hold in lampwake_seq, the core sleeps between refreshes while VREF stays driven from the hold capacitor (see Hold mode). Keep HOLD and SAMPLE low if you drive the macro without lampwake_seq and do not use the mode.
 
 TRIM[5:0] is a static input. Change it only while PD is high, which lampwake_seq does for you.
 
@@ -28,6 +32,8 @@ TRIM[5:0] is a static input. Change it only while PD is high, which lampwake_seq
 | AVSS | ground | 0 V | analog and substrate ground |
 | DVDD | supply | 1.08 to 1.32 V | logic supply of PD and TRIM |
 | PD | input | DVDD | high puts the macro in power-down, and it reads as high while DVDD is missing |
+| HOLD | input | DVDD | high puts the core to sleep while the buffer drives VREF from the hold capacitor, once the macro has taken a sample |
+| SAMPLE | input | DVDD | high connects the hold capacitor to vref_core through 1 Mohm, and its fall after a sample arms the hold |
 | TRIM[5:0] | input | DVDD | trim code, 32 at the centre, a higher code gives a higher VREF |
 | VREF | output | 1.200 V | buffered reference into 5 to 50 pF |
 
@@ -40,7 +46,7 @@ TRIM[5:0] is a static input. Change it only while PD is high, which lampwake_seq
 | Temperature | -20 | 27 | 85 | C |
 | Load capacitance on VREF | 5 | 20 | 50 | pF |
 | Load current drawn from VREF, negative when pushed in | -1 | 0 | 10 | uA |
-| Source resistance of PD and TRIM | | 1 | | kohm |
+| Source resistance of PD, HOLD, SAMPLE and TRIM | | 1 | | kohm |
 
 ## Electrical characteristics
 
@@ -113,6 +119,41 @@ VREF holds within a microvolt over the load range once it has settled, but a fas
 
 After a load step, VREF is back within 1 mV in 1.1 to 2.1 us (load bench, extracted core, CI run). If your ADC draws charge in steps, put the load capacitance near the top of its range, and wait a few microseconds after a large change of the load before a critical conversion. The excursions on an AVDD step come from the core, whose vref_core moves by about as much, not from the buffer. They fade within a few microseconds. The steps move AVDD by 0.6 to 0.9 V in 1 us, and a slower or smaller change of AVDD moves VREF less, but keep AVDD quiet during conversions.
 
+## Hold mode
+
+The hold mode lets the core sleep during your ADC's conversions while VREF stays driven. The buffer then follows a 10.14 pF hold capacitor instead of vref_core, and the Brokaw cell, its error amplifier and its start-up draw no current. The AVDD current in hold is 11.96 uA at tt, 27 C and 3.3 V, against 23.5 uA awake (extracted core, run of commit c25c79f).
+
+You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you once you set hold_enable. After a wake-up the capacitor first follows VREF through its coarse path. While SAMPLE is high it is connected to vref_core through 1 Mohm, which removes the buffer's offset from it with a time constant of about 12 us. When SAMPLE falls, the macro arms the hold and the buffer's input moves to the capacitor. When HOLD rises one clock edge later, the core sleeps. A refresh drops HOLD, so the core wakes with the capacitor still isolated, and raises SAMPLE after the settle count, once vref_core has settled. The capacitor then tops up its droop, and the next hold begins. The macro ignores HOLD until it has taken a sample after each PD release and each power-up, so a HOLD that is high at those moments keeps the core awake.
+
+| Event | lampwake_seq at 1 MHz | Effect on VREF (extracted core, run of commit c25c79f) |
+|---|---|---|
+| READY rises | SAMPLE rises with it | none, the capacitor starts to track vref_core |
+| end of the first sample | SAMPLE falls after sample_cycles, 50 recommended | the hold step, at most 0.16 mV |
+| hold | HOLD rises one edge later and stays high for refresh_cycles, 1,000 recommended | the droop, at most 0.052 mV over 1 ms |
+| refresh | HOLD falls, and SAMPLE rises after settle_cycles, 8 recommended | the core wakes in 4.46 us at most, and VREF moves by up to about 0.9 mV for about 3 us |
+| end of the refresh | SAMPLE falls after sample_cycles, and HOLD rises one edge later | the refresh step, at most 0.49 mV while the capacitor is connected |
+
+The recommended refresh period of 1 ms follows from the droop at ff, 85 C, -0.052 mV in 1 ms, which would let a period many times longer keep the refresh step within its 1 mV. The period is held at 1 ms because each refresh starts the core's kick, which moves VREF by up to about 0.9 mV for about 3 us (scratch hold runs, schematic leaves with the extracted core), and because the held noise below was estimated at that period. A refresh keeps the core awake for the settle and sample counts, 58 us of each 1 ms period at the recommended counts.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Specification |
+|---|---|---|---|---|---|---|
+| Droop of the held VREF | 1 ms of hold, 20 pF, -20 and 85 C | -0.052 | | -0.015 | mV | at most 1 |
+| Step of VREF when the hold starts | -20 and 85 C | -0.162 | | 0.039 | mV | at most 0.5 |
+| Step of VREF while a refresh samples | -20 and 85 C | 0.188 | | 0.495 | mV | at most 1 |
+| Refresh time | HOLD falling to VREF within 0.5 mV, settle count 8 us | 8.0 | | 8.0 | us | at most 20 |
+| AVDD current in hold | -20 and 85 C, and 27 C at tt | 10.43 | | 15.90 | uA | at most 15 at tt, 27 C |
+| Held noise | 0.1 to 10 Hz, 1 ms period, estimated | 33.8 | | 45.7 | uVrms | at most 50 |
+| Phase margin, error-amplifier loop while sampling | SAMPLE high, -20 and 85 C | 66.7 | | 79.1 | deg | at least 50 |
+| AVDD current after PD rises in a hold | -20 and 85 C | not recorded | | not recorded | nA | at most 200 |
+| AVDD current after PD rises in a refresh | -20 and 85 C | not recorded | | not recorded | nA | at most 200 |
+| Wake-up time with HOLD high | PD release to 2 mV of final, -20 and 85 C | not recorded | | not recorded | us | at most 10 |
+| Step of a hold that HOLD starts at the first sample | -20 and 85 C | not recorded | | not recorded | mV | at most 2 |
+| Core wake-up in a refresh | HOLD falling to vref_core within 2 mV, -20 and 85 C | 2.29 | | 4.46 | us | before the settle count |
+
+The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the in-band share of the kT/C sampled onto the hold capacitor at the 1 ms refresh period, 2 (kT/C) T (f2 - f1), to the awake macro's 0.1 to 10 Hz noise from .noise.
+
+![VREF through a hold and its refresh](plots/hold.png)
+
 ## Trim procedure
 
 Production trim reads VREF at two codes, fits a line through the two readings, and solves for the code that gives 1.200 V at 27 C and 3.3 V. It then reads VREF at that code and steps one code if a neighbour is closer. The procedure is trim::solve in trim/trim.tcl.
@@ -144,12 +185,14 @@ model/lampwake.sv is a real-number SystemVerilog model of the macro's pins (modu
 | avdd | input | real | AVDD in volts |
 | dvdd | input | real | DVDD in volts |
 | pd | input | logic | PD |
+| hold | input | logic | HOLD, low when left unconnected |
+| sample | input | logic | SAMPLE, low when left unconnected |
 | trim | input | logic [5:0] | TRIM[5:0] |
 | temperature | input | real | die temperature in C |
 | iload | input | real | load current in amperes, positive when drawn from VREF |
 | vref | output | real | VREF in volts |
 
-In power-down, or while AVDD is below 2.7 V or DVDD below 0.5 V, VREF is 0 V. An unknown PD or TRIM also holds VREF at 0 V, and the model prints a warning for an unknown TRIM, so that a bench which expects 1.2 V sees the fault. While the macro is awake, the static value of VREF is
+In power-down, or while AVDD is below 2.7 V or DVDD below 0.5 V, VREF is 0 V. An unknown PD, TRIM, HOLD or SAMPLE also holds VREF at 0 V, and the model prints a warning for an unknown TRIM, HOLD or SAMPLE, so that a bench which expects 1.2 V sees the fault. While the macro is awake, the static value of VREF is
 
 VREF = vref_27_v (1 + tempco (T - 27) + curvature (T - 27)^2) + slope (code - 32) + line (AVDD - 3.3).
 
@@ -171,6 +214,18 @@ rate = lag / buffer_tau_us + (lag - buffer_boost_lag_mv) / buffer_boost_tau_us,
 
 where lag is vref_core less the output level, and the second term counts only while the lag exceeds buffer_boost_lag_mv. The rate is limited to buffer_slew_v_per_us rising and buffer_sink_v_per_us falling. Once the rate reaches the slew rate, the lag detector saturates, and VREF slews on until it comes within buffer_boost_lag_mv of vref_core. This is how VREF catches up with vref_core after the hold. VREF is not a sum of block times, because the buffer follows vref_core while it is still rising.
 
+### Hold and refresh
+
+The model keeps the macro's two latches. The first sets while SAMPLE is high and PD low, and the second arms the hold once SAMPLE has fallen after that. Power-down clears both. Until the hold is armed, the buffer follows vref_core and the capacitor's voltage, held, follows VREF while SAMPLE is low. While SAMPLE is high and the core is awake, held approaches vref_core,
+
+d held / dt = (vref_core - held) / sample_tau_us,
+
+and while the fine path is open, once armed, it droops,
+
+d held / dt = -hold_droop_mv_per_ms.
+
+held steps by refresh_step_mv when SAMPLE connects the capacitor and by hold_step_mv when it disconnects it. Once armed, the buffer follows held with the same rate law as in the wake-up. HOLD, once armed, puts the core to sleep, and its wake-up in a refresh repeats the kick and the loop's approach from 0 V. The model leaves out the glitch that the kick of a refresh puts on VREF.
+
 ### Measuring the parameters
 
 The model bench (`model`) measures every parameter at each corner from simulations of the blocks, and then compares the model's wake-up with the whole macro's at the same corner.
@@ -180,6 +235,7 @@ The model bench (`model`) measures every parameter at each corner from simulatio
 | static operating points | whole macro | the static terms, from seven points of temperature, AVDD and code |
 | core | lw_ctl, lw_bias and lw_core | the core's terms, from the ramp of vref_core through 20 % and 90 % of its final value and exponential fits of its approach from there |
 | buffer | lw_ctl, lw_bias and lw_buf into 20 pF, its input driven through 1 kohm | the buffer's terms and the output resistance |
+| hold | lw_ctl, lw_bias, lw_sh and lw_buf into 20 pF, vref_core driven through 1 kohm | the capacitor's time constant from a 10 mV step of its source while SAMPLE is high, the steps of VREF when SAMPLE falls and rises, and the droop over 190 us of a 200 us hold with the source at 0 V |
 | wake | whole macro into 20 pF | the transistors' wake-up time |
 
 The buffer deck holds the input at 0.4 V through the release, ramps it to 1.2 V at 0.25 V/us and then at 0.5 V/us, the rates at which VREF follows vref_core late in a wake-up, and steps it down to 1.0 V at the end. The catch-up with 0.4 V after the release gives the hold and the slew rate, extended back to 0 V. The line through the two lags at which VREF follows the ramps gives the boost's threshold and time constant, the approach after the ramps the time constant, and the fall after the step down the sink rate. 10 uA drawn from 20 to 32 us gives the output resistance from the settled levels before and after, each read over 2 us that end at least 11 us after the last change, because VREF moves by less than a microvolt. The bench fails on a negative or infinite resistance, or on a level whose window halves differ by more than 50 nV.
@@ -215,6 +271,18 @@ The parameters and wake-up times below come from the model bench of the CI run n
 | wake_error_pct | difference as a share of the transistors' time | % | 2.18 | 1.69 | 2.69 |
 
 The output resistance is read from changes of 0.55 to 0.84 uV, which the record gives to 10 nV. In the same run, the model's VREF leaves 0 V 0.05 to 0.07 us after the transistors', lies at most 0.12 V below theirs while it catches up, and stays within 12 mV of theirs once theirs has passed 1.1 V (model and extracted core, read from the run's records). The model's vref_core rises on a straight line where the transistors' bends, which accounts for most of that difference.
+
+The hold parameters come from the model bench of the run of commit c25c79f, which carries the hold mode (blocks with the core extracted). That run's wake-up comparison is given beside them.
+
+| Parameter | Quantity | Unit | tt, 27 C | ss_cold, -20 C | ff_hot, 85 C |
+|---|---|---|---|---|---|
+| hold_droop_mv_per_ms | droop of the held voltage, positive when it falls | mV/ms | 0.0250 | 0.0266 | 0.0205 |
+| hold_step_mv | step of VREF when SAMPLE disconnects the capacitor | mV | -0.033 | 0.123 | -0.113 |
+| refresh_step_mv | step of VREF when SAMPLE connects it | mV | 0.198 | 0.082 | 0.315 |
+| sample_tau_us | time constant of the capacitor's approach to vref_core | us | 12.1 | 18.6 | 7.1 |
+| wake_error_pct | model against transistors, wake-up into 20 pF | % | 6.10 | 1.24 | 0.18 |
+
+The hold defaults in model/lampwake.sv are first-cut figures, so override them with a column of this table.
 
 The defaults in model/lampwake.sv are the tt column. For another corner, override the parameters with that column.
 

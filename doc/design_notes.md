@@ -135,3 +135,50 @@ In power-down the follower's gate, the replica and VREF sit at AVSS, so the foll
 | pd_current | at most 200 nA | 3.35 nA | ff_hot | extracted core, wake bench, CI run |
 
 The CI run is the run of `.ci/run` on a clean clone of commit ae46528. Before the load bench existed, a scratch load deck on the same circuits also ran into 5 and 50 pF. It woke the whole macro, drew 10 uA from VREF and pushed 1 uA into it, each with 10 ns edges, and read VREF over the last 3 us before each change. Its worst settling was 2.29 us, at ss_cold, 85 C into 50 pF, and the fall of VREF during a wake-up into 5 pF was 2.7 mV at ss_cold, -20 C and 1.2 mV at tt.
+
+## Hold mode
+
+The hold mode lets the core, its error amplifier and its start-up sleep while the buffer drives VREF from a hold capacitor. You control it through two DVDD pins, HOLD and SAMPLE, which lw_ctl shifts like PD. lampwake_seq drives both.
+
+### Signal path
+
+lw_sh holds a 10.14 pF capacitor of sixteen equal cap_cmim units, enough for a kT/C of 20 uVrms. Until the macro has taken its first sample after a PD release or a power-up, the buffer's input takes vref_core directly through a T switch, so a wake-up is no slower than before, and the capacitor follows VREF through the coarse path, a transmission gate of 2 um devices. The capacitor on VREF costs the buffer some phase margin at 50 pF, 57.5 deg at ff_hot against 61.3 deg without it, which still meets pm_buffer. A 50 kohm resistor in series restored the margin but slowed the wake-up at ff_hot, 85 C by 1 us (doc/failures.md). SAMPLE then connects the capacitor to vref_core through 1 Mohm of rhigh and a T switch (the fine path). The resistance makes the capacitor a resistive load on the amplifier's output above 16 kHz, far below the core loop's crossover, so the loop keeps its margin while a refresh samples. The top-up time constant is about 12 us (model bench). When SAMPLE falls after a sample, lw_ctl arms the hold, and from then until the next PD the buffer's input stays on the capacitor. HOLD then puts the core to sleep.
+
+| Device | Size | Reason |
+|---|---|---|
+| hold capacitor | 16 units of cap_cmim 20.5 by 20.5 um, 10.14 pF | kT/C of 20 uVrms, about 6,700 um2 |
+| isolating resistance | rhigh 0.5 by 368 um, 1 Mohm | the core loop's margin while sampling |
+| fine switch, inner and outer | sg13_hv_nmos 1/0.45 and 0.6/0.45 um | the narrow outer switch takes its channel charge from the capacitor when the path closes, and cuts the step at a refresh |
+| dummy | sg13_hv_nmos 0.5/0.45 um | half the inner switch, clear of the narrow-width effect |
+| coarse path | transmission gate of 2 um devices with the PMOS well on VREF | about 5 kohm at 1.2 V, follows VREF's rise within tens of millivolts, and the well sees only the buffer's offset |
+| shunts and direct switches | minimum size | they drive only the buffer's input |
+
+Each T switch shunts its middle node to VREF while it is open, so the switch beside the hold node sees only the buffer's offset, and its leakage stays below 0.05 pA at ff, 85 C. bench/sh.sp drives lw_sh from lw_ctl's mode logic and measures the hold node alone (`signoff sim bench/sweeps.toml sh --corner ff_hot,tt,ss_cold`, schematic).
+
+| Figure | ff_hot | tt | ss_cold | Limit |
+|---|---|---|---|---|
+| pedestal on the hold node when the fine switch opens | -0.015 mV | +0.056 mV | +0.095 mV | 0.5 mV |
+| droop over 1 ms of hold | 0.004 mV | 0.001 mV | 0.005 mV | 1 mV |
+
+### Mode logic
+
+lw_ctl keeps two latches on AVDD. The first records that SAMPLE was high while PD was low, and the second arms the hold once SAMPLE has fallen after that. PD clears both, and both are drawn asymmetric with a capacitor to the rail they power up at, so they power up cleared. They stayed below 0.11 V in all 24 power-up cases (tt, ss_cold and ff_hot, -20 and 85 C, 1 us and 1 ms ramps, DVDD present and missing, scratch runs of the mode logic). The macro therefore ignores HOLD until it has taken a sample, so a HOLD that is high at a PD release or a power-up never holds the 0 V that power-down left. The coarse line follows the first latch rather than the armed one, so the coarse switch cannot close in the moment between SAMPLE falling and the hold arming. fine_b follows fine_h through one inverter, so the dummy turns on only after the switch is off.
+
+### Sleep of the core
+
+core_pd_h is pd_h or HOLD while armed. It drives lw_core and lw_ea in place of pd_h, and in lw_bias the sense, detect, taper, boost and feed clamps. Series PMOS switches cut the amplifier's and the start-up's feeds at their sources while the core sleeps, and the start-up's enable gets core_pdb_h as a third input, so a refresh wakes the core at once, with the multiplier already running. The threshold sinks of the start-up detector hang below a cascode on bias_ea, because the swing of the detect node otherwise reached vn and moved the buffer's bias (doc/failures.md).
+
+The AVDD current in hold at tt, 27 C and 3.3 V, 20 pF and no load, splits as follows (scratch operating point of the whole macro in hold, schematic leaves with the extracted core).
+
+| Block | Current |
+|---|---|
+| lw_buf | 9.94 uA |
+| lw_bias | 2.02 uA (multiplier 0.94 uA, buffer bias 1.0 uA, detector and bleed 0.13 uA) |
+| lw_ctl | 0.04 nA |
+| lw_core | 0.014 nA |
+| lw_sh | 0.03 pA |
+| total | 11.96 uA |
+
+### Sequencer counts
+
+At a 1 MHz clock, a settle count of 8 covers the core's wake-up in a refresh at every corner with the margin that the refresh_margin row prints. The first sample after a wake-up must remove the buffer's offset that the coarse path leaves on the capacitor, so give it about four time constants, 50 cycles. A refresh only tops up the droop and the steps, and the same count serves it. The droop at ff, 85 C allows a far longer period than 1 ms, so the recommended period of 1,000 cycles is set by the refresh steps and the glitch of a refresh, not by the droop.

@@ -221,3 +221,59 @@ A first version of the buffer deck drew the 10 uA 5 us after a step of its input
 ## CI time over 30 minutes
 
 The clean-clone CI run of commit ae46528 took 25 min 44 s on 8 cores, and a run of the same circuits at commit 2eb4ad9, whose change touched only documents, took 32 min 3 s. Its simulations used 182.6 CPU minutes against 155.1, with the same figures, so the machine was slower for that run, not the work larger. The stability bench was its largest share that could be cut without a coarser measurement: every one of its five analyses solves the operating point again with gmin stepping, and its 18 runs took 1,194 CPU seconds. It now solves with KLU, which gave the same margins to 0.0001 degree at every corner and took 604 CPU seconds for the 18 runs (`signoff sim signoff/lampwake.toml stab --corner tt,ss_cold,ff_hot`). The clean-clone run of commit 20e98b2 with that change took 25 min 36 s.
+
+## VREF moved when the core went to sleep
+
+In the first cut of the hold mode, VREF moved by 1.5 mV each time the core went to sleep (schematic leaves with the extracted core, scratch hold runs at tt). The detect node of lw_bias fell as the sense current stopped, and its swing reached vn through the drains of the threshold sinks, whose gates are vn. vn moved by 35 mV, and the buffer's bias, which the same multiplier sets, moved with it. The sinks now hang below a cascode whose gate is bias_ea, and VREF moves by about 0.3 mV at the start of a hold.
+
+## Filter on the buffer's bias
+
+A 2 Mohm resistor in the buffer's bias line, tried against the same coupling, dropped about 2 V at the bias current and pushed the mirror out of saturation (scratch operating point). It was removed.
+
+## Own copy of vp for the core's feeds
+
+Feeding the amplifier, start and boost currents from their own copy of vp kept the buffer's bias still at a refresh, within 0.2 mV at tt. The copy first carried about 30 % too much current, because its drain sat high, and a wider diode mended that. It then stopped the stability bench's operating point from converging at ss, -20 C with SAMPLE high, so it was reverted. The refresh glitch that it cured is open (next entry).
+
+## Glitch of VREF when a refresh starts the core
+
+When a refresh wakes the core, the start and boost feeds of lw_bias swing by about 2.5 V, couple into vp and move the buffer's bias. VREF moves by +0.77 and -0.65 mV at tt and by +0.94 and -0.84 mV at ff_hot for about 3 us after HOLD falls (scratch hold runs, schematic leaves with the extracted core). This stays inside the 2 mV band that READY promises, and no row judges it. Its cure is the own copy of vp of the entry above with operating-point guesses in every DC deck, or a charge compensation of the feeds. It is not built.
+
+## Leakage of the coarse switch into the hold node
+
+The coarse switch of lw_sh first had its PMOS well on AVDD. Its drain junction then leaked 2.9 pA into the hold node at ff, 85 C, and the held voltage rose by 0.29 mV in 1 ms (bench/sh.sp at ff_hot). The well now sits on VREF, so the junction sees only the buffer's offset, and the leakage is below 0.05 pA.
+
+## Buffer margin with the hold capacitor on VREF
+
+With the hold capacitor on VREF through the coarse switch alone, the buffer's phase margin at 50 pF falls from 61.3 to 57.5 deg at ff_hot (stab bench, schematic leaves with the extracted core). A 50 kohm rhigh resistor in series with the switch restored 61.7 deg, but the capacitor then charged with a time constant of 0.5 us, the wake-up at ff_hot, 85 C slowed from 2.0 to 3.1 us and overshot by 3.8 mV, and the model's wake-up, which leaves that charge out, came out 34 % faster than the transistors' at ff_hot (model bench of a clean-clone run of commit 37186b9, which was stopped before its end). The resistor was taken out again. The margin of 57.5 deg still meets pm_buffer.
+
+## READY deck with a short first sample
+
+With the 50 kohm in the coarse path, VREF stepped down by 2.4 mV at ss_cold, -20 C when the READY deck's first sample of 4 cycles ended, and stayed there through the hold while READY was high (READY deck of the same run). The capacitor had not caught up with VREF through the coarse path by READY, and 4 us of sample removes only about a third of the difference. The READY deck now judges ready_margin on the wake-up up to the end of the first sample, and the hold bench, whose first sample lasts 10 us, judges the hold step. lampwake_seq's recommended sample count of 50 gives the first sample about four time constants.
+
+## Operating points of the mode logic
+
+The series stacks of the mode logic in lw_ctl first left their middle nodes floating. At ss_cold, -20 C the operating point of every deck then fell back to a transient solution, pd_current read 2.7 nA instead of 0.05 nA, and the stability bench failed at ss_cold, 85 C with SAMPLE high. Every middle node now has a minimum-size keeper to the level that the gate's output takes whenever the rail-side device is off, and the stability, hold and awake decks guess the latch states as they power up.
+
+## Awake macro without its new pins
+
+The awake macro that the trim and model benches share still instantiated lampwake without HOLD and SAMPLE after the pins were added, and the model bench's static operating point then fell back to a transient solution at -20 C. measure::awake_macro now drives both pins low through 1 kohm and guesses the mode latches cleared.
+
+## Hold bench with the default charge tolerance
+
+The hold bench first ran with ngspice's default chgtol, which halved its time, but at one corner the core's start-up then stopped (scratch runs of the hold bench). The bench keeps the wake bench's 1e-16. The mode-change bench met a time step too small at tt, -20 C and now limits its step to 50 ns, as the wake bench does.
+
+## Sequencer die for the hold mode
+
+With the hold mode, lampwake_seq grew to 254 cells, and placement in the 110 um die failed at 105 % utilisation. The die is now 140 um.
+
+## Overlap of the direct and hold switches when the hold arms
+
+When SAMPLE falls while HOLD is already high, the hold arms and the core goes to sleep at once. armed rises through the latch's weak 0.5/4 um PMOS, and direct_h, its inverse, fell 10 to 18 ns after direct_b rose, so the direct T switch, its shunt and the hold switch all conducted for that time. core_pd_h rose before direct_h fell, and the collapsing vref_core pulled the hold node down, so the hold began 2.6 to 5.7 mV low at tt and ff_hot (mode-change bench, first two cuts of the mode logic). The keepers of the mode logic moved the edges, and the figure of hold_after_wake is now -0.46 to +0.05 mV, but direct_h still falls together with core_pd_h, 10 ns after direct_b, and VREF dips by 0.6 to 2.6 mV for less than 5 us at that moment (mode-change bench at every corner, schematic leaves with the extracted core). Driving direct_h and direct_b from one fast node, and letting core_pd_h rise only once direct_h is low, would remove the overlap. It is not built, because lampwake_seq never raises HOLD before SAMPLE has fallen, and the dip only occurs when a user drives HOLD high through a first sample.
+
+## Charge of the fine switch at a refresh
+
+When SAMPLE connects the capacitor at a refresh, the hold node jumps by +0.20 to +0.50 mV from the switches' channel charge, and the 12 us top-up then pulls it back. This jump, not the droop, sets the figure of refresh_step. When SAMPLE disconnects it, the hold node steps by -0.11 to -0.44 mV, which is most of hold_step (hold bench at every corner, schematic leaves with the extracted core).
+
+## Trim mismatch samples lost to the operating point
+
+In the clean-clone run of commit 37186b9, which carried the 50 kohm coarse resistor, two mismatch samples of the trim bench (4 and 14) lost their temperature sweep: at 50 C the operating point fell back to a transient solution that failed with a time step too small. The run of commit c25c79f, without the resistor, solved every sample. The awake macro's operating point now also guesses every line of the mode logic, and sample 4's deck of the failing run then solved at every temperature (scratch run of that deck). A run of the trim bench at commit c3e0e2d solved sample 4 with that guess (`signoff sim signoff/lampwake.toml trim --corner tt,ss_cold,ff_hot`, which was still running when this entry was written).
