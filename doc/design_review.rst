@@ -258,7 +258,7 @@ The plan of lampwake was reviewed by reading it against the specification before
      - serious
      - Two latches in lw_ctl arm the hold only after SAMPLE has fallen after a sample, PD clears them, and they power up cleared.
      - project rows wake_hold_high, hold_after_wake and supply_ramp_hold
-     - supply_ramp_hold met with 1.0e-07 % at most. The mode-change rows are judged by the same run, whose figures were not recorded here
+     - met, wake-up with HOLD high 5.26 us at most, a hold started by the first sample -0.392 mV at most, and supply_ramp_hold 1.0e-07 % at most
    * - 42
      - A core that sleeps on its power-down clamps alone still receives about 1 uA into bias_ea and about 1 uA of start current, so the hold current reaches about 14.4 uA.
      - minor

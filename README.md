@@ -134,10 +134,10 @@ The table gives the worst figure of each row over the corners tt, ss_cold and ff
 | refresh_time (project) | at most 20 us | 8.0 us | ff_hot, -20 C | met, extracted core |
 | hold_current (project) | at most 15 uA | 11.96 uA | tt | met, extracted core |
 | hold_noise (project) | at most 50 uVrms | 45.7 uVrms, estimated | ss_cold, 85 C | met, extracted core, estimated from .noise and kT/C |
-| pd_current_hold (project) | at most 200 nA | not recorded | every corner and temperature end | judged by the same run, whose mode-change bench had not finished when this table was written |
-| pd_current_refresh (project) | at most 200 nA | not recorded | every corner and temperature end | judged by the same run, whose mode-change bench had not finished when this table was written |
-| wake_hold_high (project) | at most 10 us | not recorded | every corner and temperature end | judged by the same run, whose mode-change bench had not finished when this table was written |
-| hold_after_wake (project) | at most 2 mV | not recorded | every corner and temperature end | judged by the same run, whose mode-change bench had not finished when this table was written |
+| pd_current_hold (project) | at most 200 nA | 4.5 nA | ff_hot, 85 C | met, extracted core |
+| pd_current_refresh (project) | at most 200 nA | 4.5 nA | ff_hot, 85 C | met, extracted core |
+| wake_hold_high (project) | at most 10 us | 5.26 us | ss_cold, -20 C | met, extracted core |
+| hold_after_wake (project) | at most 2 mV | -0.392 mV | ff_hot, -20 C | met, extracted core |
 | model_wake | at most 15 % | 6.10 % | tt | met, model against extracted core |
 | logic_bench | 0 failed checks | 0 | Icarus | met, RTL around the model |
 | logic_reset | 0 unknown output bits | 0 | Icarus | met, RTL |

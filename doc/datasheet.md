@@ -144,10 +144,10 @@ The recommended refresh period of 1 ms follows from the droop at ff, 85 C, -0.05
 | AVDD current in hold | -20 and 85 C, and 27 C at tt | 10.43 | | 15.90 | uA | at most 15 at tt, 27 C |
 | Held noise | 0.1 to 10 Hz, 1 ms period, estimated | 33.8 | | 45.7 | uVrms | at most 50 |
 | Phase margin, error-amplifier loop while sampling | SAMPLE high, -20 and 85 C | 66.7 | | 79.1 | deg | at least 50 |
-| AVDD current after PD rises in a hold | -20 and 85 C | not recorded | | not recorded | nA | at most 200 |
-| AVDD current after PD rises in a refresh | -20 and 85 C | not recorded | | not recorded | nA | at most 200 |
-| Wake-up time with HOLD high | PD release to 2 mV of final, -20 and 85 C | not recorded | | not recorded | us | at most 10 |
-| Step of a hold that HOLD starts at the first sample | -20 and 85 C | not recorded | | not recorded | mV | at most 2 |
+| AVDD current after PD rises in a hold | -20 and 85 C | 0.046 | | 4.54 | nA | at most 200 |
+| AVDD current after PD rises in a refresh | -20 and 85 C | 0.055 | | 4.52 | nA | at most 200 |
+| Wake-up time with HOLD high | PD release to 2 mV of final, -20 and 85 C | 2.02 | | 5.26 | us | at most 10 |
+| Step of a hold that HOLD starts at the first sample | -20 and 85 C | -0.392 | | 0.046 | mV | at most 2 |
 | Core wake-up in a refresh | HOLD falling to vref_core within 2 mV, -20 and 85 C | 2.29 | | 4.46 | us | before the settle count |
 
 The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the in-band share of the kT/C sampled onto the hold capacitor at the 1 ms refresh period, 2 (kT/C) T (f2 - f1), to the awake macro's 0.1 to 10 Hz noise from .noise.
