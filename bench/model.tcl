@@ -90,7 +90,9 @@ proc model_bench::static_deck {dvdd} {
     variable points
     set cell xlampwake.xloops.xcore
     set lines {}
-    lappend lines ".option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14"
+    # Solve with KLU as the trim bench does, because the default solver fell back to a
+    # transient solution at ss, -20 C once the mode logic had operating-point guesses.
+    lappend lines ".option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e14 klu"
     lappend lines {*}[measure::awake_macro 3.3 $dvdd 0]
     lappend lines ".control"
     lappend lines "set wr_vecnames"

@@ -1,10 +1,11 @@
 * lampwake wake-up bench
 
 .include circuit/lampwake.sp
-* Tighten abstol and chgtol for the nanoamp currents of the cell and of power-down, and shunt
-* every node with 1e14 ohm so that the power-down operating point converges at ss, -20 C.
-* The shunts add at most a few tens of picoamps.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
+* Tighten abstol for the nanoamp currents of the cell and of power-down, and shunt every node
+* with 1e14 ohm so that the power-down operating point converges at ss, -20 C. The shunts add at
+* most a few tens of picoamps. Keep chgtol at 1e-15, because at 1e-16 an npn's truncation error
+* cut the step to 1e-19 s at the PD edge of one ss, -20 C mismatch sample.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-15 rshunt=1e14
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}
