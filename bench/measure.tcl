@@ -69,6 +69,14 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
+# Set a variable of each name in the caller to the table's column of that name.
+proc measure::read_columns {table names} {
+    foreach name $names {
+        upvar 1 $name value
+        set value [column $table $name]
+    }
+}
+
 # Simple statistics
 
 proc measure::peak {values} {
@@ -991,6 +999,13 @@ proc measure::refresh_step {times vref edges} {
     largest_departure $times $vref $connect [dict get $edges refresh_end] $before
 }
 
+# Return the largest departure of VREF over the whole refresh, from HOLD falling to the next hold,
+# from its held value just before HOLD falls.
+proc measure::refresh_departure {times vref edges} {
+    set fall [dict get $edges refresh]
+    largest_departure $times $vref $fall [dict get $edges second_hold] [level_before $times $vref $fall]
+}
+
 # Return the time from HOLD falling until VREF stays within band of the awake value, up to the
 # next hold.
 proc measure::refresh_settle {times vref edges band} {
@@ -1008,6 +1023,96 @@ proc measure::hold_current {times current edges} {
         error "hold_current: the hold is too short for a quiet stretch"
     }
     window_mean $times $current $t0 $t1
+}
+
+# Hold under load and supply steps
+
+namespace eval measure {
+    # AVDD steps to 2.7 V, then to 3.6 V and back, each in 1 us and 15 us apart
+    variable supply_low 2.7
+    variable supply_high 3.6
+    variable supply_spacing 15e-6
+    variable supply_edge 1e-6
+
+    # Read each supply level in the window that ends this long before the next step
+    variable plateau_guard 0.1e-6
+
+    # Accept a supply level within 50 mV of its step, which leaves room for the source resistance
+    variable supply_tolerance 0.05
+}
+
+# Return the edges of the second hold's use: 10 uA drawn and released, and AVDD rising from 2.7
+# to 3.6 V, each after the second hold starts.
+proc measure::hold_use_edges {record edges} {
+    variable supply_low
+    variable supply_high
+    set times [column $record time]
+    set middle [expr {0.5 * ($supply_low + $supply_high)}]
+    set load_on [edge_times "hold load" $times [column $record load] 5e-6 rise 1]
+    set load_off [edge_times "hold load" $times [column $record load] 5e-6 fall 1]
+    set supply_rise [edge_times "hold AVDD" $times [column $record avdd] $middle rise 1]
+    set use [dict create second_hold [dict get $edges second_hold] load_on $load_on load_off $load_off \
+        supply_rise $supply_rise end [dict get $edges end]]
+    require_order "hold use" $use {second_hold load_on load_off supply_rise end}
+    return $use
+}
+
+# Return the change of the held VREF from no load to 10 uA drawn, settled levels.
+proc measure::hold_load {times vref use} {
+    variable level_window
+    variable level_drift
+    variable plateau_guard
+    set on [expr {[dict get $use load_on] - $plateau_guard}]
+    set off [expr {[dict get $use load_off] - $plateau_guard}]
+    step_change $times $vref $on $off $level_window $level_drift
+}
+
+# Return the times at which the 2.7 V and the 3.6 V plateaus of AVDD end, failing unless AVDD
+# reads its level at each.
+proc measure::supply_plateaus {times avdd use} {
+    variable supply_low
+    variable supply_high
+    variable supply_spacing
+    variable supply_edge
+    variable plateau_guard
+    variable level_window
+    variable supply_tolerance
+    set rise [dict get $use supply_rise]
+    set low_end [expr {$rise - 0.5 * $supply_edge - $plateau_guard}]
+    set high_end [expr {$low_end + $supply_spacing}]
+    if {$high_end > [dict get $use end]} {
+        error "supply_plateaus: the 3.6 V plateau would end at [format %.6g $high_end] s, after the record"
+    }
+    foreach t_end [list $low_end $high_end] level [list $supply_low $supply_high] {
+        set read [window_mean $times $avdd [expr {$t_end - $level_window}] $t_end]
+        if {abs($read - $level) > $supply_tolerance} {
+            error "supply_plateaus: AVDD reads [format %.4g $read] V before [format %.6g $t_end] s, expected $level V"
+        }
+    }
+    return [list $low_end $high_end]
+}
+
+# Return the change of the held VREF from AVDD at 2.7 V to AVDD at 3.6 V, settled levels.
+proc measure::hold_line {times vref avdd use} {
+    variable level_window
+    variable level_drift
+    lassign [supply_plateaus $times $avdd $use] low_end high_end
+    expr {[settled_level $times $vref $high_end $level_window $level_drift] - [settled_level $times $vref $low_end $level_window $level_drift]}
+}
+
+# Return the largest departure of the held VREF over the supply steps from its settled level before
+# the first of them, with its sign.
+proc measure::hold_supply_peak {times vref use} {
+    variable supply_spacing
+    variable supply_edge
+    variable level_window
+    variable level_drift
+    set first [expr {[dict get $use supply_rise] - 0.5 * $supply_edge - $supply_spacing}]
+    if {$first <= [dict get $use load_off]} {
+        error "hold_supply_peak: the supply steps start before the load is released"
+    }
+    set before [settled_level $times $vref $first $level_window $level_drift]
+    largest_departure $times $vref $first [dict get $use end] $before
 }
 
 # Mode-change bench
@@ -1068,6 +1173,18 @@ proc measure::hold_after_wake {times vref edges} {
         error "hold_after_wake: the hold ends before [format %.3g $hold_settle] s of settling"
     }
     expr {[settled_level $times $vref $t $level_window $level_drift] - [level_before $times $vref $fall]}
+}
+
+# Return the largest departure of VREF, with its sign, from just before the pulse of SAMPLE falls
+# over the settling time of the hold that its fall begins.
+proc measure::hold_arm_departure {times vref edges} {
+    variable hold_settle
+    set fall [dict get $edges pulse_fall]
+    set t [expr {$fall + $hold_settle}]
+    if {$t > [dict get $edges refresh]} {
+        error "hold_arm_departure: the hold ends before [format %.3g $hold_settle] s of settling"
+    }
+    largest_departure $times $vref $fall $t [level_before $times $vref $fall]
 }
 
 # Fail unless the signal stays above (high) or below (low) level from t0 to t1.

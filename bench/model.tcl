@@ -381,8 +381,7 @@ proc model_bench::buffer_fit {record} {
     variable load_window
     variable load_drift
     set times [measure::column $record time]
-    set vref [measure::column $record vref]
-    set vin [measure::column $record vin]
+    measure::read_columns $record {vref vin}
     set release [release_of buffer $record]
     lassign $buffer_ramps t_ramp t_bend t_top
 
@@ -464,11 +463,7 @@ proc model_bench::hold_fit {record} {
     variable hold_span
     variable hold_refresh
     set times [measure::column $record time]
-    set vref [measure::column $record vref]
-    set core [measure::column $record core]
-    set held [measure::column $record held]
-    set sample [measure::column $record sample]
-    set hold [measure::column $record hold]
+    measure::read_columns $record {vref core held sample hold}
     set level [expr {0.5 * [measure::peak $sample]}]
 
     # Check the deck's edges against the times held here

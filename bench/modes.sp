@@ -2,7 +2,7 @@
 
 .include circuit/lampwake.sp
 * Use the wake bench's options
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-15 rshunt=1e14
 
 * Sequence
 * A hold ended by PD with HOLD left high, a release with HOLD still high, a SAMPLE pulse whose
@@ -10,9 +10,11 @@
 * where they were through each sleep, because the macro must not rely on lampwake_seq for that.
 .param sample_time=10u settle_time=8u
 .param t_release=2u t_sample=12u t_sample_end={t_sample + sample_time} t_hold={t_sample_end + 1u}
-.param t_hold_sleep={t_hold + 10u} t_wake={t_hold_sleep + 20u} t_pulse={t_wake + 20u} t_pulse_end={t_pulse + sample_time}
-.param t_refresh={t_pulse_end + 20u} t_refresh_sample={t_refresh + settle_time} t_refresh_sleep={t_refresh_sample + 4u}
-.param t_stop={t_refresh_sleep + 20u}
+* Give each sleep 12 us and the wake-up 16 us, as the wake bench does, and the hold after the
+* pulse 14 us, which leaves 4 us after its 10 us reading.
+.param t_hold_sleep={t_hold + 10u} t_wake={t_hold_sleep + 12u} t_pulse={t_wake + 16u} t_pulse_end={t_pulse + sample_time}
+.param t_refresh={t_pulse_end + 14u} t_refresh_sample={t_refresh + settle_time} t_refresh_sleep={t_refresh_sample + 4u}
+.param t_stop={t_refresh_sleep + 12u}
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}
@@ -50,9 +52,11 @@ Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref la
 * ADC input load
 Cload vref 0 20p
 
-* Limit the step to 50 ns as the wake bench does
-* With 100 ns the core's npn13G2 stopped on a time step too small as PD rose at tt, -20 C.
-.tran 10n {t_stop} 0 50n
+* Limit the step to 200 ns
+* With chgtol at 1e-16, a 100 ns limit stopped the core's npn13G2 on a time step too small as PD
+* rose at tt, -20 C. With 1e-15, a 200 ns limit ran every corner and temperature end 30 % faster
+* than 50 ns, and moved no figure by more than 0.04 us or 10 uV.
+.tran 10n {t_stop} 0 200n
 
 .control
 set wr_vecnames

@@ -247,13 +247,7 @@ proc post_load {} {
 proc post_ready {} {
     set record [table ready.dat]
     set times [measure::column $record time]
-    set vref [measure::column $record vref]
-    set pd [measure::column $record pd]
-    set ready [measure::column $record ready]
-    set hold [measure::column $record hold]
-    set sample [measure::column $record sample]
-    set trim5 [measure::column $record trim5]
-    set core [measure::column $record core]
+    measure::read_columns $record {vref pd ready hold sample trim5 core}
     set level [expr {0.5 * [measure::peak $pd]}]
     set end [lindex $times end]
 
@@ -415,15 +409,15 @@ proc post_hold {} {
     global refresh_band noise_band
     set record [table hold.dat]
     set times [measure::column $record time]
-    set vref [measure::column $record vref]
+    measure::read_columns $record {vref core_pd_h pd_h}
     set edges [measure::hold_edges $record]
     print_edges $edges
 
     # Check that the core sleeps in each hold and is awake around it
     dict with edges {
-        check_core $times [measure::column $record core_pd_h] [measure::column $record pd_h] \
-            [list low $release $hold_rise high $hold_rise $refresh low $refresh $second_hold high $second_hold $end]
+        set spans [list low $release $hold_rise high $hold_rise $refresh low $refresh $second_hold high $second_hold $end]
     }
+    check_core $times $core_pd_h $pd_h $spans
     puts "core_pd_h low until the hold, high through it, low through the refresh and high again"
 
     # Read the hold figures
@@ -440,11 +434,30 @@ proc post_hold {} {
         puts "VREF departs by [format %+.4f [expr {1e3 * $departure}]] mV while the refresh samples"
         expr {1e3 * abs($departure)}
     }
+    try_figure refresh_departure_mv {
+        expr {1e3 * [measure::refresh_departure $times $vref $edges]}
+    }
     try_figure refresh_us {
         expr {1e6 * [measure::refresh_settle $times $vref $edges $refresh_band]}
     }
     try_figure current_ua {
         expr {1e6 * [measure::hold_current $times [measure::column $record iavdd] $edges]}
+    }
+
+    # Read the second hold under load and supply steps
+    try_figure load_mv {
+        set use [measure::hold_use_edges $record $edges]
+        puts "second hold: 10 uA drawn at [format %.2f [expr {1e6 * [dict get $use load_on]}]] us,\
+            released at [format %.2f [expr {1e6 * [dict get $use load_off]}]] us, AVDD rising to 3.6 V at [format %.2f [expr {1e6 * [dict get $use supply_rise]}]] us"
+        expr {1e3 * [measure::hold_load $times $vref $use]}
+    }
+    try_figure line_mv {
+        set use [measure::hold_use_edges $record $edges]
+        expr {1e3 * [measure::hold_line $times $vref [measure::column $record avdd] $use]}
+    }
+    try_figure supply_peak_mv {
+        set use [measure::hold_use_edges $record $edges]
+        expr {1e3 * [measure::hold_supply_peak $times $vref $use]}
     }
 
     # Estimate the held noise
@@ -488,31 +501,33 @@ proc post_modes {} {
     global wake_band
     set record [table modes.dat]
     set times [measure::column $record time]
-    set vref [measure::column $record vref]
-    set current [measure::column $record iavdd]
+    measure::read_columns $record {vref iavdd core_pd_h pd_h}
     set edges [measure::modes_edges $record]
     print_edges $edges
 
     # Check that the core sleeps in each hold and wakes with HOLD high until the first sample
     dict with edges {
-        check_core $times [measure::column $record core_pd_h] [measure::column $record pd_h] \
-            [list low $release $hold_rise high $hold_rise $wake_release low $wake_release $pulse_fall \
-                high $pulse_fall $refresh low $refresh $refresh_sleep high $refresh_sleep $end]
+        set spans [list low $release $hold_rise high $hold_rise $wake_release low $wake_release $pulse_fall \
+            high $pulse_fall $refresh low $refresh $refresh_sleep high $refresh_sleep $end]
     }
+    check_core $times $core_pd_h $pd_h $spans
     puts "core_pd_h follows each hold and each sleep, and stays low after the release with HOLD high"
 
     # Read the sleeps, the wake-up with HOLD high and the hold that follows it
     try_figure pd_hold_na {
-        expr {1e9 * [measure::sleep_current $times $current [dict get $edges hold_sleep] [dict get $edges wake_release]]}
+        expr {1e9 * [measure::sleep_current $times $iavdd [dict get $edges hold_sleep] [dict get $edges wake_release]]}
     }
     try_figure pd_refresh_na {
-        expr {1e9 * [measure::sleep_current $times $current [dict get $edges refresh_sleep] [dict get $edges end]]}
+        expr {1e9 * [measure::sleep_current $times $iavdd [dict get $edges refresh_sleep] [dict get $edges end]]}
     }
     try_figure wake_hold_us {
         expr {1e6 * [measure::wake_with_hold $times $vref $edges $wake_band]}
     }
     try_figure hold_after_wake_mv {
         expr {1e3 * [measure::hold_after_wake $times $vref $edges]}
+    }
+    try_figure arm_departure_mv {
+        expr {1e3 * [measure::hold_arm_departure $times $vref $edges]}
     }
 }
 

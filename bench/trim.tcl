@@ -22,7 +22,7 @@ set cell xlampwake.xloops.xcore
 # Let ngspice load the kit's compact models from the run folder
 file copy -force [file join $root bench spiceinit] [file join $folder .spiceinit]
 
-proc deck {name code {temperatures {}}} {
+proc deck {name code {sweeps {}}} {
     global env root vdd dvdd cell
     set lines {}
     lappend lines "* lampwake trim reading $name"
@@ -37,31 +37,23 @@ proc deck {name code {temperatures {}}} {
     lappend lines "set wr_vecnames"
     lappend lines "set wr_singlescale"
 
-    # Read at 27 C alone, or solve one operating point at each temperature
-    if {$temperatures eq ""} {
-        lappend lines "op"
+    # Read at 27 C
+    lappend lines "option temp = 27"
+    lappend lines "op"
+    lappend lines "let vref = v(vref)"
+    lappend lines "let drop1 = v(avdd) - v($cell.sense1)"
+    lappend lines "let drop2 = v(avdd) - v($cell.sense2)"
+    lappend lines "wrdata $name.dat vref drop1 drop2"
+
+    # Sweep temperature, each sweep from its own operating point
+    set index 0
+    foreach sweep $sweeps {
+        lassign $sweep start stop step
+        lappend lines "dc temp $start $stop $step"
         lappend lines "let vref = v(vref)"
         lappend lines "let drop1 = v(avdd) - v($cell.sense1)"
         lappend lines "let drop2 = v(avdd) - v($cell.sense2)"
-        lappend lines "wrdata $name.dat vref drop1 drop2"
-    } else {
-        set count [llength $temperatures]
-        foreach vector {temperature vref drop1 drop2} {
-            lappend lines "let $vector = vector($count)"
-        }
-        lappend lines "let k = 0"
-        foreach temperature $temperatures {
-            lappend lines "option temp = $temperature"
-            lappend lines "op"
-            lappend lines "let const.temperature\[const.k\] = $temperature"
-            lappend lines "let const.vref\[const.k\] = v(vref)"
-            lappend lines "let const.drop1\[const.k\] = v(avdd) - v($cell.sense1)"
-            lappend lines "let const.drop2\[const.k\] = v(avdd) - v($cell.sense2)"
-            lappend lines "setplot const"
-            lappend lines "let k = k + 1"
-        }
-        lappend lines "setscale temperature"
-        lappend lines "wrdata $name.dat vref drop1 drop2"
+        lappend lines "wrdata ${name}_[incr index].dat vref drop1 drop2"
     }
     lappend lines ".endc"
     lappend lines ".end"
@@ -71,28 +63,38 @@ proc deck {name code {temperatures {}}} {
     close $channel
 }
 
-# Run one deck and return its record, failing on any simulator error or a dead cell.
-proc simulate {name} {
+# Run one deck and return its records, the reading first, failing on any simulator error or a dead cell.
+proc simulate {name {sweeps 0}} {
     global folder nominal_collector nominal_load
     set log [file join $folder $name.log]
-    file delete -force [file join $folder $name.dat]
+    set files [list $name.dat]
+    for {set index 1} {$index <= $sweeps} {incr index} {
+        lappend files ${name}_$index.dat
+    }
+    foreach file $files {
+        file delete -force [file join $folder $file]
+    }
     if {[catch {exec ngspice -b $name.sp > $log 2>@1} message]} {
         error "ngspice failed on $name.sp: $message"
     }
     measure::require_clean_log $log
-    set record [measure::read_table [file join $folder $name.dat]]
-    foreach drop {drop1 drop2} {
-        foreach value [measure::column $record $drop] {
-            measure::require_live_cell [expr {$value / $nominal_load}] $nominal_collector
+    set records {}
+    foreach file $files {
+        set record [measure::read_table [file join $folder $file]]
+        foreach drop {drop1 drop2} {
+            foreach value [measure::column $record $drop] {
+                measure::require_live_cell [expr {$value / $nominal_load}] $nominal_collector
+            }
         }
+        lappend records $record
     }
-    return $record
+    return $records
 }
 
 proc read_code {code} {
     set name reading_$code
     deck $name $code
-    set vref [lindex [measure::column [simulate $name] vref] 0]
+    set vref [lindex [measure::column [lindex [simulate $name] 0] vref] 0]
     puts "code $code reads [format %.5f $vref] V"
     return $vref
 }
@@ -148,20 +150,20 @@ if {[catch {
     puts "chosen code $code at [format %.5f $vref] V"
 
     # Step temperature at the chosen code
-    # Solve a separate operating point at each temperature. A DC sweep of temperature fell back to
-    # a transient operating point on one mismatch sample and then wandered by 14 mV.
-    set steps {}
-    for {set temperature -20} {$temperature <= 85} {incr temperature 5} {
-        lappend steps $temperature
-    }
-    lappend steps 27
-    deck temperature $code $steps
-    set record [simulate temperature]
-    set temperatures [lrange [measure::column $record temperature] 0 end-1]
-    set values [lrange [measure::column $record vref] 0 end-1]
-    set check [lindex [measure::column $record vref] end]
+    # Sweep up and down from 25 C, each sweep from an operating point of its own, because the
+    # sweep then carries each solution to the next step. Solved afresh at each of 22 steps, the
+    # run took eight times as long. A DC sweep that began at -20 C once fell back to a transient
+    # operating point on a mismatch sample and wandered by 14 mV, and simulate fails on that.
+    deck temperature $code {{25 85 5} {25 -20 -5}}
+    lassign [simulate temperature 2] check up down
+    set check [lindex [measure::column $check vref] 0]
     if {abs($check - $vref) > 50e-6} {
         error "the temperature run reads [format %.5f $check] V at 27 C against [format %.5f $vref] V in the trim run"
+    }
+    set temperatures [concat [lreverse [lrange [measure::column $down temp-sweep] 1 end]] [measure::column $up temp-sweep]]
+    set values [concat [lreverse [lrange [measure::column $down vref] 1 end]] [measure::column $up vref]]
+    if {[llength $temperatures] != 22 || [lindex $temperatures 0] != -20 || [lindex $temperatures end] != 85} {
+        error "the temperature sweeps read [llength $temperatures] steps from [lindex $temperatures 0] to [lindex $temperatures end] C, expected 22 from -20 to 85 C"
     }
     set tc [measure::box_tc $temperatures $values $vref]
 

@@ -14,7 +14,10 @@ Vlogic logic 0 {dvdd}
 Rlogic logic dvdd 10
 
 * PD released, asserted after a running state, and released again
-Vpd pd_drive 0 PWL(0 {dvdd} 2u {dvdd} 2.01u 0 24u 0 24.01u {dvdd} 44u {dvdd} 44.01u 0)
+* Give each wake-up 16 us, because VREF has settled within 0.2 uV 14 us after a release at every
+* corner and mismatch sample, and the sleep 12 us, whose current then reads within 0.05 nA of
+* its value 20 us into a sleep.
+Vpd pd_drive 0 PWL(0 {dvdd} 2u {dvdd} 2.01u 0 18u 0 18.01u {dvdd} 30u {dvdd} 30.01u 0)
 Rpd pd_drive pd 1k
 
 * HOLD and SAMPLE low
@@ -38,7 +41,7 @@ Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref la
 * ADC input load
 Cload vref 0 20p
 
-.tran 10n 66u 0 50n
+.tran 10n 46u 0 50n
 
 .control
 set wr_vecnames

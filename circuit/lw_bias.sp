@@ -7,21 +7,21 @@
 XMN1A vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1 $ diode, two units, moderate inversion at 0.5 uA, short L for settling
 XMN1B vn vn avss avss sg13_hv_nmos w=5u l=1u ng=1 $ second diode unit
 XMN2A vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ degenerated side, sixteen units, 8:1 with the diode
-XMN2B vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2C vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2D vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2E vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2F vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2G vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2H vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2I vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2J vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2K vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2L vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2M vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2N vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2O vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
-XMN2P vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1
+XMN2B vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2C vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2D vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2E vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2F vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2G vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2H vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2I vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2J vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2K vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2L vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2M vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2N vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2O vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
+XMN2P vp vn degen avss sg13_hv_nmos w=5u l=1u ng=1 $ same degenerated unit
 * Use rppd for its 10 % corner spread and near-zero TC
 XRB degen avss avss rppd w=0.5u l=276u b=0 $ 144 kohm sets 0.47 uA at tt
 XMP3 vp vp avdd avdd sg13_hv_pmos w=1u l=2u $ unit for every PMOS mirror, strong inversion

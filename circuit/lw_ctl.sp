@@ -78,12 +78,15 @@ XMNAB armed armed_b avss avss sg13_hv_nmos w=2u l=0.45u $ strong, armed powers u
 XCAB armed_b avdd cap_cmim w=4u l=4u $ about 25 fF, follows a fast AVDD ramp
 XCAA armed avss cap_cmim w=4u l=4u $ about 25 fF, stays at AVSS on a fast AVDD ramp
 
-* Core awake unless pd_h, or hold_h while armed
+* Core awake unless pd_h, or hold_h once the hold switch has taken over
+* Take direct_b, not armed, so that the core sleeps only after direct_h has opened the direct
+* switch. Taken from armed, core_pd_h rose before direct_h fell when SAMPLE fell with HOLD high,
+* and the collapsing vref_core pulled the hold node down.
 XMPKP core_up pd_h avdd avdd sg13_hv_pmos w=2u l=0.45u $ in series, twice the NMOS
 XMPKH core_awake hold_h core_up avdd sg13_hv_pmos w=2u l=0.45u $ in series, twice the NMOS
-XMPKA core_awake armed core_up avdd sg13_hv_pmos w=2u l=0.45u $ in series, twice the NMOS
+XMPKA core_awake direct_b core_up avdd sg13_hv_pmos w=2u l=0.45u $ in series, twice the NMOS
 XMNKP core_awake pd_h avss avss sg13_hv_nmos w=1u l=0.45u $ drives two inverters
-XMNKA core_awake armed core_stack avss sg13_hv_nmos w=1u l=0.45u $ in series, twice the single NMOS
+XMNKA core_awake direct_b core_stack avss sg13_hv_nmos w=1u l=0.45u $ in series, twice the single NMOS
 XMNKH core_stack hold_h avss avss sg13_hv_nmos w=1u l=0.45u $ in series, hold_h on the rail side for its keeper
 XMKKU core_up pd_h avss avss sg13_hv_nmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
 XMKKS core_stack hold_h avdd avdd sg13_hv_pmos w=0.3u l=0.45u $ middle-node keeper, minimum size, meets the output only while the gate switches
@@ -124,10 +127,12 @@ XMPOC core_pd_h core_awake avdd avdd sg13_hv_pmos w=4u l=0.45u $ about 300 fF of
 XMNOC core_pd_h core_awake avss avss sg13_hv_nmos w=2u l=0.45u $ about 300 fF of route and gates in lw_core and lw_bias
 XMPOD core_pdb_h core_asleep avdd avdd sg13_hv_pmos w=4u l=0.45u $ about 300 fF of route and gates in lw_core and lw_bias
 XMNOD core_pdb_h core_asleep avss avss sg13_hv_nmos w=2u l=0.45u $ about 300 fF of route and gates in lw_core and lw_bias
-XMPOE direct_h armed avdd avdd sg13_hv_pmos w=1u l=0.45u $ 60 fF of route and three switch gates
-XMNOE direct_h armed avss avss sg13_hv_nmos w=0.5u l=0.45u $ 60 fF of route and three switch gates
-XMPOF direct_b armed_b avdd avdd sg13_hv_pmos w=1u l=0.45u $ 60 fF of route and two switch gates
-XMNOF direct_b armed_b avss avss sg13_hv_nmos w=0.5u l=0.45u $ 60 fF of route and two switch gates
+XMPOE direct_h armed avdd avdd sg13_hv_pmos w=1u l=0.45u $ 60 fF of route, three switch gates and one inverter
+XMNOE direct_h armed avss avss sg13_hv_nmos w=0.5u l=0.45u $ 60 fF of route, three switch gates and one inverter
+* Drive direct_b from direct_h, so that the hold switch closes only after the direct switch opens.
+* From armed_b, direct_b rose 10 to 18 ns before direct_h fell, and both switches conducted.
+XMPOF direct_b direct_h avdd avdd sg13_hv_pmos w=1u l=0.45u $ 60 fF of route, two switch gates and the core gate
+XMNOF direct_b direct_h avss avss sg13_hv_nmos w=0.5u l=0.45u $ 60 fF of route, two switch gates and the core gate
 XMPOG coarse_h coarse_off avdd avdd sg13_hv_pmos w=1u l=0.45u $ 60 fF of route and one switch gate
 XMNOG coarse_h coarse_off avss avss sg13_hv_nmos w=0.5u l=0.45u $ 60 fF of route and one switch gate
 XMPOH coarse_b coarse_on avdd avdd sg13_hv_pmos w=1u l=0.45u $ 60 fF of route and one switch gate

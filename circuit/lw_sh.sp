@@ -4,21 +4,21 @@
 
 * Hold capacitor, 16 equal units
 XCH01 held avss cap_cmim w=20.5u l=20.5u $ 16 units of about 0.64 pF make 10 pF, kT/C of 20 uVrms
-XCH02 held avss cap_cmim w=20.5u l=20.5u
-XCH03 held avss cap_cmim w=20.5u l=20.5u
-XCH04 held avss cap_cmim w=20.5u l=20.5u
-XCH05 held avss cap_cmim w=20.5u l=20.5u
-XCH06 held avss cap_cmim w=20.5u l=20.5u
-XCH07 held avss cap_cmim w=20.5u l=20.5u
-XCH08 held avss cap_cmim w=20.5u l=20.5u
-XCH09 held avss cap_cmim w=20.5u l=20.5u
-XCH10 held avss cap_cmim w=20.5u l=20.5u
-XCH11 held avss cap_cmim w=20.5u l=20.5u
-XCH12 held avss cap_cmim w=20.5u l=20.5u
-XCH13 held avss cap_cmim w=20.5u l=20.5u
-XCH14 held avss cap_cmim w=20.5u l=20.5u
-XCH15 held avss cap_cmim w=20.5u l=20.5u
-XCH16 held avss cap_cmim w=20.5u l=20.5u
+XCH02 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH03 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH04 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH05 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH06 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH07 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH08 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH09 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH10 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH11 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH12 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH13 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH14 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH15 held avss cap_cmim w=20.5u l=20.5u $ same unit
+XCH16 held avss cap_cmim w=20.5u l=20.5u $ same unit
 
 * Buffer input from vref_core until armed
 * Shunt the middle node to VREF while open, so the switch beside buffer_in sees only the buffer's offset.

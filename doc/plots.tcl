@@ -408,7 +408,7 @@ proc plot_hold {} {
 set key bottom left
 set xlabel 'Time from the end of the first sample (ms)'
 set ylabel 'VREF change from its awake value (mV)'
-set xrange \[-0.02:1.06\]
+set xrange \[-0.02:1.035\]
 set yrange \[-1:1\]
 set arrow from 0.001, graph 0 to 0.001, graph 1 nohead dashtype 2
 set label 'hold' at 0.001, graph 0.92 offset 0.5, 0

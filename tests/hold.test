@@ -97,6 +97,7 @@ proc hold_figure {name args} {
         step { measure::hold_step $times [dict get $record vref] $edges }
         droop { measure::hold_droop $times [dict get $record vref] $edges }
         refresh_step { measure::refresh_step $times [dict get $record vref] $edges }
+        refresh_departure { measure::refresh_departure $times [dict get $record vref] $edges }
         refresh_time { measure::refresh_settle $times [dict get $record vref] $edges 0.5e-3 }
         current { measure::hold_current $times [dict get $record iavdd] $edges }
     }
@@ -174,6 +175,20 @@ test refresh_step_window {spikes before the connection and after SAMPLE falls do
     list [near [hold_figure refresh_step glitch -5e-3] [expr {0.7e-3 * (1 - exp(-5))}] 0.1e-6] \
         [near [hold_figure refresh_step spike 3e-3 spike_at 341.5e-6] [expr {0.7e-3 * (1 - exp(-5))}] 0.1e-6]
 } -result {1 1}
+
+test refresh_departure_known {a glitch of -3 mV in the refresh reads against the held value} -body {
+    near [hold_figure refresh_departure] -3.00075e-3 0.01e-6
+} -result 1
+
+test refresh_departure_orders {the larger departure wins with its sign in either order} -body {
+    list [near [hold_figure refresh_departure glitch 0.0] 0.69639e-3 0.01e-6] \
+        [near [hold_figure refresh_departure glitch 0.0 spike 1e-3] 1.27468e-3 0.01e-6] \
+        [near [hold_figure refresh_departure glitch -1e-3 spike 1.5e-3] 1.77468e-3 0.01e-6]
+} -result {1 1 1}
+
+test refresh_departure_window {a step after the next hold does not count} -body {
+    near [hold_figure refresh_departure glitch 0.0 second 5e-3] 0.69639e-3 0.01e-6
+} -result 1
 
 test refresh_time_known {0.7 mV approached with 2 us enters 0.5 mV 8.67 us after HOLD falls} -body {
     near [hold_figure refresh_time] [expr {8e-6 + 2e-6 * log(0.7 / 0.5)}] 5e-9
@@ -256,9 +271,9 @@ test held_noise_bad {a missing, garbled or non-positive input fails} -body {
 # 103 us, PD from 33 to 53 us, SAMPLE pulsed from 73 to 83 us, SAMPLE again from 111 us and PD
 # from 115 us. The sleeps draw hold_sleep and refresh_sleep after a decaying microamp, VREF
 # wakes from 53 us with time constant tau and steps by step when the pulse falls, drooping by
-# 3 mV/ms after it.
+# 3 mV/ms after it, with a dip of dip volts from 84 to 84.2 us.
 proc modes_record {args} {
-    set options [dict merge {hold_sleep 5e-9 refresh_sleep 7e-9 tau 1e-6 step 0.3e-3 pd_spans {{0 2e-6} {33e-6 53e-6} {115e-6 1}}} $args]
+    set options [dict merge {hold_sleep 5e-9 refresh_sleep 7e-9 tau 1e-6 step 0.3e-3 dip 0.0 pd_spans {{0 2e-6} {33e-6 53e-6} {115e-6 1}}} $args]
     dict with options {}
     set times [grid 135e-6]
     set vref {}
@@ -275,6 +290,9 @@ proc modes_record {args} {
             set i 20e-6
         } elseif {$t < 115e-6} {
             set v [expr {1.2 + $step * (1 - exp(-($t - 83e-6) / 0.5e-6)) - 3.0 * ($t - 83e-6)}]
+            if {$t >= 84e-6 - 1e-12 && $t < 84.2e-6 - 1e-12} {
+                set v [expr {$v + $dip}]
+            }
             set i 12e-6
         } else {
             set v [expr {1.2 * exp(-($t - 115e-6) / 0.5e-6)}]
@@ -341,6 +359,20 @@ test modes_hold_step_sign {a step down reads negative} -body {
     near [measure::hold_after_wake [dict get $record time] [dict get $record vref] [measure::modes_edges $record]] -0.327e-3 0.2e-6
 } -result 1
 
+proc arm_departure {args} {
+    set record [modes_record {*}$args]
+    measure::hold_arm_departure [dict get $record time] [dict get $record vref] [measure::modes_edges $record]
+}
+
+test modes_arm_dip {a dip of 2 mV 1 us after the pulse falls reads -1.744 mV against the step} -body {
+    near [arm_departure dip -2e-3] -1.7436e-3 0.1e-6
+} -result 1
+
+test modes_arm_orders {the larger of a dip and the step's peak wins with its sign} -body {
+    list [near [arm_departure dip -0.7e-3] -0.4436e-3 0.1e-6] [near [arm_departure dip -0.5e-3] 0.2906e-3 0.1e-6] \
+        [near [arm_departure step -0.3e-3 dip 0.7e-3] 0.4376e-3 0.1e-6]
+} -result {1 1 1}
+
 test modes_garbled {a garbled current sample fails} -body {
     set record [modes_record]
     set edges [measure::modes_edges $record]
@@ -396,6 +428,131 @@ test units_missing {a netlist without the subcircuit fails} -body {
     measure::count_units $units_netlist lw_hold held cap_cmim
 } -returnCodes error -match glob -result {*no subcircuit lw_hold*}
 
+# Hold under load and supply steps
+
+# Build the second hold of the hold bench from 0 to 85 us: 10 uA drawn from 20 to 30 us, then AVDD
+# from 3.3 V to 2.7 V at 40 us, to 3.6 V at 55 us and back at 70 us, each in 1 us. VREF sits at
+# 1.2 V, falls by drawn while the load is on, and moves by low and high on the two plateaus, with
+# a spike of spike volts on the one sample at spike_at.
+proc use_record {args} {
+    set options [dict merge {drawn -0.3e-3 low -0.2e-3 high 0.4e-3 spike 0.0 spike_at 41e-6 steps {3.3 2.7 3.6 3.3}} $args]
+    dict with options {}
+    lassign $steps first second third fourth
+    set times [grid 85e-6]
+    set vref {}
+    set load {}
+    set avdd {}
+    foreach t $times {
+        # Load with 5 uA on the sample at each edge
+        if {abs($t - 20e-6) < 1e-12 || abs($t - 30e-6) < 1e-12} {
+            lappend load 5e-6
+        } elseif {$t > 20e-6 && $t < 30e-6} {
+            lappend load 10e-6
+        } else {
+            lappend load 0.0
+        }
+
+        # AVDD in linear steps
+        set supply $first
+        foreach {start from to} [list 40e-6 $first $second 55e-6 $second $third 70e-6 $third $fourth] {
+            if {$t >= $start + 1e-6 - 1e-12} {
+                set supply $to
+            } elseif {$t > $start} {
+                set supply [expr {$from + ($to - $from) * ($t - $start) / 1e-6}]
+            }
+        }
+        lappend avdd $supply
+
+        # VREF
+        set v 1.2
+        if {$t > 20e-6 && $t < 30e-6} {
+            set v [expr {$v + $drawn}]
+        }
+        if {abs($supply - 2.7) < 1e-9} {
+            set v [expr {$v + $low}]
+        } elseif {abs($supply - 3.6) < 1e-9} {
+            set v [expr {$v + $high}]
+        }
+        if {abs($t - $spike_at) < 1e-12} {
+            set v [expr {$v + $spike}]
+        }
+        lappend vref $v
+    }
+    dict create time $times vref $vref load $load avdd $avdd
+}
+
+proc use_figure {name args} {
+    set record [use_record {*}$args]
+    set times [dict get $record time]
+    set use [measure::hold_use_edges $record [dict create second_hold 0.0 end [lindex $times end]]]
+    switch $name {
+        load { measure::hold_load $times [dict get $record vref] $use }
+        line { measure::hold_line $times [dict get $record vref] [dict get $record avdd] $use }
+        peak { measure::hold_supply_peak $times [dict get $record vref] $use }
+    }
+}
+
+test use_edges_times {the load edges and the rise to 3.6 V are found at their times} -body {
+    set record [use_record]
+    set use [measure::hold_use_edges $record [dict create second_hold 0.0 end 85e-6]]
+    list [near [dict get $use load_on] 20e-6 1e-12] [near [dict get $use load_off] 30e-6 1e-12] \
+        [near [dict get $use supply_rise] 55.5e-6 1e-12]
+} -result {1 1 1}
+
+test hold_load_known {0.3 mV drawn reads -0.3 mV, and 0.6 mV drawn twice that} -body {
+    list [near [use_figure load] -0.3e-3 1e-9] [near [use_figure load drawn -0.6e-3] -0.6e-3 1e-9]
+} -result {1 1}
+
+test hold_line_known {-0.2 mV at 2.7 V and +0.4 mV at 3.6 V read +0.6 mV, and swapped -0.6 mV} -body {
+    list [near [use_figure line] 0.6e-3 1e-9] [near [use_figure line low 0.4e-3 high -0.2e-3] -0.6e-3 1e-9]
+} -result {1 1}
+
+test hold_line_ss_start {a supply that starts at 2.7 V reads the same plateaus} -body {
+    near [use_figure line steps {2.7 2.7 3.6 2.7}] 0.6e-3 1e-9
+} -result 1
+
+test hold_line_swapped_steps {AVDD stepping to 3.6 V before 2.7 V fails} -body {
+    use_figure line steps {3.3 3.6 2.7 3.3}
+} -returnCodes error -match glob -result {supply_plateaus: the 3.6 V plateau would end at * s, after the record}
+
+test hold_line_wrong_level {a supply that rises to 3.3 V instead of 3.6 V fails} -body {
+    use_figure line steps {3.3 2.7 3.3 3.3}
+} -returnCodes error -match glob -result {supply_plateaus: AVDD reads 3.3 V before * s, expected 3.6 V}
+
+test hold_supply_peak_orders {the larger departure wins with its sign in either order} -body {
+    list [near [use_figure peak spike -1.5e-3] -1.7e-3 1e-9] \
+        [near [use_figure peak spike 2e-3 spike_at 56e-6] 2.4e-3 1e-9] \
+        [near [use_figure peak low -0.9e-3 spike 0.4e-3 spike_at 60e-6] -0.9e-3 1e-9]
+} -result {1 1 1}
+
+test hold_use_missing {a record without AVDD or without the load fails} -body {
+    set record [use_record]
+    set edges [dict create second_hold 0.0 end 85e-6]
+    list [catch {measure::hold_use_edges [dict remove $record avdd] $edges} message] [string match "*no column 'avdd'*" $message] \
+        [catch {measure::hold_use_edges [dict remove $record load] $edges} message] [string match "*no column 'load'*" $message]
+} -result {1 1 1 1}
+
+test hold_use_order {a load drawn before the second hold fails} -body {
+    measure::hold_use_edges [use_record] [dict create second_hold 25e-6 end 85e-6]
+} -returnCodes error -match glob -result {hold use: load_on at * does not follow second_hold at *}
+
+test hold_use_garbled {every use figure fails on a garbled VREF sample} -body {
+    set record [use_record]
+    set times [dict get $record time]
+    set use [measure::hold_use_edges $record [dict create second_hold 0.0 end 85e-6]]
+    set messages {}
+    foreach index {580 1090 820} script {
+        {measure::hold_load $times $vref $use}
+        {measure::hold_line $times $vref [dict get $record avdd] $use}
+        {measure::hold_supply_peak $times $vref $use}
+    } {
+        set vref [lreplace [dict get $record vref] $index $index x]
+        catch $script message
+        lappend messages [string match "*not a finite number*" $message]
+    }
+    set messages
+} -result {1 1 1}
+
 # Garbled records
 
 test hold_figures_garbled {every hold figure fails on a garbled VREF or current sample} -body {
@@ -409,6 +566,7 @@ test hold_figures_garbled {every hold figure fails on a garbled VREF or current 
         {measure::hold_step $times $vref $edges}
         {measure::hold_droop $times $vref $edges}
         {measure::refresh_step $times $vref $edges}
+        {measure::refresh_departure $times $vref $edges}
         {measure::refresh_settle $times $vref $edges 0.5e-3}
         {measure::hold_current $times $current $edges}
     } {
@@ -416,7 +574,7 @@ test hold_figures_garbled {every hold figure fails on a garbled VREF or current 
         lappend messages [string match "*not a finite number*" $message]
     }
     set messages
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test modes_figures_garbled {every mode-change figure fails on a garbled VREF sample} -body {
     set record [modes_record]
@@ -428,5 +586,7 @@ test modes_figures_garbled {every mode-change figure fails on a garbled VREF sam
         catch $script message
         lappend messages [string match "*not a finite number*" $message]
     }
-    set messages
-} -result {1 1}
+    set vref [lreplace [dict get $record vref] 1680 1680 x]
+    catch {measure::hold_arm_departure $times $vref $edges} message
+    lappend messages [string match "*not a finite number*" $message]
+} -result {1 1 1}

@@ -411,6 +411,19 @@ test table_short_line {a short line fails} -body {
     measure::read_table $path
 } -returnCodes error -match glob -result {*fields*}
 
+test table_read_columns {each named column lands in a variable of its name} -body {
+    apply {{} {
+        measure::read_columns [dict create time {0 1} vref {1.1 1.2} pd {1.2 0}] {vref pd}
+        list $vref $pd
+    }}
+} -result {{1.1 1.2} {1.2 0}}
+
+test table_read_columns_missing {an absent column among the names fails} -body {
+    apply {{} {
+        measure::read_columns [dict create time {0 1} vref {1.1 1.2}] {vref hold}
+    }}
+} -returnCodes error -match glob -result {*no column 'hold'*}
+
 test table_column {an absent column fails} -body {
     measure::column [dict create time {0 1}] v(vref)
 } -returnCodes error -match glob -result {*no column*}

@@ -268,7 +268,9 @@ With the hold mode, lampwake_seq grew to 254 cells, and placement in the 110 um 
 
 ## Overlap of the direct and hold switches when the hold arms
 
-When SAMPLE falls while HOLD is already high, the hold arms and the core goes to sleep at once. armed rises through the latch's weak 0.5/4 um PMOS, and direct_h, its inverse, fell 10 to 18 ns after direct_b rose, so the direct T switch, its shunt and the hold switch all conducted for that time. core_pd_h rose before direct_h fell, and the collapsing vref_core pulled the hold node down, so the hold began 2.6 to 5.7 mV low at tt and ff_hot (mode-change bench, first two cuts of the mode logic). The keepers of the mode logic moved the edges, and the figure of hold_after_wake is now -0.46 to +0.05 mV, but direct_h still falls together with core_pd_h, 10 ns after direct_b, and VREF dips by 0.6 to 2.6 mV for less than 5 us at that moment (mode-change bench at every corner, schematic leaves with the extracted core). Driving direct_h and direct_b from one fast node, and letting core_pd_h rise only once direct_h is low, would remove the overlap. It is not built, because lampwake_seq never raises HOLD before SAMPLE has fallen, and the dip only occurs when a user drives HOLD high through a first sample.
+When SAMPLE falls while HOLD is already high, the hold arms and the core goes to sleep at once. armed rises through the latch's weak 0.5/4 um PMOS, and direct_h, its inverse, fell 10 to 18 ns after direct_b rose, so the direct T switch, its shunt and the hold switch all conducted for that time. core_pd_h rose before direct_h fell, and the collapsing vref_core pulled the hold node down, so the hold began 2.6 to 5.7 mV low at tt and ff_hot (mode-change bench, first two cuts of the mode logic). The keepers of the mode logic moved the edges, and the figure of hold_after_wake is now -0.46 to +0.05 mV, but direct_h still falls together with core_pd_h, 10 ns after direct_b, and VREF dips by 0.6 to 2.6 mV for less than 5 us at that moment (mode-change bench at every corner, schematic leaves with the extracted core). lampwake_seq never raises HOLD before SAMPLE has fallen, so the dip only occurs when you drive HOLD high through a first sample.
+
+lw_ctl now drives direct_b from direct_h instead of from the latch, so the hold switch closes only after the direct switch has opened, and the core's sleep gate takes direct_b instead of armed, so the core sleeps only after that. At tt, VREF then moves by 0.23 to 0.28 mV when the pulse falls and settles within about 2 us, and hold_after_wake reads -0.03 mV (`signoff sim signoff/lampwake.toml modes --corner tt`, schematic leaves with the extracted core). The new row hold_arm_departure holds that movement to 2 mV.
 
 ## Charge of the fine switch at a refresh
 
@@ -277,3 +279,16 @@ When SAMPLE connects the capacitor at a refresh, the hold node jumps by +0.20 to
 ## Trim mismatch samples lost to the operating point
 
 In the clean-clone run of commit 37186b9, which carried the 50 kohm coarse resistor, two mismatch samples of the trim bench (4 and 14) lost their temperature sweep: at 50 C the operating point fell back to a transient solution that failed with a time step too small. The run of commit c25c79f, without the resistor, solved every sample. The awake macro's operating point now also guesses every line of the mode logic, and sample 4's deck of the failing run then solved at every temperature (scratch run of that deck). A run of the trim bench at commit c3e0e2d solved sample 4 with that guess (`signoff sim signoff/lampwake.toml trim --corner tt,ss_cold,ff_hot`, which was still running when this entry was written).
+
+## Operating-point guesses that broke the model bench
+
+The guesses for every line of the mode logic, added for the trim samples above, stopped the model bench's static operating point at ss, -20 C from converging in the clean-clone run of commit 33a848d. Its -20 C point fell back to a transient solution, and the bench fails on that. Each of the three new guess lines alone let it converge, so the guesses were not wrong, only unlucky for the default solver. The static deck now solves with KLU, as the trim bench does, and then converged at every point in half the time (scratch copy of the failing deck).
+
+## Time step too small at the PD edge of a mismatch sample
+
+In the same run, mismatch sample 1 of the wake bench at ss_cold stopped at 24.003 us, as PD rose, with a time step of 6e-20 s on an npn of the core. The deck then held chgtol at 1e-16, and the truncation error of that npn's charges could not be met. With chgtol at 1e-15, with trtol at 10 or with KLU, the sample ran through (scratch copies of the failing deck to 27 us). The wake deck now holds chgtol at 1e-15, and the default solver, because KLU once met a singular matrix in a fault copy.
+
+## Trim temperature runs solved afresh at each step
+
+The trim bench solved a fresh operating point at each of 22 temperatures, each with gmin stepping, which took about 200 s of its 230 s a run, 23 runs in CI. It now sweeps temperature with two DC sweeps up and down from 25 C, each starting from its own operating point, and a separate operating point at 27 C checks the trimmed reading. On mismatch sample 11 at tt, the sweeps agreed with the separate operating points within 0.4 uV at every step and took 26 s instead of 217 s (scratch copy of that sample's deck). An earlier DC sweep that began at -20 C had wandered by 14 mV after a transient fallback on one sample, and a sweep that falls back now fails the bench.
+
