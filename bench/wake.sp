@@ -1,11 +1,12 @@
 * lampwake wake-up bench
 
 .include circuit/lampwake.sp
-* Tighten abstol for the nanoamp currents of the cell and of power-down, and shunt every node
-* with 1e14 ohm so that the power-down operating point converges at ss, -20 C. The shunts add at
-* most a few tens of picoamps. Keep chgtol at 1e-15, because at 1e-16 an npn's truncation error
-* cut the step to 1e-19 s at the PD edge of one ss, -20 C mismatch sample.
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-15 rshunt=1e14
+* Hold abstol at 1e-13 for the nanoamp currents of the cell and of power-down, and shunt every
+* node with 1e14 ohm so that the power-down operating point converges at ss, -20 C. The shunts
+* add at most a few tens of picoamps. With abstol at 1e-14 and chgtol at 1e-16 or 1e-15, the
+* simulator cut its time step to 1e-19 s on an npn of the core a few nanoseconds into the PD edge,
+* in one mismatch sample and in two copies of planted faults.
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-15 rshunt=1e14
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}
@@ -37,6 +38,13 @@ Rtrim1 trim_low trim1 1k
 Rtrim0 trim_low trim0 1k
 
 Xlampwake avdd 0 dvdd pd hold sample trim5 trim4 trim3 trim2 trim1 trim0 vref lampwake
+
+* Give the power-down operating point its state as the starting guess, the mode logic's lines too
+* Without the guesses, the copy of the planted fault float_output_gate, whose amplifier gate floats
+* in power-down, found no operating point at ss, 85 C.
+.nodeset v(xlampwake.xloops.pd_h)={vdd} v(xlampwake.xloops.core_pd_h)={vdd} v(xlampwake.vref_core)=0 v(vref)=0
++ v(xlampwake.xloops.core_pdb_h)=0 v(xlampwake.xloops.direct_h)={vdd} v(xlampwake.xloops.direct_b)=0
++ v(xlampwake.xloops.xcontrol.xmode.taken)=0 v(xlampwake.xloops.xcontrol.xmode.armed)=0
 
 * ADC input load
 Cload vref 0 20p

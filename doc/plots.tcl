@@ -129,6 +129,32 @@ proc style {key} {
 
 # VREF after trim against temperature
 
+# Return the temperatures and VREF of a trim run, its two sweeps from 25 C joined with the 27 C
+# check point in rising order.
+proc temperature_points {folder} {
+    set points {}
+    foreach name {temperature_1.dat temperature_2.dat} {
+        set table [record $folder $name]
+        foreach temperature [measure::column $table temp-sweep] value [measure::column $table vref] {
+            lappend points [list $temperature $value]
+        }
+    }
+    lappend points [list 27 [lindex [measure::column [record $folder temperature.dat] vref] 0]]
+
+    # Keep one point of the 25 C start that both sweeps share
+    set points [lsort -real -unique -index 0 $points]
+    set temperatures {}
+    set values {}
+    foreach point $points {
+        lappend temperatures [lindex $point 0]
+        lappend values [lindex $point 1]
+    }
+    if {[lindex $temperatures 0] > -20 || [lindex $temperatures end] < 85} {
+        error "$folder covers [lindex $temperatures 0] to [lindex $temperatures end] C, not -20 to 85 C"
+    }
+    list $temperatures $values
+}
+
 proc plot_temperature {} {
     global run corners
     set blocks {}
@@ -137,25 +163,9 @@ proc plot_temperature {} {
     foreach corner $corners {
         set folder [record_folder $run trim ${corner}_temp_27_vdd_3.3]
         lappend folders $folder
-        set table [record $folder temperature.dat]
         set code [printed $folder command.log trim_code]
         set tc [printed $folder command.log tc_ppm]
-
-        # Sort the points, since the 27 C check point comes last
-        set points {}
-        foreach temperature [measure::column $table temperature] value [measure::column $table vref] {
-            lappend points [list $temperature $value]
-        }
-        set points [lsort -real -index 0 $points]
-        set temperatures {}
-        set values {}
-        foreach point $points {
-            lappend temperatures [lindex $point 0]
-            lappend values [lindex $point 1]
-        }
-        if {[lindex $temperatures 0] > -20 || [lindex $temperatures end] < 85} {
-            error "$corner covers [lindex $temperatures 0] to [lindex $temperatures end] C, not -20 to 85 C"
-        }
+        lassign [temperature_points $folder] temperatures values
         puts "temperature: $corner at code $code, VREF [format %.5f [measure::peak $values]] V at most, span [format %.3f [expr {1e3 * [measure::span $values]}]] mV, [format %.1f $tc] ppm/C"
 
         lappend blocks [datablock $corner $temperatures $values]

@@ -27,6 +27,34 @@ test plots-printed-missing-log {a missing log fails} -body {
     printed [file join [temporaryDirectory] nowhere] command.log tc_ppm
 } -returnCodes error -match glob -result {missing log *}
 
+# Temperature sweeps of the trim bench
+proc sweep_folder {name up down check} {
+    set folder [makeDirectory $name]
+    foreach file {temperature_1.dat temperature_2.dat} sweep [list $up $down] {
+        set lines [list " temp-sweep vref drop1 drop2"]
+        foreach {temperature value} $sweep {
+            lappend lines " $temperature $value 0.19 0.19"
+        }
+        makeFile [join $lines \n] $file $folder
+    }
+    makeFile " vref drop1 drop2\n $check 0.19 0.19" temperature.dat $folder
+    return $folder
+}
+
+test plots-temperature-join {both sweeps and the 27 C point join in rising order, 25 C once} -body {
+    temperature_points [sweep_folder sweeps_join {25 1.2002 55 1.2003 85 1.1996} {25 1.2002 -20 1.1989} 1.2001]
+} -result {{-20 25 27 55 85} {1.1989 1.2002 1.2001 1.2003 1.1996}}
+
+test plots-temperature-short {sweeps that stop short of 85 C fail} -body {
+    temperature_points [sweep_folder sweeps_short {25 1.2002 55 1.2003} {25 1.2002 -20 1.1989} 1.2001]
+} -returnCodes error -match glob -result {* covers -20 to 55 C, not -20 to 85 C}
+
+test plots-temperature-missing {a run without its second sweep fails} -body {
+    set folder [sweep_folder sweeps_missing {25 1.2002 85 1.1996} {25 1.2002 -20 1.1989} 1.2001]
+    file delete [file join $folder temperature_2.dat]
+    temperature_points $folder
+} -returnCodes error -match glob -result {*missing file*}
+
 # Views of the core
 test plots-view-extracted {an extracted core is named as such} -body {
     set folder [makeDirectory extracted_view]
