@@ -216,6 +216,18 @@ proc measure::ready_margin {times vref ready release final band level} {
 # Temperature coefficient
 
 # Return the box-method coefficient in ppm per kelvin.
+# Return the time from t_start until the signal stays within 2 mV of its level over the 2 us
+# before t_end, the margin from then to the gate's first rise after t_start, and that level, all
+# read from the record cut to t_cut and t_end.
+proc measure::settle_margin {times values gate t_cut t_start t_end level} {
+    lassign [window $times $values $t_cut $t_end] cut_times cut_values
+    lassign [window $times $gate $t_cut $t_end] - cut_gate
+    set final [window_mean $cut_times $cut_values [expr {$t_end - 2.05e-6}] [expr {$t_end - 0.05e-6}]]
+    set settle [settle_time $cut_times $cut_values $t_start $final 0.002]
+    set margin [ready_margin $cut_times $cut_values $cut_gate $t_start $final 0.002 $level]
+    list $settle $margin $final
+}
+
 proc measure::box_tc {temperatures values nominal} {
     require_numbers box_tc $temperatures 2
     require_numbers box_tc $values 2

@@ -290,11 +290,7 @@ proc post_ready {} {
     # Measure READY against VREF settling in the wake-up
     # Cut the record where the first sample ends, because the deck's short sample count leaves the
     # hold to start with part of the coarse path's lag at ss, -20 C, which the hold bench judges.
-    lassign [measure::window $times $vref 0 $first_sample_end] wake_times wake_vref
-    lassign [measure::window $times $ready 0 $first_sample_end] - wake_ready
-    set final [measure::window_mean $wake_times $wake_vref [expr {$first_sample_end - 2.05e-6}] [expr {$first_sample_end - 0.05e-6}]]
-    set settle [measure::settle_time $wake_times $wake_vref $release $final 0.002]
-    set margin [measure::ready_margin $wake_times $wake_vref $wake_ready $release $final 0.002 $level]
+    lassign [measure::settle_margin $times $vref $ready 0 $release $first_sample_end $level] settle margin final
     puts "VREF settles [format %.3f [expr {1e6 * $settle}]] us after the release, READY follows [format %.3f [expr {1e6 * $margin}]] us later"
     figure settle_us [expr {1e6 * $settle}]
     figure ready_margin_us [expr {1e6 * $margin}]
@@ -302,11 +298,7 @@ proc post_ready {} {
 
     # Measure SAMPLE's rise against vref_core settling after HOLD fell
     # Cut the record where the sample ends, because the core sleeps again one cycle later.
-    lassign [measure::window $times $core $hold_fall $sample_end] cut_times cut_core
-    lassign [measure::window $times $sample $hold_fall $sample_end] - cut_sample
-    set core_final [measure::window_mean $cut_times $cut_core [expr {$sample_end - 2.05e-6}] [expr {$sample_end - 0.05e-6}]]
-    set core_settle [measure::settle_time $cut_times $cut_core $hold_fall $core_final 0.002]
-    set refresh_margin [measure::ready_margin $cut_times $cut_core $cut_sample $hold_fall $core_final 0.002 $level]
+    lassign [measure::settle_margin $times $core $sample $hold_fall $hold_fall $sample_end $level] core_settle refresh_margin
     puts "vref_core settles [format %.3f [expr {1e6 * $core_settle}]] us after HOLD fell, SAMPLE rises [format %.3f [expr {1e6 * $refresh_margin}]] us later"
     figure core_settle_us [expr {1e6 * $core_settle}]
     figure refresh_margin_us [expr {1e6 * $refresh_margin}]

@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 
-set plots {temperature wake code load steps hold psrr stab noise}
+set plots {temperature wake code load steps hold hold_use psrr stab noise}
 set corners {tt ss_cold ff_hot}
 set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728" 5p "#2ca02c" 20p "#1f77b4" 50p "#d62728"}
 
@@ -422,6 +422,50 @@ set xrange \[-0.02:1.035\]
 set yrange \[-1:1\]
 set arrow from 0.001, graph 0 to 0.001, graph 1 nohead dashtype 2
 set label 'hold' at 0.001, graph 0.92 offset 0.5, 0
+plot [join $curves {, }]
+"
+}
+
+# Hold under load and AVDD steps
+
+proc plot_hold_use {} {
+    global run
+    set blocks {}
+    set curves {}
+    set folders {}
+    foreach {corner temperature} {tt 85 ss_cold -20 ff_hot 85} {
+        set folder [hold_folder $run $corner $temperature]
+        lappend folders $folder
+        set table [record $folder hold.dat]
+        set times [measure::column $table time]
+        set vref [measure::column $table vref]
+        set edges [measure::hold_edges $table]
+        set use [measure::hold_use_edges $table $edges]
+
+        # Refer VREF to its level just before the load is drawn, and time to that edge
+        set start [dict get $use load_on]
+        set level [measure::level_before $times $vref $start]
+        lassign [measure::window $times $vref [expr {$start - 5e-6}] [dict get $use end]] kept_times kept_vref
+        lassign [measure::window $times [measure::column $table avdd] [expr {$start - 5e-6}] [dict get $use end]] - kept_avdd
+        set microseconds [lmap t $kept_times {expr {1e6 * ($t - $start)}}]
+        set changes [lmap v $kept_vref {expr {1e3 * ($v - $level)}}]
+        puts "hold_use: $corner, $temperature C VREF [format %.5f $level] V held, falls by [format %.2f [measure::peak [lmap c $changes {expr {-$c}}]]] mV at most and rises by [format %.2f [measure::peak $changes]] mV at most"
+
+        set name use_$corner
+        lappend blocks [datablock $name $microseconds $changes $kept_avdd]
+        lappend curves "\$$name using 1:2 axes x1y1 with lines linewidth 1.5 [style $corner] title '$corner, $temperature C, VREF'"
+        lappend curves "\$$name using 1:3 axes x1y2 with lines dashtype 2 [style $corner] title '$corner, AVDD'"
+    }
+    set view [common_view $folders]
+    draw hold_use "Held VREF under 10 uA of load and AVDD steps, 20 pF ($view, $run)" $blocks "
+set key bottom right
+set xlabel 'Time from drawing 10 uA (us)'
+set ylabel 'VREF change from its held level (mV)'
+set y2label 'AVDD (V)'
+set yrange \[-30:30\]
+set y2range \[2.0:4.0\]
+set ytics nomirror
+set y2tics
 plot [join $curves {, }]
 "
 }

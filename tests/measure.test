@@ -103,6 +103,28 @@ test ready_margin_early {READY 2 us before VREF settles gives a negative margin}
     near [measure::ready_margin $times $values $ready 1e-6 1.2 0.002 0.6] [expr {-2e-6 + 5e-9}] 3e-8
 } -result 1
 
+test settle_margin_cut {a record cut before a later step reads the first settling and its margin} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set ready [ready_record $times 10e-6]
+    set stepped [lmap t $times v $values {expr {$t > 15e-6 ? $v + 0.1 : $v}}]
+    lassign [measure::settle_margin $times $stepped $ready 0 1e-6 15e-6 0.6] settle margin final
+    set settled [expr {1e-6 * log(1.2 / 0.002)}]
+    list [near $settle $settled 3e-8] [near $margin [expr {10e-6 + 5e-9 - 1e-6 - $settled}] 3e-8] [near $final 1.2 1e-5]
+} -result {1 1 1}
+
+test settle_margin_gate_order {a gate that rises before the signal settles gives a negative margin} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set ready [ready_record $times 4e-6]
+    lassign [measure::settle_margin $times $values $ready 0 1e-6 15e-6 0.6] settle margin
+    near $margin [expr {4e-6 + 5e-9 - 1e-6 - 1e-6 * log(1.2 / 0.002)}] 3e-8
+} -result 1
+
+test settle_margin_garbled {a garbled sample inside the cut fails} -body {
+    lassign [step_record 1e-6 1e-6 0.0 1.2 20e-6] times values
+    set ready [ready_record $times 10e-6]
+    measure::settle_margin $times [lreplace $values 100 100 x] $ready 0 1e-6 15e-6 0.6
+} -returnCodes error -match glob -result {*not a finite number*}
+
 test ready_margin_before_release {a READY edge before the release does not count} -body {
     lassign [step_record 3e-6 1e-6 0.0 1.2 20e-6] times values
     set ready [ready_record $times 1e-6]
