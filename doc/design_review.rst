@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, the work that added the model, the sequencer and the datasheet added cases 27 to 31, the work on the buffer's output stage and the kick's hand-over added cases 32 to 36, and the hold mode added cases 37 to 46. Results of cases 1 to 36 come from the CI run of ``.ci/run`` on a clean clone of commit ae46528, before the hold mode, and those of cases 37 to 46 from the run on a clean clone of commit c25c79f, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, the work that added the model, the sequencer and the datasheet added cases 27 to 31, the work on the buffer's output stage and the kick's hand-over added cases 32 to 36, and the hold mode added cases 37 to 48. Results of cases 1 to 36 come from the CI run of ``.ci/run`` on a clean clone of commit ae46528, before the hold mode, and those of cases 37 to 48 from the CI run on a clean clone of commit 9c442c3, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -234,13 +234,13 @@ The plan of lampwake was reviewed by reading it against the specification before
      - fatal
      - The fine path of lw_sh connects the capacitor through 1 Mohm of rhigh, so the amplifier sees a resistive load above 16 kHz. The planted fault short_isolation leaves the resistance out.
      - project row pm_core_sample at every corner and both temperature ends, and the fault short_isolation
-     - met, 66.7 deg at worst (ff_hot_sample_1_temp_85), and the fault short_isolation misses it with 45.0 deg at ff_hot, 85 C (scratch run of the patched copy)
+     - met, 66.7 deg at worst (ff_hot, 85 C), and the fault short_isolation fails it with 45.0 deg at ff_hot, 85 C in the same run
    * - 38
      - With one switch between vref_core and the buffer's input, a wake-up either follows an empty capacitor or charges 10 pF from the amplifier's 2 uA, 6 to 12 us more.
      - serious
      - Until the first sample the buffer's input takes vref_core directly and the capacitor follows VREF through the coarse path. SAMPLE then tops up only the remainder from vref_core.
      - wake_time, ready_margin, project row hold_step
-     - met, wake-up at most 5.26 us and the hold step at most 0.162 mV
+     - met, wake-up at most 5.26 us and the hold step at most 0.133 mV
    * - 39
      - A held-noise target of 30 uVrms is below the noise that the held VREF must carry, because a refresh of 1 kHz passes the core's 0.1 to 10 Hz noise unchanged, 36 to 42 uVrms awake.
      - serious
@@ -252,13 +252,13 @@ The plan of lampwake was reviewed by reading it against the specification before
      - minor
      - The switches next to the hold node are T switches whose middle node sits at VREF while open. The coarse switch's PMOS well was moved from AVDD to VREF after it leaked 2.9 pA at ff, 85 C.
      - project rows hold_droop and hold_step, and bench/sh.sp at ff_hot
-     - met, droop at most 0.052 mV in 1 ms and hold step at most 0.162 mV
+     - met, droop at most 0.053 mV in 1 ms and hold step at most 0.133 mV
    * - 41
      - A HOLD that is high when PD is released, or while AVDD ramps, holds the 0 V that power-down left on the capacitor.
      - serious
      - Two latches in lw_ctl arm the hold only after SAMPLE has fallen after a sample, PD clears them, and they power up cleared.
      - project rows wake_hold_high, hold_after_wake and supply_ramp_hold
-     - met, wake-up with HOLD high 5.26 us at most, a hold started by the first sample -0.392 mV at most, and supply_ramp_hold 1.0e-07 % at most
+     - met, wake-up with HOLD high 5.22 us at most, a hold started by the first sample -0.132 mV at most, and supply_ramp_hold 8.3e-08 % at most
    * - 42
      - A core that sleeps on its power-down clamps alone still receives about 1 uA into bias_ea and about 1 uA of start current, so the hold current reaches about 14.4 uA.
      - minor
@@ -270,22 +270,34 @@ The plan of lampwake was reviewed by reading it against the specification before
      - minor
      - The recommended period comes from the droop measured at ff, 85 C.
      - project rows refresh_step and hold_droop
-     - met, refresh step at most 0.495 mV at the 1 ms period, droop -0.052 mV in 1 ms at ff_hot, 85 C
+     - met, refresh step at most 0.498 mV at the 1 ms period, droop -0.053 mV in 1 ms at ff_hot, 85 C
    * - 44
      - The detect node of the start-up fell as the core went to sleep, reached vn through the threshold sinks' drains and moved the buffer's bias, so VREF moved by 1.5 mV at each hold.
      - serious
      - The threshold sinks hang below a cascode on bias_ea.
      - project row hold_step
-     - met, hold step at most 0.162 mV
+     - met, hold step at most 0.133 mV
    * - 45
      - When a refresh wakes the core, the start and boost feeds of lw_bias swing by about 2.5 V and couple into vp, so VREF moves by up to 0.94 mV for about 3 us while READY is high.
      - moderate
-     - None built. An own copy of vp for the core's feeds held VREF within 0.2 mV but stopped the stability bench's operating point at ss, -20 C, and was reverted. The glitch stays inside the 2 mV band that READY promises.
-     - ready_margin, whose record keeps VREF within 2 mV through a hold and its refresh
-     - open, documented in the datasheet and doc/failures.md
+     - None built. An own copy of vp for the core's feeds held VREF within 0.2 mV but stopped the stability bench's operating point at ss, -20 C, and was reverted. The glitch stays inside the 2 mV band that READY promises, and the datasheet tells you to convert outside a refresh where you need better than 1 mV.
+     - project row refresh_departure, which holds VREF within 2 mV from HOLD falling to the next hold
+     - met, 0.94 mV at most (ff_hot, 85 C), the glitch itself open and documented in doc/failures.md
    * - 46
      - A sequencer that connects the capacitor before the core has settled, or raises HOLD in the same edge as it drops SAMPLE, loads the capacitor with an unsettled vref_core.
      - serious
      - lampwake_seq drops SAMPLE one edge before HOLD rises and waits the settle count after HOLD falls. The READY deck co-simulates a hold and its refresh at every corner and both temperature ends. The planted fault refresh_early raises SAMPLE one cycle early.
      - logic_bench, project row refresh_margin, and the fault refresh_early
      - met, logic_bench 0 failed checks, refresh_margin 3.54 us at worst, and the fault refresh_early fails logic_bench with 5 checks
+   * - 47
+     - When SAMPLE falls while HOLD is already high, the hold arms and the core sleeps in the same moment. The direct switch and the hold switch conducted together for 10 to 18 ns, and the collapsing vref_core pulled the hold node down, so VREF dipped by 0.6 to 2.6 mV.
+     - moderate
+     - lw_ctl drives the hold switch's line from the direct switch's line, so the hold switch closes only after the direct switch has opened, and the core's sleep gate takes the hold switch's line, so the core sleeps only after that.
+     - project rows hold_after_wake and hold_arm_departure
+     - met, the hold step -0.132 mV and the largest departure -0.41 mV at ff_hot, 85 C
+   * - 48
+     - A hold that is only judged with no load and a quiet supply says nothing of the ADC's own use, which draws current from VREF and sees AVDD move while the core sleeps.
+     - moderate
+     - The hold bench's second hold draws 10 uA for 10 us and then steps AVDD to 2.7 and to 3.6 V in 1 us. The hold node moves with both through its switches' gate capacitance and comes back when they do.
+     - project rows hold_load and hold_line, and the printed largest departure during the AVDD steps
+     - met, 0.164 mV with 10 uA drawn and 0.575 mV from 2.7 to 3.6 V at ff_hot, 85 C, and at most 5.7 mV during the steps against 25 to 37 mV awake

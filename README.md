@@ -40,7 +40,7 @@ The core (lw_core with its trim and error amplifier) is drawn in KLayout from th
 
 ## Wake-up sequencer
 
-lampwake_seq (rtl/lampwake_seq.sv) goes beside the macro on DVDD and drives its PD, HOLD, SAMPLE and TRIM pins. It releases PD on a request, raises READY a programmed number of clock cycles later, drops READY one edge before it asserts PD again, and takes a new trim code only while the macro sleeps. The request must be synchronous to the clock, because lampwake_seq does not synchronise it. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls, which covers the slowest wake-up of the transistors at every corner and both temperature ends (2.73 us of margin at worst, extracted core with lampwake_seq in Icarus, CI run named under Results). The [datasheet](doc/datasheet.md) gives the timing.
+lampwake_seq (rtl/lampwake_seq.sv) goes beside the macro on DVDD and drives its PD, HOLD, SAMPLE and TRIM pins. It releases PD on a request, raises READY a programmed number of clock cycles later, drops READY one edge before it asserts PD again, and takes a new trim code only while the macro sleeps. The request must be synchronous to the clock, because lampwake_seq does not synchronise it. With a 1 MHz clock and a READY count of 8, READY rises 8 us after PD falls, which covers the slowest wake-up of the transistors at every corner and both temperature ends (2.74 us of margin at worst, extracted core with lampwake_seq in Icarus, CI run named under Results). The [datasheet](doc/datasheet.md) gives the timing.
 
 With the hold enabled, lampwake_seq keeps SAMPLE high once READY is up, so the hold capacitor tracks vref_core. After the sample count it drops SAMPLE, raises HOLD one edge later, and holds for the refresh count. A refresh drops HOLD, waits the settle count while the core wakes, raises SAMPLE for the sample count and holds again. READY stays high through every hold and refresh. Disabling the hold ends a hold as a refresh does and leaves SAMPLE high.
 
@@ -91,7 +91,7 @@ model/lampwake.sv is a real-number SystemVerilog model of the macro's pins. It g
 
 ## Results
 
-The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit c25c79f with an empty HOME, whose figures were read from its run folders while the run's fault checks were still going. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias, lw_sh and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because four of the five blocks are schematics. The model, logic and flow rows judge the model, the RTL and the routed sequencer. signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on both configurations.
+The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit 9c442c3 with an empty HOME. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias, lw_sh and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because four of the five blocks are schematics. The model, logic and flow rows judge the model, the RTL and the routed sequencer. signoff/pending is empty, and `signoff run` ends SIGNOFF PASS on both configurations.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -104,11 +104,11 @@ The table gives the worst figure of each row over the corners tt, ss_cold and ff
 | line_regulation | at most 2 mV | 0.060 mV | ff_hot | met, extracted core |
 | npn_vce | at most 1.2 V | 0.80 V | ss_cold | met, extracted core |
 | psrr | at least 40 dB | 51.1 dB | ss_cold | met, extracted core |
-| supply_ramp | at most 1 % | 6.8e-08 % | ss_cold, 1 ms ramp | met, extracted core |
+| supply_ramp | at most 1 % | 6.7e-08 % | ss_cold, 1 ms ramp | met, extracted core |
 | wake_time | at most 10 us | 5.26 us | ss_cold, -20 C | met, extracted core |
 | function_tt | 1.188 to 1.212 V | 1.2007 V | tt | met, extracted core |
 | function | 1.152 to 1.248 V | 1.1964 to 1.2065 V | every corner and temperature end | met, extracted core |
-| startup_cold_mismatch | 1.152 to 1.248 V | 1.1792 to 1.2209 V | ss_cold, 10 samples | met, extracted core |
+| startup_cold_mismatch | 1.152 to 1.248 V | 1.1999 to 1.2147 V | ss_cold, 10 samples | met, extracted core |
 | active_current | at most 40 uA | 23.5 uA | tt | met, extracted core |
 | pd_current | at most 200 nA | 4.6 nA | ff_hot | met, extracted core |
 | pm_core | at least 50 deg | 66.5 deg | ff_hot, 50 pF | met, extracted core |
@@ -121,31 +121,35 @@ The table gives the worst figure of each row over the corners tt, ss_cold and ff
 | load_step (project) | at most 5 us | 2.06 us | ss_cold, -20 C | met, extracted core |
 | pm_buffer_loaded (project) | at least 50 deg | 75.4 deg | ff_hot, 50 pF, 10 uA drawn | met, extracted core |
 | pm_core_sample (project) | at least 50 deg | 66.7 deg | ff_hot, 85 C, SAMPLE high | met, extracted core |
-| supply_ramp_hold (project) | at most 1 % | 1.0e-07 % | tt, HOLD high, 1 ms ramp | met, extracted core |
+| supply_ramp_hold (project) | at most 1 % | 8.3e-08 % | ss_cold, HOLD high, 1 us ramp | met, extracted core |
 | dvdd_loss (project) | at most 10 us | 3.20 us | ss_cold, -20 C | met, extracted core |
 | dvdd_missing_current (project) | at most 200 nA | 3.9 nA | ff_hot, 85 C | met, extracted core |
 | npn_vce_wake (project) | at most 1.2 V | 0.82 V | ff_hot, -20 C | met, extracted core |
 | npn_vce_ramp (project) | at most 1.2 V | 0.82 V | ss_cold, 1 us ramp | met, extracted core |
-| ready_margin (project) | at least 0 us | 2.73 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
+| ready_margin (project) | at least 0 us | 2.74 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
 | refresh_margin (project) | at least 0 us | 3.54 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
-| hold_droop (project) | at most 1 mV | -0.052 mV | ff_hot, 85 C | met, extracted core |
-| hold_step (project) | at most 0.5 mV | -0.162 mV | ff_hot, 85 C | met, extracted core |
-| refresh_step (project) | at most 1 mV | 0.495 mV | ff_hot, 85 C | met, extracted core |
-| refresh_time (project) | at most 20 us | 8.0 us | ff_hot, -20 C | met, extracted core |
+| hold_droop (project) | at most 1 mV | -0.053 mV | ff_hot, 85 C | met, extracted core |
+| hold_step (project) | at most 0.5 mV | -0.133 mV | ff_hot, 85 C | met, extracted core |
+| refresh_step (project) | at most 1 mV | 0.498 mV | ff_hot, 85 C | met, extracted core |
+| refresh_departure (project) | at most 2 mV | 0.94 mV | ff_hot, 85 C | met, extracted core |
+| refresh_time (project) | at most 20 us | 8.0 us | every corner and temperature end | met, extracted core |
 | hold_current (project) | at most 15 uA | 11.96 uA | tt | met, extracted core |
 | hold_noise (project) | at most 50 uVrms | 45.7 uVrms, estimated | ss_cold, 85 C | met, extracted core, estimated from .noise and kT/C |
+| hold_load (project) | at most 1 mV | 0.164 mV | ff_hot, 85 C | met, extracted core |
+| hold_line (project) | at most 2 mV | 0.575 mV | ff_hot, 85 C | met, extracted core |
 | pd_current_hold (project) | at most 200 nA | 4.5 nA | ff_hot, 85 C | met, extracted core |
 | pd_current_refresh (project) | at most 200 nA | 4.5 nA | ff_hot, 85 C | met, extracted core |
-| wake_hold_high (project) | at most 10 us | 5.26 us | ss_cold, -20 C | met, extracted core |
-| hold_after_wake (project) | at most 2 mV | -0.392 mV | ff_hot, -20 C | met, extracted core |
-| model_wake | at most 15 % | 6.10 % | tt | met, model against extracted core |
+| wake_hold_high (project) | at most 10 us | 5.22 us | ss_cold, -20 C | met, extracted core |
+| hold_after_wake (project) | at most 2 mV | -0.132 mV | ff_hot, 85 C | met, extracted core |
+| hold_arm_departure (project) | at most 2 mV | -0.41 mV | ff_hot, 85 C | met, extracted core |
+| model_wake | at most 15 % | 5.87 % | tt | met, model against extracted core |
 | logic_bench | 0 failed checks | 0 | Icarus | met, RTL around the model |
 | logic_reset | 0 unknown output bits | 0 | Icarus | met, RTL |
 | flow_slack_slow | at least 0 ns | 0.512 ns | slow corner, 5 % derate | met, routed sequencer |
 | flow_slack_fast | at least 0 ns | 0.151 ns | fast corner, 5 % derate | met, routed sequencer |
 | flow_route | 0 markers | 0 | detailed routing | met, routed sequencer |
 
-The load rows hold VREF to far less than their limits, because the buffer's loop has 91 to 97 dB of gain at 1 Hz (stab bench of the same run). signoff judges those figures as printed. The mismatch figures moved against the run of commit cfdd786 because the tapered kick added devices to lw_bias, which shifts the seeded mismatch draw of every device after them (doc/failures.md). Two budgets of the plan are no rows of the specification:
+The load rows hold VREF to far less than their limits, because the buffer's loop has 91 to 98 dB of gain at 1 Hz (stab bench of the same run). signoff judges those figures as printed. The mismatch figures moved against the run of commit cfdd786 because the tapered kick added devices to lw_bias, which shifts the seeded mismatch draw of every device after them (doc/failures.md). Three budgets of the plan are no rows of the specification:
 
 | Budget | Target | Result | Source |
 |---|---|---|---|
@@ -164,17 +168,17 @@ The drawn core has its own configuration, signoff/lampwake_core.toml, which ends
 | metal_spacing, wide-metal space violations | 0 | 0 | layout |
 | lw_core.area_um2 | | 62,644 um2 | layout |
 
-Eight planted faults are caught in that run. The figures of the first six are from the CI run of commit ae46528, before the hold mode, and those of the two new ones from scratch runs on the patched copies.
+Eight planted faults are caught in that run, each with the figure that the run printed for it.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| cut_startup | the start-up switch of lw_bias wired to its own source node instead of the start pin | wake_time, 19.1 us at ff_hot, -20 C |
-| float_output_gate | the power-down pull-up of the amplifier's output gate left out, in the schematic and the drawn core | overshoot, 41 mV to 1.08 V at five of the six corners and temperature ends |
+| cut_startup | the start-up switch of lw_bias wired to its own source node instead of the start pin | wake_time, 13.5 us at ff_hot, -20 C, and over 10 us at three of the six corners and temperature ends |
+| float_output_gate | the power-down pull-up of the amplifier's output gate left out, in the schematic and the drawn core | overshoot, 1.08 V at tt, -20 C, and over 20 mV at four of the six corners and temperature ends |
 | trim_segment_half | segment 5 of the trim drawn with half its units, in the schematic and the drawn core | function_tt, 1.16495 V at tt |
 | sink_single_unit | the follower sink of lw_buf drawn as one unit, a 1:1 mirror of the bias diode, instead of five | load_source, 14.8 to 17.6 mV at every corner and temperature end |
 | trim_ties_missing | the substrate ties of the trim row left out of the drawn core | lu_b, 5 regions |
 | ready_early | READY raised one clock cycle early in lampwake_seq | logic_bench, 2 failed checks |
-| short_isolation | the isolating resistance of the hold capacitor left out of lw_sh | pm_core_sample, 45.0 and 49.6 deg at ff_hot, -20 and 85 C |
+| short_isolation | the isolating resistance of the hold capacitor left out of lw_sh | pm_core_sample, 45.0 and 49.6 deg at ff_hot, 85 and -20 C |
 | refresh_early | SAMPLE raised one clock cycle before the settle count ends in a refresh of lampwake_seq | logic_bench, 5 failed checks |
 
 cut_startup, float_output_gate, trim_segment_half, sink_single_unit and short_isolation are circuit faults, trim_ties_missing is the layout fault, and ready_early and refresh_early are logic faults. trim_segment_half also moves the model's vref_27_v, which the model bench measures from the same circuit.
@@ -188,7 +192,7 @@ You set up and run the main job on a fresh machine with these two commands:
 make sim
 ```
 
-`.ci/run` installs the packages that the project uses, draws and extracts the core, compiles the sequencer for the co-simulation, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, draws the temperature, hold, supply rejection, loop gain and noise plots from that run into build/plots, and prints the open items. `make sim` wakes the whole macro at the typical corner and prints its figures. You can also run these targets on their own:
+`.ci/run` installs the packages that the project uses, draws and extracts the core, compiles the sequencer for the co-simulation, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, draws the temperature, hold, hold under use, supply rejection, loop gain and noise plots from that run into build/plots, and prints the open items. `make sim` wakes the whole macro at the typical corner and prints its figures. You can also run these targets on their own:
 
 | Target | What it does |
 |---|---|

@@ -10,15 +10,15 @@ A hold capacitor in lw_sh lets the core sleep between conversions while the buff
 
 A small sequencer, lampwake_seq, goes beside the macro on DVDD. It releases PD on a request, raises READY a programmed number of clock cycles later, latches the trim code only while the macro sleeps, and runs the holds and refreshes when you enable them.
 
-Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean clone of commit ae46528 (run folder build/signoff/lampwake), before the hold mode was added. The figures of the Hold mode section come from the run on a clean clone of commit c25c79f, which carries the hold mode. The hold capacitor on VREF moved some of the older figures a little, for example the largest wake-up overshoot from 0.28 to 1.39 mV, and the README's Results table gives every row's worst figure from the newer run. In that run the core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout and the other blocks (lw_ctl, lw_bias and lw_buf) from their schematics. Such figures are marked "extracted core".
+Unless a figure says otherwise, it comes from the CI run of `.ci/run` on a clean clone of commit 9c442c3 with an empty HOME (run folder build/signoff/lampwake), called the CI run below. In that run the core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout and the other blocks (lw_ctl, lw_bias, lw_sh and lw_buf) from their schematics. Such figures are marked "extracted core".
 
 ## Normal operation
 
-You hold PD high while AVDD comes up, and you write the trim code of the part on TRIM[5:0]. To wake the macro, you set PD low. The bias comes up and the start-up kick drives vref_core, which starts to rise 0.1 to 0.7 us after PD falls (the model bench's core_delay_us, extracted core, CI run). The kick fades out as the cell comes alive, so vref_core passes to its loop without a dip and approaches its final value from below. The buffer holds VREF at 0 V until its own bias has settled, 0.65 to 1.45 us after PD falls (the model bench's buffer_hold_us), then catches up with vref_core and follows it. Into 20 pF, VREF is within 2 mV of its final value 2.1 to 5.4 us after PD falls, depending on corner and temperature. On its way up it never falls more than 1.02 mV below its highest value so far, and it rises at most 0.28 mV above its final value (extracted core, CI run). You can start conversions when READY from lampwake_seq rises.
+You hold PD high while AVDD comes up, and you write the trim code of the part on TRIM[5:0]. To wake the macro, you set PD low. The bias comes up and the start-up kick drives vref_core, which starts to rise 0.1 to 0.8 us after PD falls (the model bench's core_delay_us, extracted core, CI run). The kick fades out as the cell comes alive, so vref_core passes to its loop without a dip and approaches its final value from below. The buffer holds VREF at 0 V until its own bias has settled, 0.66 to 1.46 us after PD falls (the model bench's buffer_hold_us), then catches up with vref_core and follows it. Into 20 pF, VREF is within 2 mV of its final value 2.0 to 5.3 us after PD falls, depending on corner and temperature. On its way up it never falls more than 0.72 mV below its highest value so far, and it rises at most 1.39 mV above its final value (extracted core, CI run). You can start conversions when READY from lampwake_seq rises.
 
 Once awake, VREF drives your ADC's reference input or an excitation resistor. The buffer's NMOS source follower carries the load current, so VREF moves by less than a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, CI run). A step of the load current is first taken by the load capacitance, and VREF then recovers within a few microseconds (see Load and supply steps).
 
-To put the macro to sleep, you set PD high. VREF then falls below 10 mV within 0.1 us (wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
+To put the macro to sleep, you set PD high. VREF then falls below 10 mV within 0.2 us (wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
 
 If you enable the hold in lampwake_seq, the core sleeps between refreshes while VREF stays driven from the hold capacitor (see Hold mode). Keep HOLD and SAMPLE low if you drive the macro without lampwake_seq and do not use the mode.
 
@@ -55,33 +55,33 @@ The typical figure is the one at tt, 27 C and 3.3 V. Minimum and maximum are tak
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
 | VREF, untrimmed | code 32, after wake-up, -20 and 85 C, and 27 C at tt | 1.1964 | 1.2007 | 1.2065 | V | 1.152 to 1.248, 1.188 to 1.212 at tt |
-| VREF, untrimmed, mismatch | code 32, ss_cold, 10 samples | 1.1792 | | 1.2209 | V | 1.152 to 1.248 |
-| VREF error after trim | 27 C, 3.3 V, corners and 10 mismatch samples | 0.10 | 0.69 | 0.98 | mV | at most 3 |
-| Trimmed code | corners and 10 mismatch samples | 24 | 32 | 45 | | |
-| Trim range left beyond the trimmed code | corners and 10 mismatch samples | 18 | 31 | 31 | codes | at least 16 |
+| VREF, untrimmed, mismatch | code 32, ss_cold, 10 samples | 1.1999 | | 1.2147 | V | 1.152 to 1.248 |
+| VREF error after trim | 27 C, 3.3 V, corners and 10 mismatch samples | 0.02 | 0.69 | 0.89 | mV | at most 3 |
+| Trimmed code | corners and 10 mismatch samples | 26 | 32 | 34 | | |
+| Trim range left beyond the trimmed code | corners and 10 mismatch samples | 26 | 31 | 31 | codes | at least 16 |
 | Temperature coefficient after trim | box method, -20 to 85 C | 8.7 | 9.0 | 9.4 | ppm/C | at most 60 |
-| Temperature coefficient after trim, mismatch | tt, 20 samples | 8.7 | | 30.6 | ppm/C | at most 100 (stretch) |
+| Temperature coefficient after trim, mismatch | tt, 20 samples | 8.8 | | 23.2 | ppm/C | at most 100 (stretch) |
 | Line regulation | AVDD 2.7 to 3.6 V | 0.028 | 0.043 | 0.060 | mV | at most 2 |
 | Supply rejection | worst from DC to 10 kHz | 51.1 | 52.5 | 53.6 | dB | at least 40 |
-| Load regulation, source | VREF change from no load to 10 uA drawn, -20 and 85 C | 0.40 | 0.44 to 0.78 | 0.93 | uV | at most 1 mV |
+| Load regulation, source | VREF change from no load to 10 uA drawn, -20 and 85 C | 0.40 | 0.44 to 0.77 | 0.92 | uV | at most 1 mV |
 | Load regulation, sink | VREF change from no load to 1 uA pushed in, -20 and 85 C | 0.07 | 0.09 to 0.15 | 0.18 | uV | at most 1 mV |
 | Output resistance | DC, 0 to 10 uA drawn, 27 C at ss_cold, 85 C at ff_hot | 0.055 | 0.055 | 0.084 | ohm | |
-| Load step settling | 0 to 10 uA and back, 10 ns edges, to 1 mV, 20 pF, -20 and 85 C | 1.10 | 1.52 to 1.53 | 2.09 | us | at most 5 |
-| Wake-up time | PD release to 2 mV of final, 20 pF, -20 and 85 C | 2.09 | 3.17 to 3.75 | 5.37 | us | at most 10 |
-| Overshoot after wake-up | 20 pF, -20 and 85 C | 0.00 | 0.010 to 0.023 | 0.28 | mV | at most 20 |
-| Fall of VREF during the wake-up | below its highest value so far, 20 pF, -20 and 85 C | 0.47 | 0.75 to 0.77 | 1.02 | mV | at most 5 |
-| VREF error after an AVDD ramp | 1 us and 1 ms ramps, 20 us after AVDD settles | 4.5e-9 | 4.5e-9 to 1.9e-8 | 1.8e-7 | % | at most 1 |
-| AVDD current, awake | tt, 27 C, 3.3 V | | 23.6 | | uA | at most 40 |
-| AVDD current, power-down | ff_hot, 85 C, 3.6 V | | | 3.4 | nA | at most 200 |
-| Phase margin, error-amplifier loop | 5, 20 and 50 pF | 66.7 | 72.9 | 79.2 | deg | at least 50 |
-| Phase margin, buffer | 5, 20 and 50 pF | 61.3 | 89.8 | 112.3 | deg | at least 50 |
-| Phase margin, buffer, 10 uA drawn | 5, 20 and 50 pF | 78.9 | 103.2 | 116.3 | deg | at least 50 |
+| Load step settling | 0 to 10 uA and back, 10 ns edges, to 1 mV, 20 pF, -20 and 85 C | 1.07 | 1.49 to 1.50 | 2.06 | us | at most 5 |
+| Wake-up time | PD release to 2 mV of final, 20 pF, -20 and 85 C | 2.02 | 3.04 to 3.68 | 5.26 | us | at most 10 |
+| Overshoot after wake-up | 20 pF, -20 and 85 C | 0.00 | 0.03 to 0.22 | 1.39 | mV | at most 20 |
+| Fall of VREF during the wake-up | below its highest value so far, 20 pF, -20 and 85 C | 0.38 | 0.51 to 0.54 | 0.72 | mV | at most 5 |
+| VREF error after an AVDD ramp | 1 us and 1 ms ramps, 20 us after AVDD settles | 4.1e-9 | 6.5e-9 to 1.3e-8 | 6.7e-8 | % | at most 1 |
+| AVDD current, awake | tt, 27 C, 3.3 V | | 23.5 | | uA | at most 40 |
+| AVDD current, power-down | ff_hot, 85 C, 3.6 V | | | 4.6 | nA | at most 200 |
+| Phase margin, error-amplifier loop | 5, 20 and 50 pF | 66.5 | 72.7 | 79.0 | deg | at least 50 |
+| Phase margin, buffer | 5, 20 and 50 pF | 57.5 | 81.3 | 100.3 | deg | at least 50 |
+| Phase margin, buffer, 10 uA drawn | 5, 20 and 50 pF | 75.4 | 98.6 | 112.1 | deg | at least 50 |
 | Output noise | 0.1 to 10 Hz, estimated from .noise | 36.3 | 38.9 | 42.6 | uVrms | at most 50 (stretch) |
 | Largest npn13G2 collector-emitter voltage | DC, wake-up and AVDD ramps | | | 0.82 | V | at most 1.2 |
-| PD asserted after DVDD is lost | -20 and 85 C | 1.77 | 2.06 to 2.50 | 3.05 | us | at most 10 |
-| AVDD current while DVDD is missing | -20 and 85 C | 0.10 | 0.10 to 0.64 | 2.74 | nA | at most 200 |
+| PD asserted after DVDD is lost | -20 and 85 C | 1.84 | 2.15 to 2.62 | 3.20 | us | at most 10 |
+| AVDD current while DVDD is missing | -20 and 85 C | 0.11 | 0.12 to 0.85 | 3.86 | nA | at most 200 |
 
-The typical figures of the phase margins are at 20 pF. The load regulation lies far inside its limit, because the buffer's loop has 91 to 97 dB of gain at 1 Hz. The output resistance comes from the model bench, which reads it from the buffer alone at each corner's own temperature. It leaves out the resistance of the route from the buffer to your load, which you add.
+The typical figures of the phase margins are at 20 pF. The load regulation lies far inside its limit, because the buffer's loop has 91 to 98 dB of gain at 1 Hz. The output resistance comes from the model bench, which reads it from the buffer alone at each corner's own temperature. It leaves out the resistance of the route from the buffer to your load, which you add.
 
 The noise figure is an estimate from the .noise analysis, because ngspice devices are silent in a transient.
 
@@ -95,16 +95,16 @@ The table gives the time from PD falling to VREF within 2 mV of its final value,
 
 | Corner | Temperature | VREF within 2 mV | READY | Margin |
 |---|---|---|---|---|
-| tt | -20 C | 3.75 us | 8.0 us | 4.25 us |
-| tt | 85 C | 3.17 us | 8.0 us | 4.83 us |
-| ss_cold | -20 C | 5.37 us | 8.0 us | 2.63 us |
-| ss_cold | 85 C | 4.53 us | 8.0 us | 3.47 us |
-| ff_hot | -20 C | 2.55 us | 8.0 us | 5.45 us |
-| ff_hot | 85 C | 2.10 us | 8.0 us | 5.91 us |
+| tt | -20 C | 3.68 us | 8.0 us | 4.32 us |
+| tt | 85 C | 3.04 us | 8.0 us | 4.96 us |
+| ss_cold | -20 C | 5.26 us | 8.0 us | 2.74 us |
+| ss_cold | 85 C | 4.34 us | 8.0 us | 3.66 us |
+| ff_hot | -20 C | 2.54 us | 8.0 us | 5.46 us |
+| ff_hot | 85 C | 2.02 us | 8.0 us | 5.98 us |
 
-The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 0.28 mV above its final value (ff_hot, 85 C, extracted core, CI run). The ten mismatch samples at ss_cold wake in 5.11 to 5.82 us, which still leaves 2.18 us before READY (wake bench, extracted core, CI run). A resistive load that stays on VREF through power-down slows the wake-up a little. With 120 kohm beside the 20 pF, 10 uA at 1.2 V, VREF is within 2 mV after 2.50 to 5.89 us, 0.36 to 0.52 us later than without it, and still 2.11 us before READY at ss_cold, -20 C (extracted core, a scratch copy of the wake deck with the resistor added, at every corner and temperature end, circuits of commit ae46528). At tt and 27 C, VREF is within 2 mV after 3.61 us into 5 pF, 3.47 us into 20 pF and 3.20 us into 50 pF, and it rises at most 1.20 mV above its final value, into 50 pF (extracted core, `make sweeps`).
+The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 1.39 mV above its final value (ff_hot, 85 C, extracted core, CI run). The ten mismatch samples at ss_cold wake in 4.83 to 5.59 us, which still leaves 2.41 us before READY (wake bench, extracted core, CI run). A resistive load that stays on VREF through power-down slows the wake-up a little. With 120 kohm beside the 20 pF, 10 uA at 1.2 V, VREF is within 2 mV after 2.50 to 5.89 us, 0.36 to 0.52 us later than without it, and still 2.11 us before READY at ss_cold, -20 C (extracted core, a scratch copy of the wake deck with the resistor added, at every corner and temperature end, circuits of commit ae46528). At tt and 27 C, VREF is within 2 mV after 3.61 us into 5 pF, 3.47 us into 20 pF and 3.20 us into 50 pF, and it rises at most 1.20 mV above its final value, into 50 pF (extracted core, `make sweeps`).
 
-VREF stays at 0 V for 0.65 to 1.45 us after PD falls, while the buffer's bias settles, and then rises without a step of its own. It never falls by more than 1.02 mV below its highest value so far before it is within 2 mV of its final value (extracted core, CI run). Do not read VREF before READY.
+VREF stays at 0 V for 0.66 to 1.46 us after PD falls, while the buffer's bias settles, and then rises without a step of its own. It never falls by more than 0.72 mV below its highest value so far before it is within 2 mV of its final value (extracted core, CI run). Do not read VREF before READY.
 
 ## Load and supply steps
 
@@ -121,34 +121,43 @@ After a load step, VREF is back within 1 mV in 1.1 to 2.1 us (load bench, extrac
 
 ## Hold mode
 
-The hold mode lets the core sleep during your ADC's conversions while VREF stays driven. The buffer then follows a 10.14 pF hold capacitor instead of vref_core, and the Brokaw cell, its error amplifier and its start-up draw no current. The AVDD current in hold is 11.96 uA at tt, 27 C and 3.3 V, against 23.5 uA awake (extracted core, run of commit c25c79f).
+The hold mode lets the core sleep during your ADC's conversions while VREF stays driven. The buffer then follows a 10.14 pF hold capacitor instead of vref_core, and the Brokaw cell, its error amplifier and its start-up draw no current. The AVDD current in hold is 11.96 uA at tt, 27 C and 3.3 V, against 23.5 uA awake (extracted core, CI run).
 
-You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you once you set hold_enable. After a wake-up the capacitor first follows VREF through its coarse path. While SAMPLE is high it is connected to vref_core through 1 Mohm, which removes the buffer's offset from it with a time constant of about 12 us. When SAMPLE falls, the macro arms the hold and the buffer's input moves to the capacitor. When HOLD rises one clock edge later, the core sleeps. A refresh drops HOLD, so the core wakes with the capacitor still isolated, and raises SAMPLE after the settle count, once vref_core has settled. The capacitor then tops up its droop, and the next hold begins. The macro ignores HOLD until it has taken a sample after each PD release and each power-up, so a HOLD that is high at those moments keeps the core awake.
+You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you once you set hold_enable. After a wake-up the capacitor first follows VREF through its coarse path. While SAMPLE is high it is connected to vref_core through 1 Mohm, which removes the buffer's offset from it with a time constant of about 12 us. When SAMPLE falls, the macro arms the hold. The direct switch from vref_core opens first, and the switch from the capacitor to the buffer's input closes after it. When HOLD rises one clock edge later, the core sleeps. If you hold HOLD high through a sample yourself, the core sleeps as soon as the capacitor has taken over. A refresh drops HOLD, so the core wakes with the capacitor still isolated, and raises SAMPLE after the settle count, once vref_core has settled. The capacitor then tops up its droop, and the next hold begins. The macro ignores HOLD until it has taken a sample after each PD release and each power-up, so a HOLD that is high at those moments keeps the core awake.
 
-| Event | lampwake_seq at 1 MHz | Effect on VREF (extracted core, run of commit c25c79f) |
+| Event | lampwake_seq at 1 MHz | Effect on VREF (extracted core, CI run) |
 |---|---|---|
 | READY rises | SAMPLE rises with it | none, the capacitor starts to track vref_core |
-| end of the first sample | SAMPLE falls after sample_cycles, 50 recommended | the hold step, at most 0.16 mV |
-| hold | HOLD rises one edge later and stays high for refresh_cycles, 1,000 recommended | the droop, at most 0.052 mV over 1 ms |
-| refresh | HOLD falls, and SAMPLE rises after settle_cycles, 8 recommended | the core wakes in 4.46 us at most, and VREF moves by up to about 0.9 mV for about 3 us |
-| end of the refresh | SAMPLE falls after sample_cycles, and HOLD rises one edge later | the refresh step, at most 0.49 mV while the capacitor is connected |
+| end of the first sample | SAMPLE falls after sample_cycles, 50 recommended | the hold step, at most 0.13 mV |
+| hold | HOLD rises one edge later and stays high for refresh_cycles, 1,000 recommended | the droop, at most 0.053 mV over 1 ms |
+| refresh | HOLD falls, and SAMPLE rises after settle_cycles, 8 recommended | the core wakes in 4.46 us at most, and VREF moves by up to 0.94 mV for about 3 us |
+| end of the refresh | SAMPLE falls after sample_cycles, and HOLD rises one edge later | the refresh step, at most 0.50 mV while the capacitor is connected |
 
-The recommended refresh period of 1 ms follows from the droop at ff, 85 C, -0.052 mV in 1 ms, which would let a period many times longer keep the refresh step within its 1 mV. The period is held at 1 ms because each refresh starts the core's kick, which moves VREF by up to about 0.9 mV for about 3 us (scratch hold runs, schematic leaves with the extracted core), and because the held noise below was estimated at that period. A refresh keeps the core awake for the settle and sample counts, 58 us of each 1 ms period at the recommended counts.
+The recommended refresh period of 1 ms follows from the droop at ff, 85 C, -0.053 mV in 1 ms, which would let a period many times longer keep the refresh step within its 1 mV. The period is held at 1 ms because each refresh starts the core's kick, which moves VREF by up to 0.94 mV for about 3 us, and because the held noise below was estimated at that period. READY stays high through a refresh, so if a conversion needs VREF better than 1 mV, start it outside the refresh, which keeps the core awake for the settle and sample counts, 58 us of each 1 ms period at the recommended counts.
+
+The buffer drives VREF in hold as it does awake, so a load current and a change of AVDD move VREF little. The hold node itself moves with them, through the gate capacitance of its switches, and comes back when they do. 10 uA drawn moves the held VREF by 0.12 to 0.16 mV, and AVDD at 3.6 V instead of 2.7 V moves it by 0.43 to 0.58 mV. While AVDD steps between 2.7 and 3.6 V in 1 us, VREF departs by at most 5.7 mV from its level before the steps, against 25 to 37 mV awake, because the sleeping core no longer passes the step on (hold bench, second hold, extracted core, CI run). The plot shows the second hold at three corners.
+
+![Held VREF under load and AVDD steps](plots/hold_use.png)
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
-| Droop of the held VREF | 1 ms of hold, 20 pF, -20 and 85 C | -0.052 | | -0.015 | mV | at most 1 |
-| Step of VREF when the hold starts | -20 and 85 C | -0.162 | | 0.039 | mV | at most 0.5 |
-| Step of VREF while a refresh samples | -20 and 85 C | 0.188 | | 0.495 | mV | at most 1 |
+| Droop of the held VREF | 1 ms of hold, 20 pF, -20 and 85 C | -0.053 | | -0.016 | mV | at most 1 |
+| Step of VREF when the hold starts | -20 and 85 C | -0.133 | | 0.066 | mV | at most 0.5 |
+| Step of VREF while a refresh samples | -20 and 85 C | 0.187 | | 0.498 | mV | at most 1 |
+| Departure of VREF over a whole refresh | HOLD falling to the next hold, -20 and 85 C | 0.63 | | 0.94 | mV | at most 2 |
 | Refresh time | HOLD falling to VREF within 0.5 mV, settle count 8 us | 8.0 | | 8.0 | us | at most 20 |
-| AVDD current in hold | -20 and 85 C, and 27 C at tt | 10.43 | | 15.90 | uA | at most 15 at tt, 27 C |
+| AVDD current in hold | -20 and 85 C, and 27 C at tt | 8.82 | 11.96 | 15.90 | uA | at most 15 at tt, 27 C |
 | Held noise | 0.1 to 10 Hz, 1 ms period, estimated | 33.8 | | 45.7 | uVrms | at most 50 |
+| Held VREF change with 10 uA drawn | settled levels, -20 and 85 C | 0.116 | | 0.164 | mV | at most 1 |
+| Held VREF change from AVDD at 2.7 V to 3.6 V | settled levels, -20 and 85 C | 0.430 | | 0.575 | mV | at most 2 |
+| Held VREF during AVDD steps of 0.6 to 0.9 V in 1 us | largest departure, -20 and 85 C | -5.70 | | 4.98 | mV | |
 | Phase margin, error-amplifier loop while sampling | SAMPLE high, -20 and 85 C | 66.7 | | 79.1 | deg | at least 50 |
-| AVDD current after PD rises in a hold | -20 and 85 C | 0.046 | | 4.54 | nA | at most 200 |
-| AVDD current after PD rises in a refresh | -20 and 85 C | 0.055 | | 4.52 | nA | at most 200 |
-| Wake-up time with HOLD high | PD release to 2 mV of final, -20 and 85 C | 2.02 | | 5.26 | us | at most 10 |
-| Step of a hold that HOLD starts at the first sample | -20 and 85 C | -0.392 | | 0.046 | mV | at most 2 |
-| Core wake-up in a refresh | HOLD falling to vref_core within 2 mV, -20 and 85 C | 2.29 | | 4.46 | us | before the settle count |
+| AVDD current after PD rises in a hold | -20 and 85 C | 0.055 | | 4.55 | nA | at most 200 |
+| AVDD current after PD rises in a refresh | -20 and 85 C | 0.080 | | 4.55 | nA | at most 200 |
+| Wake-up time with HOLD high | PD release to 2 mV of final, -20 and 85 C | 2.02 | | 5.22 | us | at most 10 |
+| Step of a hold that HOLD starts at the first sample | -20 and 85 C | -0.132 | | 0.068 | mV | at most 2 |
+| Departure of VREF as that hold arms | 10 us after SAMPLE falls, -20 and 85 C | -0.41 | | 0.32 | mV | at most 2 |
+| Core wake-up in a refresh | HOLD falling to vref_core within 2 mV, -20 and 85 C | 2.28 | | 4.46 | us | before the settle count |
 
 The held noise is an estimate, because ngspice has no periodic noise analysis. It adds the in-band share of the kT/C sampled onto the hold capacitor at the 1 ms refresh period, 2 (kT/C) T (f2 - f1), to the awake macro's 0.1 to 10 Hz noise from .noise.
 
@@ -172,7 +181,7 @@ One code moves VREF by 2.23 mV on average at tt, from 1.1293 V at code 0 to 1.26
 
 ## Layout
 
-The core (lw_core with lw_trim and lw_ea) is drawn in KLayout from the kit's PCells by layout/lw_core.py. It measures 168.5 um by 371.9 um, 62,644 um2 (layout, CI run), and passes the kit's DRC and LVS against its schematic in the same run. The npn units sit in a 3x3 common centroid with Q1 in the centre, the rsil units are interdigitated with dummies at the ends, and the amplifier's input pairs are drawn in common centroid. lw_ctl, lw_bias and lw_buf are not drawn yet, so the macro's final area is not known.
+The core (lw_core with lw_trim and lw_ea) is drawn in KLayout from the kit's PCells by layout/lw_core.py. It measures 168.5 um by 371.9 um, 62,644 um2 (layout, CI run), and passes the kit's DRC and LVS against its schematic in the same run. The npn units sit in a 3x3 common centroid with Q1 in the centre, the rsil units are interdigitated with dummies at the ends, and the amplifier's input pairs are drawn in common centroid. lw_ctl, lw_bias, lw_sh and lw_buf are not drawn yet, so the macro's final area is not known.
 
 ![The drawn core](lw_core.png)
 
@@ -244,51 +253,41 @@ The boost is fitted to ramps and not to a step, because after a step VREF slews 
 
 ### Results
 
-The parameters and wake-up times below come from the model bench of the CI run named at the top. The parameters are measured on the blocks with the core extracted, wake_model_us comes from the model, and wake_transistor_us from the whole macro with the core extracted.
+The parameters and wake-up times below come from the model bench of the CI run. The parameters are measured on the blocks with the core extracted, wake_model_us comes from the model, and wake_transistor_us from the whole macro with the core extracted.
 
 | Parameter | Quantity | Unit | tt, 27 C | ss_cold, -20 C | ff_hot, 85 C |
 |---|---|---|---|---|---|
 | vref_27_v | VREF at code 32, 27 C and 3.3 V | V | 1.2007 | 1.2062 | 1.1980 |
 | tempco_ppm_per_c | linear temperature coefficient | ppm/C | 5.03 | 21.60 | -3.40 |
-| curvature_ppm_per_c2 | curvature | ppm/C2 | -0.318 | -0.314 | -0.320 |
+| curvature_ppm_per_c2 | curvature | ppm/C2 | -0.318 | -0.314 | -0.321 |
 | slope_mv_per_code | trim slope | mV/code | 2.231 | 2.231 | 2.231 |
 | line_mv_per_v | line term | mV/V | -0.045 | -0.047 | -0.043 |
-| core_delay_us | delay before vref_core rises | us | 0.202 | 0.680 | 0.103 |
-| core_slew_v_per_us | vref_core slew under the kick | V/us | 0.688 | 0.501 | 1.031 |
-| core_handover_mv | level from the final value where the loop takes over | mV | -118.8 | -120.1 | -117.5 |
-| core_tau_us | loop time constant | us | 0.198 | 0.307 | 0.135 |
-| core_overshoot_mv | fading overshoot of the loop target | mV | 0.0 | 0.0 | 55.9 |
-| core_overshoot_tau_us | time constant of that overshoot | us | 0.198 | 0.307 | 0.191 |
-| buffer_hold_us | VREF held at 0 V after the release | us | 0.896 | 1.455 | 0.650 |
+| core_delay_us | delay before vref_core rises | us | 0.258 | 0.752 | 0.136 |
+| core_slew_v_per_us | vref_core slew under the kick | V/us | 0.704 | 0.508 | 1.056 |
+| core_handover_mv | level from the final value where the loop takes over | mV | -118.9 | -120.0 | -119.0 |
+| core_tau_us | loop time constant | us | 0.202 | 0.311 | 0.132 |
+| core_overshoot_mv | fading overshoot of the loop target | mV | 0.0 | 0.0 | 54.3 |
+| core_overshoot_tau_us | time constant of that overshoot | us | 0.202 | 0.311 | 0.199 |
+| buffer_hold_us | VREF held at 0 V after the release | us | 0.904 | 1.463 | 0.657 |
 | buffer_slew_v_per_us | buffer slew rate | V/us | 1.92 | 1.11 | 2.53 |
 | buffer_tau_us | buffer time constant | us | 0.364 | 0.540 | 0.225 |
 | buffer_boost_lag_mv | lag at which the boost starts | mV | 47.9 | 14.9 | 94.0 |
 | buffer_boost_tau_us | boost time constant | us | 0.319 | 0.506 | 0.408 |
 | buffer_sink_v_per_us | buffer sink rate | V/us | 0.189 | 0.140 | 0.246 |
 | output_resistance_ohm | DC output resistance of VREF | ohm | 0.055 | 0.056 | 0.084 |
-| wake_model_us | wake-up time of the model, 20 pF | us | 3.55 | 5.28 | 2.03 |
-| wake_transistor_us | wake-up time of the transistors, 20 pF | us | 3.47 | 5.37 | 2.09 |
-| wake_error_pct | difference as a share of the transistors' time | % | 2.18 | 1.69 | 2.69 |
-
-The output resistance is read from changes of 0.55 to 0.84 uV, which the record gives to 10 nV. In the same run, the model's VREF leaves 0 V 0.05 to 0.07 us after the transistors', lies at most 0.12 V below theirs while it catches up, and stays within 12 mV of theirs once theirs has passed 1.1 V (model and extracted core, read from the run's records). The model's vref_core rises on a straight line where the transistors' bends, which accounts for most of that difference.
-
-The hold parameters come from the model bench of the run of commit c25c79f, which carries the hold mode (blocks with the core extracted). That run's wake-up comparison is given beside them.
-
-| Parameter | Quantity | Unit | tt, 27 C | ss_cold, -20 C | ff_hot, 85 C |
-|---|---|---|---|---|---|
-| hold_droop_mv_per_ms | droop of the held voltage, positive when it falls | mV/ms | 0.0250 | 0.0266 | 0.0205 |
-| hold_step_mv | step of VREF when SAMPLE disconnects the capacitor | mV | -0.033 | 0.123 | -0.113 |
-| refresh_step_mv | step of VREF when SAMPLE connects it | mV | 0.198 | 0.082 | 0.315 |
+| hold_droop_mv_per_ms | droop of the held voltage, positive when it falls | mV/ms | 0.0256 | 0.0268 | 0.0238 |
+| hold_step_mv | step of VREF when SAMPLE disconnects the capacitor | mV | 0.057 | 0.116 | 0.053 |
+| refresh_step_mv | step of VREF when SAMPLE connects it | mV | 0.200 | 0.082 | 0.318 |
 | sample_tau_us | time constant of the capacitor's approach to vref_core | us | 12.1 | 18.6 | 7.1 |
-| wake_error_pct | model against transistors, wake-up into 20 pF | % | 6.10 | 1.24 | 0.18 |
+| wake_model_us | wake-up time of the model, 20 pF | us | 3.57 | 5.33 | 2.03 |
+| wake_transistor_us | wake-up time of the transistors, 20 pF | us | 3.37 | 5.27 | 2.02 |
+| wake_error_pct | difference as a share of the transistors' time | % | 5.87 | 1.23 | 0.23 |
 
-The hold defaults in model/lampwake.sv are first-cut figures, so override them with a column of this table.
-
-The defaults in model/lampwake.sv are the tt column. For another corner, override the parameters with that column.
+The output resistance is read from changes of 0.55 to 0.84 uV, which the record gives to 10 nV. The model's vref_core rises on a straight line where the transistors' bends, which accounts for most of the difference in wake-up time. The hold defaults in model/lampwake.sv are first-cut figures, and the other defaults are the tt column of an earlier run, so override the parameters with the column of your corner.
 
 ## Curves
 
-Every plot is drawn by doc/plots.tcl (`make plots`) from the records of a named run, which its title gives. The temperature, supply rejection, loop gain and noise plots come from the CI run above. The wake-up and trim code plots come from `make sweeps`, a run of bench/sweeps.toml at tt outside CI, and the load and step plots from its runs at every corner, whose figures are recorded here.
+Every plot is drawn by doc/plots.tcl (`make plots`) from the records of a named run, which its title gives. The temperature, hold, hold under use, supply rejection, loop gain and noise plots come from the CI run above. The wake-up and trim code plots come from `make sweeps`, a run of bench/sweeps.toml at tt outside CI, and the load and step plots from its runs at every corner, whose figures are recorded here.
 
 ### VREF against temperature after trim
 
@@ -328,13 +327,13 @@ Rejection of AVDD ripple at VREF into 20 pF. It is 77 to 91 dB at low frequency 
 
 ### Loop gains
 
-The error-amplifier loop and the buffer loop at tt into 20 pF, each measured with a Tian probe in its own feedback path. The low-frequency gains are 114.8 dB and 96.5 dB, and the phase margins 72.9 and 89.8 degrees (extracted core, CI run). The buffer has one loop, because its follower stage has no feedback of its own.
+The error-amplifier loop and the buffer loop at tt into 20 pF, each measured with a Tian probe in its own feedback path. The low-frequency gains are 114.7 dB and 96.5 dB, and the phase margins 72.7 and 81.3 degrees (extracted core, CI run). The buffer has one loop, because its follower stage has no feedback of its own.
 
 ![Loop gains with phase](plots/stab.png)
 
 ### Output noise density
 
-Output noise density of VREF at tt from the .noise analysis, 65.2 uV/sqrt(Hz) at 0.1 Hz falling to 5.0 uV/sqrt(Hz) at 10 Hz, 38.9 uVrms from 0.1 to 10 Hz (extracted core, CI run).
+Output noise density of VREF at tt from the .noise analysis, 65.1 uV/sqrt(Hz) at 0.1 Hz falling to 5.0 uV/sqrt(Hz) at 10 Hz, 38.9 uVrms from 0.1 to 10 Hz (extracted core, CI run).
 
 ![Output noise density](plots/noise.png)
 

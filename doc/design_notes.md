@@ -162,11 +162,11 @@ Each T switch shunts its middle node to VREF while it is open, so the switch bes
 
 ### Mode logic
 
-lw_ctl keeps two latches on AVDD. The first records that SAMPLE was high while PD was low, and the second arms the hold once SAMPLE has fallen after that. PD clears both, and both are drawn asymmetric with a capacitor to the rail they power up at, so they power up cleared. They stayed below 0.11 V in all 24 power-up cases (tt, ss_cold and ff_hot, -20 and 85 C, 1 us and 1 ms ramps, DVDD present and missing, scratch runs of the mode logic). The macro therefore ignores HOLD until it has taken a sample, so a HOLD that is high at a PD release or a power-up never holds the 0 V that power-down left. The coarse line follows the first latch rather than the armed one, so the coarse switch cannot close in the moment between SAMPLE falling and the hold arming. fine_b follows fine_h through one inverter, so the dummy turns on only after the switch is off.
+lw_ctl keeps two latches on AVDD. The first records that SAMPLE was high while PD was low, and the second arms the hold once SAMPLE has fallen after that. PD clears both, and both are drawn asymmetric with a capacitor to the rail they power up at, so they power up cleared. They stayed below 0.11 V in all 24 power-up cases (tt, ss_cold and ff_hot, -20 and 85 C, 1 us and 1 ms ramps, DVDD present and missing, scratch runs of the mode logic). The macro therefore ignores HOLD until it has taken a sample, so a HOLD that is high at a PD release or a power-up never holds the 0 V that power-down left. The coarse line follows the first latch rather than the armed one, so the coarse switch cannot close in the moment between SAMPLE falling and the hold arming. fine_b follows fine_h through one inverter, so the dummy turns on only after the switch is off. In the same way direct_b, which closes the hold switch, follows direct_h through one inverter, so the hold switch closes only after the direct switch has opened.
 
 ### Sleep of the core
 
-core_pd_h is pd_h or HOLD while armed. It drives lw_core and lw_ea in place of pd_h, and in lw_bias the sense, detect, taper, boost and feed clamps. Series PMOS switches cut the amplifier's and the start-up's feeds at their sources while the core sleeps, and the start-up's enable gets core_pdb_h as a third input, so a refresh wakes the core at once, with the multiplier already running. The threshold sinks of the start-up detector hang below a cascode on bias_ea, because the swing of the detect node otherwise reached vn and moved the buffer's bias (doc/failures.md).
+core_pd_h is pd_h, or HOLD once the hold is armed and direct_b has closed the hold switch, so that the core never sleeps while the direct switch still joins vref_core to the buffer's input. It drives lw_core and lw_ea in place of pd_h, and in lw_bias the sense, detect, taper, boost and feed clamps. Series PMOS switches cut the amplifier's and the start-up's feeds at their sources while the core sleeps, and the start-up's enable gets core_pdb_h as a third input, so a refresh wakes the core at once, with the multiplier already running. The threshold sinks of the start-up detector hang below a cascode on bias_ea, because the swing of the detect node otherwise reached vn and moved the buffer's bias (doc/failures.md).
 
 The AVDD current in hold at tt, 27 C and 3.3 V, 20 pF and no load, splits as follows (scratch operating point of the whole macro in hold, schematic leaves with the extracted core).
 

@@ -222,6 +222,8 @@ A first version of the buffer deck drew the 10 uA 5 us after a step of its input
 
 The clean-clone CI run of commit ae46528 took 25 min 44 s on 8 cores, and a run of the same circuits at commit 2eb4ad9, whose change touched only documents, took 32 min 3 s. Its simulations used 182.6 CPU minutes against 155.1, with the same figures, so the machine was slower for that run, not the work larger. The stability bench was its largest share that could be cut without a coarser measurement: every one of its five analyses solves the operating point again with gmin stepping, and its 18 runs took 1,194 CPU seconds. It now solves with KLU, which gave the same margins to 0.0001 degree at every corner and took 604 CPU seconds for the 18 runs (`signoff sim signoff/lampwake.toml stab --corner tt,ss_cold,ff_hot`). The clean-clone run of commit 20e98b2 with that change took 25 min 36 s.
 
+With the hold mode, the clean-clone run of commit 33a848d took 2,371 s and failed. A full `signoff run` of commit a42b788 outside the project took 1,782 s for its rows alone: the trim bench used 5,383 CPU seconds of the 12,900, the wake bench 1,699, and the hold and mode-change benches 942 and 872, with the hold and mode-change runs started last. The trim bench now sweeps temperature (its own entry below), the wake deck gives each wake-up 16 us instead of 22 us, the mode-change deck shortens its sleeps and steps at up to 200 ns, the hold deck holds chgtol at 1e-15, and the project rows of the longest runs come first in signoff/lampwake.toml, because signoff started the runs in the order of the rows. The rows of the clean-clone run of commit 2ada89a then took 1,042 s and 8,200 CPU seconds, and the planted faults 365 s, which are six wake runs in a row, two at a time, for each of the two faults that the wake bench catches. The clean-clone run of commit 9c442c3 passed whole in 1,670 s (27 min 50 s), with 1,082 s for the rows and 473 s for the faults, because the fault copies' wake runs at 85 C took 120 to 185 s against 45 to 55 s for the same runs without a fault. That leaves about two minutes of the 30.
+
 ## VREF moved when the core went to sleep
 
 In the first cut of the hold mode, VREF moved by 1.5 mV each time the core went to sleep (schematic leaves with the extracted core, scratch hold runs at tt). The detect node of lw_bias fell as the sense current stopped, and its swing reached vn through the drains of the threshold sinks, whose gates are vn. vn moved by 35 mV, and the buffer's bias, which the same multiplier sets, moved with it. The sinks now hang below a cascode whose gate is bias_ea, and VREF moves by about 0.3 mV at the start of a hold.
@@ -286,9 +288,13 @@ The guesses for every line of the mode logic, added for the trim samples above, 
 
 ## Time step too small at the PD edge of a mismatch sample
 
-In the same run, mismatch sample 1 of the wake bench at ss_cold stopped at 24.003 us, as PD rose, with a time step of 6e-20 s on an npn of the core. The deck then held chgtol at 1e-16, and the truncation error of that npn's charges could not be met. With chgtol at 1e-15, with trtol at 10 or with KLU, the sample ran through (scratch copies of the failing deck to 27 us). The wake deck now holds chgtol at 1e-15, and the default solver, because KLU once met a singular matrix in a fault copy.
+In the same run, mismatch sample 1 of the wake bench at ss_cold stopped at 24.003 us, as PD rose, with a time step of 6e-20 s on an npn of the core. The deck then held chgtol at 1e-16. With chgtol at 1e-15, with trtol at 10 or with KLU, the sample ran through (scratch copies of the failing deck to 27 us), and the wake deck took chgtol at 1e-15. In the next clean-clone run, of commit 2ada89a, the copy of the planted fault float_output_gate found no operating point at ss_cold, 85 C, so its overshoot item gave no value and the fault was not counted as caught. Its amplifier gate floats in power-down. Guesses of the power-down state and of the mode logic's lines let it converge, but the copy at ff_hot, -20 C then stopped on the same npn at the PD edge with chgtol at 1e-15. More Newton iterations (itl4 at 100) and a first-order method did not help, and trtol at 10 let that copy through but stopped the cut_startup copy at tt, -20 C in the same way. chgtol at 1e-14 passed all three failing decks, but stopped four of 39 wake runs during the start-up, as the hold deck had earlier. abstol at 1e-13 instead of 1e-14 passed all three (scratch copies of the failing decks). The wake deck now holds the guesses, abstol at 1e-13 and chgtol at 1e-15, and the default solver, because KLU once met a singular matrix in a fault copy. The cause inside the npn model was not found, so a new circuit or corner may meet the same stop.
 
 ## Trim temperature runs solved afresh at each step
 
 The trim bench solved a fresh operating point at each of 22 temperatures, each with gmin stepping, which took about 200 s of its 230 s a run, 23 runs in CI. It now sweeps temperature with two DC sweeps up and down from 25 C, each starting from its own operating point, and a separate operating point at 27 C checks the trimmed reading. On mismatch sample 11 at tt, the sweeps agreed with the separate operating points within 0.4 uV at every step and took 26 s instead of 217 s (scratch copy of that sample's deck). An earlier DC sweep that began at -20 C had wandered by 14 mV after a transient fallback on one sample, and a sweep that falls back now fails the bench.
+
+## Temperature plot after the trim bench's sweeps
+
+The datasheet's temperature plot read one table of separate operating points from each trim run. Once the trim bench swept temperature instead, the plot found no temperature column, and .ci/run would have failed on it after a passing sign-off. The plot now joins the two sweeps and the 27 C point, and tests/plots.test covers the join.
 
