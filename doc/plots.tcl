@@ -373,6 +373,9 @@ unset multiplot
 
 # Hold and refresh
 
+# Draw the hold at one temperature end of each corner, the slow corner cold and the others hot
+set hold_corners {tt 85 ss_cold -20 ff_hot 85}
+
 # Return the run folder of the hold bench at a corner and temperature.
 proc hold_folder {base corner temperature} {
     foreach name [list ${corner}_temp_$temperature ${corner}_temp_$temperature.0] {
@@ -384,11 +387,11 @@ proc hold_folder {base corner temperature} {
 }
 
 proc plot_hold {} {
-    global run colours
+    global run colours hold_corners
     set blocks {}
     set curves {}
     set folders {}
-    foreach {corner temperature} {tt 85 ss_cold -20 ff_hot 85} {
+    foreach {corner temperature} $hold_corners {
         set folder [hold_folder $run $corner $temperature]
         lappend folders $folder
         set table [record $folder hold.dat]
@@ -429,24 +432,22 @@ plot [join $curves {, }]
 # Hold under load and AVDD steps
 
 proc plot_hold_use {} {
-    global run
+    global run hold_corners
     set blocks {}
     set curves {}
     set folders {}
-    foreach {corner temperature} {tt 85 ss_cold -20 ff_hot 85} {
+    foreach {corner temperature} $hold_corners {
         set folder [hold_folder $run $corner $temperature]
-        lappend folders $folder
         set table [record $folder hold.dat]
-        set times [measure::column $table time]
-        set vref [measure::column $table vref]
-        set edges [measure::hold_edges $table]
-        set use [measure::hold_use_edges $table $edges]
+        set use [measure::hold_use_edges $table [measure::hold_edges $table]]
+        measure::read_columns $table {time vref avdd}
+        lappend folders $folder
 
         # Refer VREF to its level just before the load is drawn, and time to that edge
         set start [dict get $use load_on]
-        set level [measure::level_before $times $vref $start]
-        lassign [measure::window $times $vref [expr {$start - 5e-6}] [dict get $use end]] kept_times kept_vref
-        lassign [measure::window $times [measure::column $table avdd] [expr {$start - 5e-6}] [dict get $use end]] - kept_avdd
+        set level [measure::level_before $time $vref $start]
+        lassign [measure::window $time $vref [expr {$start - 5e-6}] [dict get $use end]] kept_times kept_vref
+        lassign [measure::window $time $avdd [expr {$start - 5e-6}] [dict get $use end]] - kept_avdd
         set microseconds [lmap t $kept_times {expr {1e6 * ($t - $start)}}]
         set changes [lmap v $kept_vref {expr {1e3 * ($v - $level)}}]
         puts "hold_use: $corner, $temperature C VREF [format %.5f $level] V held, falls by [format %.2f [measure::peak [lmap c $changes {expr {-$c}}]]] mV at most and rises by [format %.2f [measure::peak $changes]] mV at most"
