@@ -1,7 +1,7 @@
 * lampwake wake-up bench
 
 .include circuit/lampwake.sp
-* Hold abstol at 1e-13 for the nanoamp currents of the cell and of power-down, and shunt every
+* Hold abstol at 1e-13, a thousandth of the smallest power-down current read here, and shunt every
 * node with 1e14 ohm so that the power-down operating point converges at ss, -20 C. The shunts
 * add at most a few tens of picoamps. With abstol at 1e-14 and chgtol at 1e-16 or 1e-15, the
 * simulator cut its time step to 1e-19 s on an npn of the core a few nanoseconds into the PD edge,

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, the work that added the model, the sequencer and the datasheet added cases 27 to 31, the work on the buffer's output stage and the kick's hand-over added cases 32 to 36, and the hold mode added cases 37 to 48. Results of cases 1 to 36 come from the CI run of ``.ci/run`` on a clean clone of commit ae46528, before the hold mode, and those of cases 37 to 48 from the CI run on a clean clone of commit 9c442c3, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, the work that added the model, the sequencer and the datasheet added cases 27 to 31, the work on the buffer's output stage and the kick's hand-over added cases 32 to 36, and the hold mode added cases 37 to 49. Results of cases 1 to 36 come from the CI run of ``.ci/run`` on a clean clone of commit ae46528, before the hold mode, and those of cases 37 to 49 from the CI run on a clean clone of commit 9c442c3, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -300,4 +300,11 @@ The plan of lampwake was reviewed by reading it against the specification before
      - moderate
      - The hold bench's second hold draws 10 uA for 10 us and then steps AVDD to 2.7 and to 3.6 V in 1 us. The hold node moves with both through its switches' gate capacitance and comes back when they do.
      - project rows hold_load and hold_line, and the printed largest departure during the AVDD steps
-     - met, 0.164 mV with 10 uA drawn and 0.575 mV from 2.7 to 3.6 V at ff_hot, 85 C, and at most 5.7 mV during the steps against 25 to 37 mV awake
+     - met, 0.164 mV with 10 uA drawn and 0.575 mV from 2.7 to 3.6 V at ff_hot, 85 C, and at most 5.7 mV during the steps, against 25 to 37 mV awake in the step sweep of ``make sweeps`` (extracted core)
+   * - 49
+     - A user who raises SAMPLE before HOLD falls connects the capacitor to a core that is still waking, because the fine path takes only SAMPLE and the core's awake line.
+     - serious
+     - None built. lampwake_seq raises SAMPLE only after its settle count, and the datasheet forbids the order.
+     - scratch runs of the mode-change deck with SAMPLE raised 4 us before HOLD falls, and the open item sample_before_refresh in signoff/pending
+     - open, VREF falls by 103 to 119 mV (tt, 85 C, ss_cold, -20 C and ff_hot, 85 C, extracted core)
+

@@ -123,7 +123,7 @@ After a load step, VREF is back within 1 mV in 1.1 to 2.1 us (load bench, extrac
 
 The hold mode lets the core sleep during your ADC's conversions while VREF stays driven. The buffer then follows a 10.14 pF hold capacitor instead of vref_core, and the Brokaw cell, its error amplifier and its start-up draw no current. The AVDD current in hold is 11.96 uA at tt, 27 C and 3.3 V, against 23.5 uA awake (extracted core, CI run).
 
-You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you once you set hold_enable. After a wake-up the capacitor first follows VREF through its coarse path. While SAMPLE is high it is connected to vref_core through 1 Mohm, which removes the buffer's offset from it with a time constant of about 12 us. When SAMPLE falls, the macro arms the hold. The direct switch from vref_core opens first, and the switch from the capacitor to the buffer's input closes after it. When HOLD rises one clock edge later, the core sleeps. If you hold HOLD high through a sample yourself, the core sleeps as soon as the capacitor has taken over. A refresh drops HOLD, so the core wakes with the capacitor still isolated, and raises SAMPLE after the settle count, once vref_core has settled. The capacitor then tops up its droop, and the next hold begins. The macro ignores HOLD until it has taken a sample after each PD release and each power-up, so a HOLD that is high at those moments keeps the core awake.
+You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you once you set hold_enable. After a wake-up the capacitor first follows VREF through its coarse path. While SAMPLE is high it is connected to vref_core through 1 Mohm, which removes the buffer's offset from it with a time constant of about 12 us. When SAMPLE falls, the macro arms the hold. The direct switch from vref_core opens first, and the switch from the capacitor to the buffer's input closes after it. When HOLD rises one clock edge later, the core sleeps. If you hold HOLD high through a sample yourself, the core sleeps as soon as the capacitor has taken over. A refresh drops HOLD, so the core wakes with the capacitor still isolated, and raises SAMPLE after the settle count, once vref_core has settled. The capacitor then tops up its droop, and the next hold begins. The macro ignores HOLD until it has taken a sample after each PD release and each power-up, so a HOLD that is high at those moments keeps the core awake. Raise SAMPLE only once vref_core has settled after HOLD falls, as lampwake_seq does after its settle count. The macro does not guard this order. If SAMPLE is already high when HOLD falls, the capacitor follows the waking vref_core through 1 Mohm, and VREF falls by 103 to 119 mV and takes tens of microseconds to recover (scratch runs of the mode-change deck at tt, 85 C, ss_cold, -20 C and ff_hot, 85 C, extracted core). signoff/pending lists this.
 
 | Event | lampwake_seq at 1 MHz | Effect on VREF (extracted core, CI run) |
 |---|---|---|
@@ -135,7 +135,7 @@ You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you onc
 
 The recommended refresh period of 1 ms follows from the droop at ff, 85 C, -0.053 mV in 1 ms, which would let a period many times longer keep the refresh step within its 1 mV. A longer period would mean fewer refreshes, each of which starts the core's kick and moves VREF by up to 0.94 mV for about 3 us, but the in-band share of the sampled kT/C grows with the period, and the held noise below was estimated at 1 ms. READY stays high through a refresh, so if a conversion needs VREF better than 1 mV, start it outside the refresh, which keeps the core awake for the settle and sample counts, 58 us of each 1 ms period at the recommended counts.
 
-The buffer drives VREF in hold as it does awake, so a load current and a change of AVDD move VREF little. The hold node itself moves with them, through the gate capacitance of its switches, and comes back when they do. 10 uA drawn moves the held VREF by 0.12 to 0.16 mV, and AVDD at 3.6 V instead of 2.7 V moves it by 0.43 to 0.58 mV. While AVDD steps between 2.7 and 3.6 V in 1 us, VREF departs by at most 5.7 mV from its level before the steps, against 25 to 37 mV awake, because the sleeping core no longer passes the step on (hold bench, second hold, extracted core, CI run). The plot shows the second hold at three corners.
+The buffer drives VREF in hold as it does awake, so a load current and a change of AVDD move VREF little. The hold node itself moves with them, through the gate capacitance of its switches, and comes back when they do. 10 uA drawn moves the held VREF by 0.12 to 0.16 mV, and AVDD at 3.6 V instead of 2.7 V moves it by 0.43 to 0.58 mV. While AVDD steps between 2.7 and 3.6 V in 1 us, VREF departs by at most 5.7 mV from its level before the steps (hold bench, second hold, extracted core, CI run), against 25 to 37 mV awake in the step sweep under Load and supply steps (extracted core, `make sweeps`), because the sleeping core no longer passes the step on. The plot shows the second hold at three corners.
 
 ![Held VREF under load and AVDD steps](plots/hold_use.png)
 

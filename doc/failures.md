@@ -272,7 +272,7 @@ With the hold mode, lampwake_seq grew to 254 cells, and placement in the 110 um 
 
 When SAMPLE falls while HOLD is already high, the hold arms and the core goes to sleep at once. armed rises through the latch's weak 0.5/4 um PMOS, and direct_h, its inverse, fell 10 to 18 ns after direct_b rose, so the direct T switch, its shunt and the hold switch all conducted for that time. core_pd_h rose before direct_h fell, and the collapsing vref_core pulled the hold node down, so the hold began 2.6 to 5.7 mV low at tt and ff_hot (mode-change bench, first two cuts of the mode logic). The keepers of the mode logic moved the edges, and the figure of hold_after_wake is now -0.46 to +0.05 mV, but direct_h still falls together with core_pd_h, 10 ns after direct_b, and VREF dips by 0.6 to 2.6 mV for less than 5 us at that moment (mode-change bench at every corner, schematic leaves with the extracted core). lampwake_seq never raises HOLD before SAMPLE has fallen, so the dip only occurs when you drive HOLD high through a first sample.
 
-lw_ctl now drives direct_b from direct_h instead of from the latch, so the hold switch closes only after the direct switch has opened, and the core's sleep gate takes direct_b instead of armed, so the core sleeps only after that. At tt, VREF then moves by 0.23 to 0.28 mV when the pulse falls and settles within about 2 us, and hold_after_wake reads -0.03 mV (`signoff sim signoff/lampwake.toml modes --corner tt`, schematic leaves with the extracted core). The new row hold_arm_departure holds that movement to 2 mV.
+lw_ctl now drives direct_b from direct_h instead of from the latch, so the hold switch closes only after the direct switch has opened, and the core's sleep gate takes direct_b instead of armed, so the core sleeps only after that. At tt, VREF then moves by 0.23 to 0.28 mV when the pulse falls and settles within about 2 us, and hold_after_wake reads -0.03 mV (`signoff sim signoff/lampwake.toml modes --corner tt`, schematic leaves with the extracted core). The clean-clone run of commit 9c442c3 gives -0.41 to +0.32 mV and -0.13 to +0.07 mV over every corner and temperature end (extracted core). The new row hold_arm_departure holds that movement to 2 mV.
 
 ## Charge of the fine switch at a refresh
 
@@ -284,17 +284,21 @@ In the clean-clone run of commit 37186b9, which carried the 50 kohm coarse resis
 
 ## Operating-point guesses that broke the model bench
 
-The guesses for every line of the mode logic, added for the trim samples above, stopped the model bench's static operating point at ss, -20 C from converging in the clean-clone run of commit 33a848d. Its -20 C point fell back to a transient solution, and the bench fails on that. Each of the three new guess lines alone let it converge, so the guesses were not wrong, only unlucky for the default solver. The static deck now solves with KLU, as the trim bench does, and then converged at every point in half the time (scratch copy of the failing deck).
+The guesses for every line of the mode logic, added for the trim samples above, stopped the model bench's static operating point at ss, -20 C from converging in the clean-clone run of commit 33a848d. Its -20 C point fell back to a transient solution, and the bench fails on that. Each of the three new guess lines alone let it converge, so the guesses were not wrong, only unlucky for the default solver. The static deck now solves with KLU, as the trim bench does, and then converged at every point in half the time (scratch copy of the failing deck, extracted core).
 
 ## Time step too small at the PD edge of a mismatch sample
 
-In the same run, mismatch sample 1 of the wake bench at ss_cold stopped at 24.003 us, as PD rose, with a time step of 6e-20 s on an npn of the core. The deck then held chgtol at 1e-16. With chgtol at 1e-15, with trtol at 10 or with KLU, the sample ran through (scratch copies of the failing deck to 27 us), and the wake deck took chgtol at 1e-15. In the next clean-clone run, of commit 2ada89a, the copy of the planted fault float_output_gate found no operating point at ss_cold, 85 C, so its overshoot item gave no value and the fault was not counted as caught. Its amplifier gate floats in power-down. Guesses of the power-down state and of the mode logic's lines let it converge, but the copy at ff_hot, -20 C then stopped on the same npn at the PD edge with chgtol at 1e-15. More Newton iterations (itl4 at 100) and a first-order method did not help, and trtol at 10 let that copy through but stopped the cut_startup copy at tt, -20 C in the same way. chgtol at 1e-14 passed all three failing decks, but stopped four of 39 wake runs during the start-up, as the hold deck had earlier. abstol at 1e-13 instead of 1e-14 passed all three (scratch copies of the failing decks). The wake deck now holds the guesses, abstol at 1e-13 and chgtol at 1e-15, and the default solver, because KLU once met a singular matrix in a fault copy. The cause inside the npn model was not found, so a new circuit or corner may meet the same stop.
+In the same run, mismatch sample 1 of the wake bench at ss_cold stopped at 24.003 us, as PD rose, with a time step of 6e-20 s on an npn of the core. The deck then held chgtol at 1e-16. With chgtol at 1e-15, with trtol at 10 or with KLU, the sample ran through (scratch copies of the failing deck to 27 us, extracted core), and the wake deck took chgtol at 1e-15. In the next clean-clone run, of commit 2ada89a, the copy of the planted fault float_output_gate found no operating point at ss_cold, 85 C, so its overshoot item gave no value and the fault was not counted as caught. Its amplifier gate floats in power-down. Guesses of the power-down state and of the mode logic's lines let it converge, but the copy at ff_hot, -20 C then stopped on the same npn at the PD edge with chgtol at 1e-15. More Newton iterations (itl4 at 100) and a first-order method did not help, and trtol at 10 let that copy through but stopped the cut_startup copy at tt, -20 C in the same way. chgtol at 1e-14 passed all three failing decks, but stopped seven of 39 wake runs, six of them in a start-up, as the hold deck had earlier. abstol at 1e-13 instead of 1e-14 passed all three (scratch copies of the failing decks, extracted core). The wake deck now holds the guesses, abstol at 1e-13 and chgtol at 1e-15, and the default solver, because KLU once met a singular matrix in a fault copy. The cause inside the npn model was not found, so a new circuit or corner may meet the same stop.
 
 ## Trim temperature runs solved afresh at each step
 
-The trim bench solved a fresh operating point at each of 22 temperatures, each with gmin stepping, which took about 200 s of its 230 s a run, 23 runs in CI. It now sweeps temperature with two DC sweeps up and down from 25 C, each starting from its own operating point, and a separate operating point at 27 C checks the trimmed reading. On mismatch sample 11 at tt, the sweeps agreed with the separate operating points within 0.4 uV at every step and took 26 s instead of 217 s (scratch copy of that sample's deck). An earlier DC sweep that began at -20 C had wandered by 14 mV after a transient fallback on one sample, and a sweep that falls back now fails the bench.
+The trim bench solved a fresh operating point at each of 22 temperatures, each with gmin stepping, which took about 200 s of its 230 s a run, 23 runs in CI. It now sweeps temperature with two DC sweeps up and down from 25 C, each starting from its own operating point, and a separate operating point at 27 C checks the trimmed reading. On mismatch sample 11 at tt, the sweeps agreed with the separate operating points within 0.4 uV at every step and took 26 s instead of 217 s (scratch copy of that sample's deck, extracted core). An earlier DC sweep that began at -20 C had wandered by 14 mV after a transient fallback on one sample, and a sweep that falls back now fails the bench.
 
 ## Temperature plot after the trim bench's sweeps
 
 The datasheet's temperature plot read one table of separate operating points from each trim run. Once the trim bench swept temperature instead, the plot found no temperature column, and .ci/run would have failed on it after a passing sign-off. The plot now joins the two sweeps and the 27 C point, and tests/plots.test covers the join.
+
+## SAMPLE raised before HOLD falls
+
+Driving the mode-change deck in an order that lampwake_seq never gives, SAMPLE raised 4 us before HOLD falls, showed that the fine path closes as soon as the core wakes, because it takes only SAMPLE and the core's awake line. The capacitor then follows vref_core up from 0 V through 1 Mohm, and VREF fell by 103 mV at tt, 85 C, 109 mV at ss_cold, -20 C and 119 mV at ff_hot, 85 C, and was still 32 to 74 mV low 12 us after HOLD fell (scratch runs, extracted core). The cure is a latch that lets the fine path close only on a SAMPLE rise after the core has woken. It must not leave the capacitor unsampled after a PD release with SAMPLE high, where the first sample now arms the hold. It is not built. The datasheet forbids the order, and signoff/pending lists it.
 
