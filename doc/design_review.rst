@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, the work that added the model, the sequencer and the datasheet added cases 27 to 31, the work on the buffer's output stage and the kick's hand-over added cases 32 to 36, and the hold mode added cases 37 to 49. Results of cases 1 to 36 come from the CI run of ``.ci/run`` on a clean clone of commit ae46528, before the hold mode, and those of cases 37 to 49 from the CI run on a clean clone of commit 9c442c3, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
+The plan of lampwake was reviewed by reading it against the specification before any circuit was designed. The table below keeps each failing case that the review found, its severity, the fix that the design carries, the row or run that covers it, and the current result. A second reading of the plan added cases 11 to 13, the work that repaired the wake-up, detected a lost DVDD and drew the core added cases 14 to 26, the work that added the model, the sequencer and the datasheet added cases 27 to 31, the work on the buffer's output stage and the kick's hand-over added cases 32 to 36, and the hold mode added cases 37 to 50. Results of cases 1 to 36 come from the CI run of ``.ci/run`` on a clean clone of commit ae46528, before the hold mode, and those of cases 37 to 50 from the CI run on a clean clone of commit 9c442c3, at the worst corner of the row, with the core simulated from its extracted layout and the other blocks from their schematics, unless the entry says otherwise. A scratch simulation is a run outside the project whose deck is not kept.
 
 .. list-table::
    :header-rows: 1
@@ -307,4 +307,10 @@ The plan of lampwake was reviewed by reading it against the specification before
      - None built. lampwake_seq raises SAMPLE only after its settle count, and the datasheet forbids the order.
      - scratch runs of the mode-change deck with SAMPLE raised 4 us before HOLD falls, and the open item sample_before_refresh in signoff/pending
      - open, VREF falls by 103 to 119 mV (tt, 85 C, ss_cold, -20 C and ff_hot, 85 C, extracted core)
+   * - 50
+     - A user who holds SAMPLE high through a PD release takes the first sample from the 0 V of power-down through 1 Mohm, because the coarse path tracks VREF only while SAMPLE is low.
+     - serious
+     - None built. lampwake_seq raises SAMPLE only with READY, and the datasheet forbids the order.
+     - scratch runs of the mode-change deck with SAMPLE high through a release and a 10 us sample, and the open item sample_at_release in signoff/pending
+     - open, the hold serves 0.69 V at tt, 85 C and 0.43 V at ss_cold, -20 C (extracted core)
 

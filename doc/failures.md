@@ -302,3 +302,7 @@ The datasheet's temperature plot read one table of separate operating points fro
 
 Driving the mode-change deck in an order that lampwake_seq never gives, SAMPLE raised 4 us before HOLD falls, showed that the fine path closes as soon as the core wakes, because it takes only SAMPLE and the core's awake line. The capacitor then follows vref_core up from 0 V through 1 Mohm, and VREF fell by 103 mV at tt, 85 C, 109 mV at ss_cold, -20 C and 119 mV at ff_hot, 85 C, and was still 32 to 74 mV low 12 us after HOLD fell (scratch runs, extracted core). The cure is a latch that lets the fine path close only on a SAMPLE rise after the core has woken. It must not leave the capacitor unsampled after a PD release with SAMPLE high, where the first sample now arms the hold. It is not built. The datasheet forbids the order, and signoff/pending lists it.
 
+## SAMPLE held high through a PD release
+
+In the same way, PD released with SAMPLE already high, then SAMPLE dropped after 10 us and HOLD raised 1 us later, armed a hold on a capacitor that held 0.63 V at tt, 85 C and 0.38 V at ss_cold, -20 C, and VREF followed it down to 0.69 and 0.43 V (scratch runs of the mode-change deck, extracted core). The coarse path tracks VREF only while no sample is taken and SAMPLE is low, so with SAMPLE high from the release the capacitor charges from the 0 V of power-down through 1 Mohm alone, with a time constant of about 12 us. The cure is to start the first sample only on a SAMPLE rise after the release, so that the coarse path has tracked VREF first. It is not built. The datasheet forbids the order, and signoff/pending lists it.
+
