@@ -123,7 +123,7 @@ After a load step, VREF is back within 1 mV in 1.1 to 2.1 us (load bench, extrac
 
 The hold mode lets the core sleep during your ADC's conversions while VREF stays driven. The buffer then follows a 10.14 pF hold capacitor instead of vref_core, and the Brokaw cell, its error amplifier and its start-up draw no current. The AVDD current in hold is 11.96 uA at tt, 27 C and 3.3 V, against 23.5 uA awake (extracted core, CI run).
 
-You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you once you set hold_enable. After a wake-up the capacitor first follows VREF through its coarse path. While SAMPLE is high it is connected to vref_core through 1 Mohm, which removes the buffer's offset from it with a time constant of about 12 us. When SAMPLE falls, the macro arms the hold. The direct switch from vref_core opens first, and the switch from the capacitor to the buffer's input closes after it. When HOLD rises one clock edge later, the core sleeps. If you hold HOLD high through a sample yourself, the core sleeps as soon as the capacitor has taken over. A refresh drops HOLD, so the core wakes with the capacitor still isolated, and raises SAMPLE after the settle count, once vref_core has settled. The capacitor then tops up its droop, and the next hold begins. The macro ignores HOLD until it has taken a sample after each PD release and each power-up, so a HOLD that is high at those moments keeps the core awake. Keep SAMPLE low while you release PD and raise it only once VREF is ready, as lampwake_seq does with READY. If SAMPLE is high at the release, the capacitor charges from 0 V through 1 Mohm alone, and a hold armed by a 10 us sample then serves 0.69 V at tt, 85 C and 0.43 V at ss_cold, -20 C (scratch runs of the mode-change deck, extracted core). Raise SAMPLE only once vref_core has settled after HOLD falls, as lampwake_seq does after its settle count. The macro does not guard this order. If SAMPLE is already high when HOLD falls, the capacitor follows the waking vref_core through 1 Mohm, and VREF falls by 103 to 119 mV and takes tens of microseconds to recover (scratch runs of the mode-change deck at tt, 85 C, ss_cold, -20 C and ff_hot, 85 C, extracted core). The macro guards neither order, and signoff/pending lists both.
+You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you once you set hold_enable. After a wake-up the capacitor first follows VREF through its coarse path. While SAMPLE is high it is connected to vref_core through 1 Mohm, which removes the buffer's offset from it with a time constant of about 12 us. When SAMPLE falls, the macro arms the hold. The direct switch from vref_core opens first, and the switch from the capacitor to the buffer's input closes after it. When HOLD rises one clock edge later, the core sleeps. If you hold HOLD high through a sample yourself, the core sleeps as soon as the capacitor has taken over. A refresh drops HOLD, so the core wakes with the capacitor still isolated, and raises SAMPLE after the settle count, once vref_core has settled. The capacitor then tops up its droop, and the next hold begins. The macro ignores HOLD until it has taken a sample after each PD release and each power-up, so a HOLD that is high at those moments keeps the core awake. Keep SAMPLE low while you release PD and raise it only once VREF is ready, as lampwake_seq does with READY. If SAMPLE is high at the release, the capacitor charges from 0 V through 1 Mohm alone, and a hold armed by a 10 us sample then serves 0.69 V at tt, 85 C and 0.43 V at ss_cold, -20 C (scratch runs of the mode-change deck, extracted core). Raise SAMPLE only once vref_core has settled after HOLD falls, as lampwake_seq does after its settle count. If SAMPLE is already high when HOLD falls, the capacitor follows the waking vref_core through 1 Mohm, and VREF falls by 103 to 119 mV and takes tens of microseconds to recover (scratch runs of the mode-change deck at tt, 85 C, ss_cold, -20 C and ff_hot, 85 C, extracted core). The macro guards neither order, and signoff/pending lists both.
 
 | Event | lampwake_seq at 1 MHz | Effect on VREF (extracted core, CI run) |
 |---|---|---|
