@@ -222,7 +222,7 @@ A first version of the buffer deck drew the 10 uA 5 us after a step of its input
 
 The clean-clone CI run of commit ae46528 took 25 min 44 s on 8 cores, and a run of the same circuits at commit 2eb4ad9, whose change touched only documents, took 32 min 3 s. Its simulations used 182.6 CPU minutes against 155.1, with the same figures, so the machine was slower for that run, not the work larger. The stability bench was its largest share that could be cut without a coarser measurement: every one of its five analyses solves the operating point again with gmin stepping, and its 18 runs took 1,194 CPU seconds. It now solves with KLU, which gave the same margins to 0.0001 degree at every corner and took 604 CPU seconds for the 18 runs (`signoff sim signoff/lampwake.toml stab --corner tt,ss_cold,ff_hot`). The clean-clone run of commit 20e98b2 with that change took 25 min 36 s.
 
-With the hold mode, the clean-clone run of commit 33a848d took 2,371 s and failed. A full `signoff run` of commit a42b788 outside the project took 1,782 s for its rows alone: the trim bench used 5,383 CPU seconds of the 12,900, the wake bench 1,699, and the hold and mode-change benches 942 and 872, with the hold and mode-change runs started last. The trim bench now sweeps temperature (its own entry below), the wake deck gives each wake-up 16 us instead of 22 us, the mode-change deck shortens its sleeps and steps at up to 200 ns, the hold deck holds chgtol at 1e-15, and the project rows of the longest runs come first in signoff/lampwake.toml, because signoff started the runs in the order of the rows. The rows of the clean-clone run of commit 2ada89a then took 1,042 s and 8,200 CPU seconds, and the planted faults 365 s, which are six wake runs in a row, two at a time, for each of the two faults that the wake bench catches. The clean-clone run of commit 9c442c3 passed whole in 1,670 s (27 min 50 s), with 1,082 s for the rows and 473 s for the faults, because the fault copies' wake runs at 85 C took 120 to 185 s against 45 to 55 s for the same runs without a fault. That leaves about two minutes of the 30.
+With the hold mode, the clean-clone run of commit 33a848d took 2,371 s and failed. A full `signoff run` of commit a42b788 outside the project took 1,782 s for its rows alone: the trim bench used 5,383 CPU seconds of the 12,900, the wake bench 1,699, and the hold and mode-change benches 942 and 872, with the hold and mode-change runs started last. The trim bench now sweeps temperature (its own entry below), the wake deck gives each wake-up 16 us instead of 22 us, the mode-change deck shortens its sleeps and steps at up to 200 ns, the hold deck holds chgtol at 1e-15, and the project rows of the longest runs come first in signoff/lampwake.toml, because signoff started the runs in the order of the rows. The rows of the clean-clone run of commit 2ada89a then took 1,042 s and 8,200 CPU seconds, and the planted faults 365 s, which are six wake runs in a row, two at a time, for each of the two faults that the wake bench catches. The clean-clone run of commit 9c442c3 passed whole in 1,670 s (27 min 50 s), with 1,082 s for the rows and 473 s for the faults, because the fault copies' wake runs at 85 C took 120 to 185 s against 45 to 55 s for the same runs without a fault. Three more clean-clone runs of the same simulations took 28 min 5 s, 26 min 44 s and 31 min 52 s, with 160 to 197 CPU minutes for the same work, so the machine's own speed moves the total by about five minutes, and the run of commit b0d983e went over the 30 minutes. CI needs a larger cut than this, for example in the fault stage, whose two longest chains run six wake decks each.
 
 ## VREF moved when the core went to sleep
 
