@@ -3,9 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench measure.tcl]
 
-set plots {temperature wake code load steps hold hold_use psrr stab noise}
+set plots {temperature code load steps hold hold_use psrr stab noise}
 set corners {tt ss_cold ff_hot}
-set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728" 5p "#2ca02c" 20p "#1f77b4" 50p "#d62728"}
+set colours {tt "#1f77b4" ss_cold "#2ca02c" ff_hot "#d62728"}
 
 # Records
 
@@ -178,60 +178,6 @@ set xlabel 'Temperature (C)'
 set ylabel 'VREF (V)'
 set format y '%.4f'
 set xrange \[-20:85\]
-plot [join $curves {, }]
-"
-}
-
-# Wake-up against load
-
-proc plot_wake {} {
-    global sweeps
-    set blocks {}
-    set curves {}
-    set folders {}
-    set releases {}
-    foreach load {5p 20p 50p} {
-        set folder [record_folder $sweeps sweep_wake tt_cload_$load]
-        lappend folders $folder
-        set table [record $folder sweep_wake.dat]
-        set times [measure::column $table time]
-        set pd [measure::column $table pd]
-
-        # Find the release
-        set release [lindex [measure::crossings $times $pd [expr {0.5 * [measure::peak $pd]}] fall] 0]
-        if {$release eq ""} {
-            error "PD is never released in $folder"
-        }
-        lappend releases $release
-
-        # Name the settling time, or say that there is none
-        set capacitance "[string range $load 0 end-1] pF"
-        if {[catch {printed $folder run.log settle_us} settle]} {
-            puts "wake: $capacitance has no settling time ($settle)"
-            set label "$capacitance, not settled"
-        } else {
-            puts "wake: $capacitance settles within 2 mV [format %.2f $settle] us after the release"
-            set label "$capacitance, within 2 mV after [format %.2f $settle] us"
-        }
-
-        set microseconds {}
-        foreach t $times {
-            lappend microseconds [expr {1e6 * $t}]
-        }
-        set name load_$load
-        lappend blocks [datablock $name $microseconds [measure::column $table vref]]
-        lappend curves "\$$name using 1:2 with lines linewidth 1.5 [style $load] title '$label'"
-    }
-    set view [common_view $folders]
-    set release [expr {1e6 * [lindex $releases 0]}]
-    draw wake "Wake-up of VREF at tt, 27 C, 3.3 V ($view, $sweeps)" $blocks "
-set key bottom right
-set xlabel 'Time (us)'
-set ylabel 'VREF (V)'
-set xrange \[0:14\]
-set yrange \[0:1.4\]
-set arrow from $release, graph 0 to $release, graph 1 nohead dashtype 2
-set label 'PD released' at $release, graph 0.92 offset 0.5, 0
 plot [join $curves {, }]
 "
 }

@@ -2,7 +2,7 @@
 
 lampwake is a duty-cycled 1.200 V bandgap reference, delivered as a hard macro for IHP SG13G2. It wakes from power-down to within 2 mV of its final value in less than 10 us, so a sensor ADC can switch it off between conversion bursts. It runs from 2.7 to 3.6 V over -20 to 85 C and drives 5 to 50 pF. The [datasheet](doc/datasheet.md) gives its pins, characteristics, wake-up timing, trim procedure and model.
 
-The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier and fades as the cell's own sense units take up their current, so that it has ended when they carry about a third of it, and vref_core passes to its loop without a dip. The buffer is a folded-cascode amplifier that drives VREF through an NMOS source follower, so a load current comes from the follower and not from the amplifier's input pair, and its loop holds VREF within a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, CI run named under Results). While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer charges the follower's gate directly, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up reaches 2 mV of its final value in 2.0 to 5.3 us, rises at most 1.39 mV above it and never falls more than 0.72 mV on its way up (extracted core, CI run named under Results). A hold capacitor lets the core sleep between conversions while the buffer keeps VREF driven, refreshed from the core at a programmed period.
+The core is an npn13G2 Brokaw cell at a 1:8 emitter ratio with rsil resistors and sg13_hv cascodes. Its two-stage error amplifier drives an rppd divider whose tap is the base node, because the zero-TC cell voltage on this kit is 1.0648 V (schematic, `make v0`). A start-up kick in the bias block drives the amplifier and fades as the cell's own sense units take up their current, so that it has ended when they carry about a third of it, and vref_core passes to its loop without a dip. The buffer is a folded-cascode amplifier that drives VREF through an NMOS source follower, so a load current comes from the follower and not from the amplifier's input pair, and its loop holds VREF within a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, CI run named under Results). While VREF lags the core's output by more than a few tens of millivolts, a lag detector in the buffer charges the follower's gate directly, which lets the buffer slew into 20 pF without raising its quiescent current. Every wake-up into 20 pF reaches 2 mV of its final value in 2.0 to 5.3 us, rises at most 1.39 mV above it and never falls more than 0.72 mV on its way up (extracted core, CI run named under Results). Into 50 pF VREF rises further above its final value, and into 5 and 50 pF it can fall further on its way up. A hold capacitor lets the core sleep between conversions while the buffer keeps VREF driven, refreshed from the core at a programmed period.
 
 The core (lw_core with its trim and error amplifier) is drawn in KLayout from the kit's PCells, and every bench simulates its extracted netlist. It measures 168.5 um by 371.9 um, 62,644 um2 (layout, the same run).
 
@@ -114,8 +114,8 @@ The table gives the worst figure of each row over the corners tt, ss_cold and ff
 | pm_core | at least 50 deg | 66.5 deg | ff_hot, 50 pF | met, extracted core |
 | pm_buffer | at least 50 deg | 57.5 deg | ff_hot, 50 pF | met, extracted core |
 | noise (stretch) | at most 50 uVrms | 42.6 uVrms | ff_hot | met, extracted core |
-| overshoot (project) | at most 20 mV | 1.39 mV | ff_hot, 85 C | met, extracted core |
-| wake_dip (project) | at most 5 mV | 0.72 mV | ff_hot, -20 C | met, extracted core |
+| overshoot (project) | at most 20 mV | 1.39 mV | ff_hot, 85 C, 20 pF | met, extracted core |
+| wake_dip (project) | at most 5 mV | 0.72 mV | ff_hot, -20 C, 20 pF | met, extracted core |
 | load_source (project) | at most 1 mV | 0.00092 mV | ss_cold, 85 C | met, extracted core |
 | load_sink (project) | at most 1 mV | 0.00018 mV | ff_hot, 85 C | met, extracted core |
 | load_step (project) | at most 5 us | 2.06 us | ss_cold, -20 C | met, extracted core |
@@ -123,13 +123,13 @@ The table gives the worst figure of each row over the corners tt, ss_cold and ff
 | pm_core_sample (project) | at least 50 deg | 66.7 deg | ff_hot, 85 C, SAMPLE high | met, extracted core |
 | supply_ramp_hold (project) | at most 1 % | 8.3e-08 % | ss_cold, HOLD high, 1 us ramp | met, extracted core |
 | dvdd_loss (project) | at most 10 us | 3.20 us | ss_cold, -20 C | met, extracted core |
-| dvdd_missing_current (project) | at most 200 nA | 3.9 nA | ff_hot, 85 C | met, extracted core |
+| dvdd_missing_current (project) | at most 200 nA | 3.9 nA | ff_hot, 85 C, AVDD ramped up while DVDD is missing | met, extracted core |
 | npn_vce_wake (project) | at most 1.2 V | 0.82 V | ff_hot, -20 C | met, extracted core |
 | npn_vce_ramp (project) | at most 1.2 V | 0.82 V | ss_cold, 1 us ramp | met, extracted core |
 | ready_margin (project) | at least 0 us | 2.74 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
 | refresh_margin (project) | at least 0 us | 3.54 us | ss_cold, -20 C | met, extracted core with lampwake_seq in Icarus |
 | hold_droop (project) | at most 1 mV | -0.053 mV | ff_hot, 85 C | met, extracted core |
-| hold_step (project) | at most 0.5 mV | -0.133 mV | ff_hot, 85 C | met, extracted core |
+| hold_step (project) | at most 0.5 mV | -0.133 mV | ff_hot, 85 C, after a 10 us first sample | met, extracted core |
 | refresh_step (project) | at most 1 mV | 0.498 mV | ff_hot, 85 C | met, extracted core |
 | refresh_departure (project) | at most 2 mV | 0.94 mV | ff_hot, 85 C | met, extracted core |
 | refresh_time (project) | at most 20 us | 8.0 us | every corner and temperature end | met, extracted core |

@@ -18,7 +18,7 @@ You hold PD high while AVDD comes up, and you write the trim code of the part on
 
 Once awake, VREF drives your ADC's reference input or an excitation resistor. The buffer's NMOS source follower carries the load current, so VREF moves by less than a microvolt from 1 uA pushed in to 10 uA drawn (extracted core, CI run). A step of the load current is first taken by the load capacitance, and VREF then recovers within a few microseconds (see Load and supply steps).
 
-To put the macro to sleep, you set PD high. VREF then falls below 10 mV within 0.2 us (wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us.
+To put the macro to sleep, you set PD high. VREF then falls below 10 mV within 0.2 us (wake bench, extracted core, CI run), and the macro draws its power-down current. If DVDD is lost while AVDD stays up, the macro asserts power-down by itself within 10 us. After a slow loss of DVDD, some level shifters can stay half forced until leakage lifts the detector node, and the macro then draws microamps from AVDD, briefly at 85 C and for much longer at -20 C.
 
 If you enable the hold in lampwake_seq, the core sleeps between refreshes while VREF stays driven from the hold capacitor (see Hold mode). Keep HOLD and SAMPLE low if you drive the macro without lampwake_seq and do not use the mode.
 
@@ -78,8 +78,8 @@ The typical figure is the one at tt, 27 C and 3.3 V. Minimum and maximum are tak
 | Phase margin, buffer, 10 uA drawn | 5, 20 and 50 pF | 75.4 | 98.6 | 112.1 | deg | at least 50 |
 | Output noise | 0.1 to 10 Hz, estimated from .noise | 36.3 | 38.9 | 42.6 | uVrms | at most 50 (stretch) |
 | Largest npn13G2 collector-emitter voltage | DC, wake-up and AVDD ramps | | | 0.82 | V | at most 1.2 |
-| PD asserted after DVDD is lost | -20 and 85 C | 1.84 | 2.15 to 2.62 | 3.20 | us | at most 10 |
-| AVDD current while DVDD is missing | -20 and 85 C | 0.11 | 0.12 to 0.85 | 3.86 | nA | at most 200 |
+| PD asserted after DVDD is lost | DVDD falling to 0 V in 1 us, -20 and 85 C | 1.84 | 2.15 to 2.62 | 3.20 | us | at most 10 |
+| AVDD current while DVDD is missing | AVDD ramped up while DVDD is missing, -20 and 85 C | 0.11 | 0.12 to 0.85 | 3.86 | nA | at most 200 |
 
 The typical figures of the phase margins are at 20 pF. The load regulation lies far inside its limit, because the buffer's loop has 91 to 98 dB of gain at 1 Hz. The output resistance comes from the model bench, which reads it from the buffer alone at each corner's own temperature. It leaves out the resistance of the route from the buffer to your load, which you add.
 
@@ -102,9 +102,9 @@ The table gives the time from PD falling to VREF within 2 mV of its final value,
 | ff_hot | -20 C | 2.54 us | 8.0 us | 5.46 us |
 | ff_hot | 85 C | 2.02 us | 8.0 us | 5.98 us |
 
-The wake bench, which drives PD from a source with 10 ns edges through 1 kohm, gives the same wake-up times within 0.01 us, and VREF rises at most 1.39 mV above its final value (ff_hot, 85 C, extracted core, CI run). The ten mismatch samples at ss_cold wake in 4.83 to 5.59 us, which still leaves 2.41 us before READY (wake bench, extracted core, CI run). A resistive load that stays on VREF through power-down slows the wake-up a little. With 120 kohm beside the 20 pF, 10 uA at 1.2 V, VREF is within 2 mV after 2.50 to 5.89 us, 0.36 to 0.52 us later than without it, and still 2.11 us before READY at ss_cold, -20 C (extracted core, a scratch copy of the wake deck with the resistor added, at every corner and temperature end, circuits of commit ae46528). At tt and 27 C, VREF is within 2 mV after 3.61 us into 5 pF, 3.47 us into 20 pF and 3.20 us into 50 pF, and it rises at most 1.20 mV above its final value, into 50 pF (extracted core, `make sweeps`).
+The wake bench, which drives PD from a source with 10 ns edges through 1 kohm into 20 pF, gives the same wake-up times within 0.01 us, and VREF rises at most 1.39 mV above its final value (ff_hot, 85 C, extracted core, CI run). The ten mismatch samples at ss_cold wake in 4.83 to 5.59 us, which still leaves 2.41 us before READY (wake bench, extracted core, CI run). A resistive load that stays on VREF through power-down slows the wake-up a little. With 120 kohm beside the 20 pF, 10 uA at 1.2 V, VREF is within 2 mV after 2.50 to 5.89 us, 0.36 to 0.52 us later than without it, and still 2.11 us before READY at ss_cold, -20 C (extracted core, a scratch copy of the wake deck with the resistor added, at every corner and temperature end, circuits of commit ae46528).
 
-VREF stays at 0 V for 0.66 to 1.46 us after PD falls, while the buffer's bias settles, and then rises without a step of its own. It never falls by more than 0.72 mV below its highest value so far before it is within 2 mV of its final value (extracted core, CI run). Do not read VREF before READY.
+VREF stays at 0 V for 0.66 to 1.46 us after PD falls, while the buffer's bias settles, and then rises without a step of its own. Into 20 pF, it never falls by more than 0.72 mV below its highest value so far before it is within 2 mV of its final value (extracted core, CI run). Into 50 pF, VREF rises further above its final value before it settles than into 20 pF, and into 5 and 50 pF it can fall further on its way up. The CI run wakes the macro into 20 pF only, and this datasheet gives no wake-up figures for 5 or 50 pF. Do not read VREF before READY.
 
 ## Load and supply steps
 
@@ -128,7 +128,7 @@ You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you onc
 | Event | lampwake_seq at 1 MHz | Effect on VREF (extracted core, CI run) |
 |---|---|---|
 | READY rises | SAMPLE rises with it | none, the capacitor starts to track vref_core |
-| end of the first sample | SAMPLE falls after sample_cycles, 50 recommended | the hold step, at most 0.13 mV |
+| end of the first sample | SAMPLE falls after sample_cycles, 50 recommended | the hold step, which at ff_hot is larger after the recommended 50 cycles than the 0.13 mV measured after a 10 us sample |
 | hold | HOLD rises one edge later and stays high for refresh_cycles, 1,000 recommended | the droop, at most 0.053 mV over 1 ms |
 | refresh | HOLD falls, and SAMPLE rises after settle_cycles, 8 recommended | the core wakes in 4.46 us at most, and VREF moves by up to 0.94 mV for about 3 us |
 | end of the refresh | SAMPLE falls after sample_cycles, and HOLD rises one edge later | the refresh step, at most 0.50 mV while the capacitor is connected |
@@ -142,7 +142,7 @@ The buffer drives VREF in hold as it does awake, so a load current and a change 
 | Parameter | Conditions | Min | Typ | Max | Unit | Specification |
 |---|---|---|---|---|---|---|
 | Droop of the held VREF | 1 ms of hold, 20 pF, -20 and 85 C | -0.053 | | -0.016 | mV | at most 1 |
-| Step of VREF when the hold starts | -20 and 85 C | -0.133 | | 0.066 | mV | at most 0.5 |
+| Step of VREF when the hold starts | after a 10 us first sample, -20 and 85 C | -0.133 | | 0.066 | mV | at most 0.5 |
 | Step of VREF while a refresh samples | -20 and 85 C | 0.187 | | 0.498 | mV | at most 1 |
 | Departure of VREF over a whole refresh | HOLD falling to the next hold, -20 and 85 C | 0.63 | | 0.94 | mV | at most 2 |
 | Refresh time | HOLD falling to VREF within 0.5 mV, settle count 8 us | 8.0 | | 8.0 | us | at most 20 |
@@ -287,19 +287,13 @@ The output resistance is read from changes of 0.55 to 0.84 uV, which the record 
 
 ## Curves
 
-Every plot is drawn by doc/plots.tcl (`make plots`) from the records of a named run, which its title gives. The temperature, hold, hold under use, supply rejection, loop gain and noise plots come from the CI run above. The wake-up and trim code plots come from `make sweeps`, a run of bench/sweeps.toml at tt outside CI, and the load and step plots from its runs at every corner, whose figures are recorded here.
+Every plot is drawn by doc/plots.tcl (`make plots`) from the records of a named run, which its title gives. The temperature, hold, hold under use, supply rejection, loop gain and noise plots come from the CI run above. The trim code plot comes from `make sweeps`, a run of bench/sweeps.toml at tt outside CI, and the load and step plots from its runs at every corner, whose figures are recorded here.
 
 ### VREF against temperature after trim
 
 Each corner is trimmed at 27 C and 3.3 V and then swept from -20 to 85 C. The curves bow by 1.09 to 1.19 mV over the range, 8.7 to 9.4 ppm/C by the box method, at codes 32 (tt), 29 (ss_cold) and 33 (ff_hot) (extracted core, CI run).
 
 ![VREF against temperature after trim](plots/temperature.png)
-
-### Wake-up into 5, 20 and 50 pF
-
-VREF after PD release at tt, 27 C and 3.3 V (extracted core, `make sweeps`).
-
-![Wake-up of VREF](plots/wake.png)
 
 ### VREF against trim code
 
@@ -337,4 +331,4 @@ Output noise density of VREF at tt from the .noise analysis, 65.1 uV/sqrt(Hz) at
 
 ![Output noise density](plots/noise.png)
 
-The sweeps of `make sweeps` met all of their own rows: the wake-up within 10 us and the overshoot within 20 mV at each load, both power-down states before the release, a monotonic trim whose largest step is under 6 mV, live collector currents at every code, and VREF within 1 mV of its level without load at 1 uA pushed in and 10 uA drawn at every corner. No sweep failed.
+The trim code, load and step sweeps of `make sweeps` met all of their own rows: a monotonic trim whose largest step is under 6 mV, live collector currents at every code, and VREF within 1 mV of its level without load at 1 uA pushed in and 10 uA drawn at every corner. No sweep failed.
