@@ -306,3 +306,7 @@ Driving the mode-change deck in an order that lampwake_seq never gives, SAMPLE r
 
 In the same way, PD released with SAMPLE already high, then SAMPLE dropped after 10 us and HOLD raised 1 us later, armed a hold on a capacitor that held 0.63 V at tt, 85 C and 0.38 V at ss_cold, -20 C, and VREF followed it down to 0.69 and 0.43 V (scratch runs of the mode-change deck, extracted core). The coarse path tracks VREF only while no sample is taken and SAMPLE is low, so with SAMPLE high from the release the capacitor charges from the 0 V of power-down through 1 Mohm alone, with a time constant of about 12 us. The cure is to start the first sample only on a SAMPLE rise after the release, so that the coarse path has tracked VREF first. It is not built. The datasheet forbids the order, and signoff/pending lists it.
 
+
+## Level shifters half forced after a slow loss of DVDD
+
+A slow fall of DVDD with AVDD up, simulated outside the project's benches and not repeated here, left the macro drawing microamps from AVDD after DVDD had gone, briefly at ff, 85 C and for much longer at ss, -20 C, in some mismatch samples only. Once pd_h rises, lw_bias stops the current that lifts dvdd_low, and only leakage drives the node after that, because XMND's gate is the missing DVDD and XMPD is off. The node peaks within a few tens of millivolts of the level at which XMNF overcomes XMPR in each shifter whose input was low, so mismatch decides whether each latch flips, and a latch that does not flip stays half forced until leakage lifts the node further. The DVDD-loss bench drops DVDD in 1 us and reads the current only after AVDD ramps up with DVDD missing, so it does not see this. The cure is a detector that drives dvdd_low to AVDD once it trips instead of leaving it to leakage. It is not built. The datasheet warns of the slow loss, and signoff/pending lists it.
