@@ -12,8 +12,32 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 sim:
 	$(SIGNOFF) sim signoff/lampwake.toml wake --corner tt --samples 0
 
-# Draw and extract the core, compile the co-simulated sequencer, run the unit tests, then every configuration
-test: extracted cosim unit signoff
+# Draw and extract the core, compile the co-simulated sequencer, then run the unit tests and every configuration
+# Run the unit tests and the smaller configurations beside the main one, whose rows keep every core
+# busy for most of the run, and print each side job's log once it has ended, so no output interleaves.
+MAIN_CONFIGURATION := signoff/lampwake.toml
+SIDE_CONFIGURATIONS := $(filter-out $(MAIN_CONFIGURATION),$(CONFIGURATIONS))
+SIDE_JOBS := unit $(basename $(notdir $(SIDE_CONFIGURATIONS)))
+test: extracted cosim
+	@mkdir -p build/logs && rm -f build/logs/*.status; \
+	echo "running the unit tests beside the sign-off, log in build/logs/unit.log"; \
+	(tclsh tests/all.tcl > build/logs/unit.log 2>&1; echo $$? > build/logs/unit.status) & \
+	for configuration in $(SIDE_CONFIGURATIONS); do \
+		name=$$(basename $$configuration .toml); \
+		echo "signoff run $$configuration beside the main configuration, log in build/logs/$$name.log"; \
+		($(SIGNOFF) run $$configuration > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; \
+	echo "signoff run $(MAIN_CONFIGURATION)"; \
+	$(SIGNOFF) run $(MAIN_CONFIGURATION); main=$$?; \
+	wait; \
+	failed=0; \
+	for job in $(SIDE_JOBS); do \
+		echo "log of $$job"; \
+		cat build/logs/$$job.log; \
+		if [ "$$(cat build/logs/$$job.status 2>/dev/null)" != 0 ]; then echo "$$job failed"; failed=1; fi; \
+	done; \
+	if [ $$main != 0 ]; then echo "signoff run $(MAIN_CONFIGURATION) failed"; failed=1; fi; \
+	exit $$failed
 
 unit:
 	tclsh tests/all.tcl

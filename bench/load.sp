@@ -1,8 +1,11 @@
 * lampwake load bench
 
 .include circuit/lampwake.sp
-* Use the wake bench's options
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14
+* Use the wake bench's options, but solve with KLU, which took half the time of the default
+* solver and agreed with it within a microvolt at every corner and temperature end. The wake
+* deck keeps the default solver, because KLU found no operating point in the copy of a planted
+* fault.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 rshunt=1e14 klu
 
 * Supplies through their source resistance
 Vsupply supply 0 {vdd}

@@ -1,8 +1,9 @@
 * lampwake mode-change bench
 
 .include circuit/lampwake.sp
-* Use the wake bench's options
-.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-15 rshunt=1e14
+* Use the wake bench's options, but solve with KLU, which took half the time of the default
+* solver and agreed with it within 3 uV, 0.2 pA and 2 ns at every corner and temperature end.
+.option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-15 rshunt=1e14 klu
 
 * Sequence
 * A hold ended by PD with HOLD left high, a release with HOLD still high, a SAMPLE pulse whose

@@ -192,7 +192,7 @@ You set up and run the main job on a fresh machine with these two commands:
 make sim
 ```
 
-`.ci/run` installs the packages that the project uses, draws and extracts the core, compiles the sequencer for the co-simulation, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, draws the temperature, hold, hold under use, supply rejection, loop gain and noise plots from that run into build/plots, and prints the open items. `make sim` wakes the whole macro at the typical corner and prints its figures. You can also run these targets on their own:
+`.ci/run` installs the packages that the project uses, draws and extracts the core, compiles the sequencer for the co-simulation, runs the unit tests and `signoff run` on every configuration in signoff/ through `make test`, draws the temperature, hold, hold under use, supply rejection, loop gain and noise plots from that run into build/plots, and prints the open items. `make test` runs the unit tests and the core's configuration beside the main configuration, writes their output to build/logs and prints it once the main run has ended. `make sim` wakes the whole macro at the typical corner and prints its figures. You can also run these targets on their own:
 
 | Target | What it does |
 |---|---|

@@ -310,3 +310,11 @@ In the same way, PD released with SAMPLE already high, then SAMPLE dropped after
 ## Level shifters half forced after a slow loss of DVDD
 
 A slow fall of DVDD with AVDD up, simulated outside the project's benches and not repeated here, left the macro drawing microamps from AVDD after DVDD had gone, briefly at ff, 85 C and for much longer at ss, -20 C, in some mismatch samples only. Once pd_h rises, lw_bias stops the current that lifts dvdd_low, and only leakage drives the node after that, because XMND's gate is the missing DVDD and XMPD is off. The node peaks within a few tens of millivolts of the level at which XMNF overcomes XMPR in each shifter whose input was low, so mismatch decides whether each latch flips, and a latch that does not flip stays half forced until leakage lifts the node further. The DVDD-loss bench drops DVDD in 1 us and reads the current only after AVDD ramps up with DVDD missing, so it does not see this. The cure is a detector that drives dvdd_low to AVDD once it trips instead of leaving it to leakage. It is not built. The datasheet warns of the slow loss, and signoff/pending lists it.
+
+## CI time over 30 minutes on a slower machine
+
+The clean-clone run of commit 9c7b486, whose change touched only documents and signoff/pending, passed but took 2,122 s (35 min 22 s), with 1,374 s for the rows and 615 s for the planted faults. A lone run of the wake deck at tt took 80.6 s on the same machine, against 45 to 55 s in the earlier records, so the machine was slower, not the work larger.
+
+Four cuts were tried on copies of that run's decks and dropped. KLU ran the wake deck in 56 s instead of 81 s with the same figures at tt, but the copy of the planted fault float_output_gate again found no operating point at ss_cold, 85 C, also with a guess of the floating gate at AVDD, so the wake deck keeps the default solver. KLU halved the hold deck's time, and the deck can switch back to the default solver for its noise analysis, which KLU lacks, but it read the 1 ms droop 5.7 uV more negative at tt at both temperature ends (-0.0247 against -0.0189 mV at 85 C), so the hold deck keeps the default solver until the droop is understood. KLU in the model bench's transient decks saved little and gave a singular-matrix warning in the whole-macro deck. Guesses of every node from a solved operating point made the stability deck's operating point take 63 s instead of 10 s.
+
+The DVDD-loss, line, load, mode-change, ramp and READY decks now solve with KLU. At ss_cold, -20 C, with eight runs at once, they took 98, 162, 47, 157, 42 and 149 s against 175, 292, 89, 299, 79 and 260 s with the default solver. At every corner and temperature end their figures agreed with that run within 0.2 pA, 2.2 uV and 2.2 ns, and the largest npn13G2 collector-emitter voltage within 0.04 mV (`signoff sim` of the six benches, extracted core). The copy of sink_single_unit still fails load_source with 14.8 to 17.6 mV. `make test` also runs the unit tests and the core's configuration beside the main configuration, because the main run's rows keep every core busy for most of the run.
