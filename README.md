@@ -91,7 +91,7 @@ model/lampwake.sv is a real-number SystemVerilog model of the macro's pins. It g
 
 ## Results
 
-The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit 9c442c3 with an empty HOME. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias, lw_sh and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because four of the five blocks are schematics. The model, logic and flow rows judge the model, the RTL and the routed sequencer. `signoff run` ends SIGNOFF PASS on both configurations. signoff/pending holds three open items of the project's own. The macro does not guard against SAMPLE rising before HOLD falls or SAMPLE held high through a PD release, two orders that lampwake_seq never gives (sample_before_refresh and sample_at_release, datasheet, Hold mode). After a slow loss of DVDD, level shifters can stay half forced and draw microamps from AVDD (slow_dvdd_loss_current, datasheet, Normal operation).
+The table gives the worst figure of each row over the corners tt, ss_cold and ff_hot, from the CI run of `.ci/run` on a clean clone of commit 9c442c3 with an empty HOME. The core (lw_core, lw_trim and lw_ea) is simulated from its extracted layout in every bench, and lw_ctl, lw_bias, lw_sh and lw_buf from their schematics, so every figure of the macro is marked "extracted core". signoff prints these rows as "met on the schematic", because four of the five blocks are schematics. The model, logic and flow rows judge the model, the RTL and the routed sequencer. `signoff run` ends SIGNOFF PASS on both configurations. signoff/pending holds five open items of the project's own. The macro does not guard against SAMPLE rising before HOLD falls or SAMPLE held high through a PD release, two orders that lampwake_seq never gives (sample_before_refresh and sample_at_release, datasheet, Hold mode). After a slow loss of DVDD, level shifters can stay half forced and draw microamps from AVDD (slow_dvdd_loss_current, datasheet, Normal operation). The hold droop figures carry the leakage of the simulator's node shunts and overstate the droop (hold_droop_shunt, datasheet, Hold mode). CI ran over its 30 minutes on this machine (ci_time).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|

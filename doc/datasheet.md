@@ -133,7 +133,7 @@ You control the mode with HOLD and SAMPLE, which lampwake_seq drives for you onc
 | refresh | HOLD falls, and SAMPLE rises after settle_cycles, 8 recommended | the core wakes in 4.46 us at most, and VREF moves by up to 0.94 mV for about 3 us |
 | end of the refresh | SAMPLE falls after sample_cycles, and HOLD rises one edge later | the refresh step, at most 0.50 mV while the capacitor is connected |
 
-The recommended refresh period of 1 ms follows from the droop at ff, 85 C, -0.053 mV in 1 ms, which would let a period many times longer keep the refresh step within its 1 mV. A longer period would mean fewer refreshes, each of which starts the core's kick and moves VREF by up to 0.94 mV for about 3 us, but the in-band share of the sampled kT/C grows with the period, and the held noise below was estimated at 1 ms. READY stays high through a refresh, so if a conversion needs VREF better than 1 mV, start it outside the refresh, which keeps the core awake for the settle and sample counts, 58 us of each 1 ms period at the recommended counts.
+The recommended refresh period of 1 ms follows from the droop at ff, 85 C, -0.053 mV in 1 ms, which would let a period many times longer keep the refresh step within its 1 mV. The droop figures also carry the leakage of the 1e14 ohm shunt that the benches put on every node for convergence. With 1e16 ohm, a scratch copy of the hold deck read -0.011 mV instead of -0.053 mV over 1 ms at ff_hot, 85 C (extracted core, circuits of commit 09938c9), so the macro droops less than the figures here give. A longer period would mean fewer refreshes, each of which starts the core's kick and moves VREF by up to 0.94 mV for about 3 us, but the in-band share of the sampled kT/C grows with the period, and the held noise below was estimated at 1 ms. READY stays high through a refresh, so if a conversion needs VREF better than 1 mV, start it outside the refresh, which keeps the core awake for the settle and sample counts, 58 us of each 1 ms period at the recommended counts.
 
 The buffer drives VREF in hold as it does awake, so a load current and a change of AVDD move VREF little. The hold node itself moves with them, through the gate capacitance of its switches, and comes back when they do. 10 uA drawn moves the held VREF by 0.12 to 0.16 mV, and AVDD at 3.6 V instead of 2.7 V moves it by 0.43 to 0.58 mV. While AVDD steps between 2.7 and 3.6 V in 1 us, VREF departs by at most 5.7 mV from its level before the steps (hold bench, second hold, extracted core, CI run), against 25 to 37 mV awake in the step sweep under Load and supply steps (extracted core, `make sweeps`), because the sleeping core no longer passes the step on. The plot shows the second hold at three corners.
 

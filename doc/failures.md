@@ -318,3 +318,9 @@ The clean-clone run of commit 9c7b486, whose change touched only documents and s
 Four cuts were tried on copies of that run's decks and dropped. KLU ran the wake deck in 56 s instead of 81 s with the same figures at tt, but the copy of the planted fault float_output_gate again found no operating point at ss_cold, 85 C, also with a guess of the floating gate at AVDD, so the wake deck keeps the default solver. KLU halved the hold deck's time, and the deck can switch back to the default solver for its noise analysis, which KLU lacks, but it read the 1 ms droop 5.7 uV more negative at tt at both temperature ends (-0.0247 against -0.0189 mV at 85 C), so the hold deck keeps the default solver until the droop is understood. KLU in the model bench's transient decks saved little and gave a singular-matrix warning in the whole-macro deck. Guesses of every node from a solved operating point made the stability deck's operating point take 63 s instead of 10 s.
 
 The DVDD-loss, line, load, mode-change, ramp and READY decks now solve with KLU. At ss_cold, -20 C, with eight runs at once, they took 98, 162, 47, 157, 42 and 149 s against 175, 292, 89, 299, 79 and 260 s with the default solver. At every corner and temperature end their figures agreed with that run within 0.2 pA, 2.2 uV and 2.2 ns, and the largest npn13G2 collector-emitter voltage within 0.04 mV (`signoff sim` of the six benches, extracted core). The copy of sink_single_unit still fails load_source with 14.8 to 17.6 mV. `make test` also runs the unit tests and the core's configuration beside the main configuration, because the main run's rows keep every core busy for most of the run.
+
+The clean-clone run of commit 09938c9, with these changes, passed whole in 1,906 s (31 min 46 s), with 1,323 s for the rows and 573 s for the planted faults, so CI still went over its 30 minutes on this machine. The unchanged wake and trim decks used 21 % and 8 % more CPU time than in the run of commit 9c7b486, so the machine was slower again. The planted faults' longest chain is the six wake runs of the float_output_gate copy, two at a time, whose 85 C runs spend about 30 s of a lone run on the power-down operating point, against 3 s without the fault. A guess of the floating gate at AVDD made that copy's transient fail. signoff/pending lists the over-run as ci_time.
+
+## Hold droop read from the simulator's node shunts
+
+While the hold deck was tried with KLU, its droop figure moved by 5.7 uV with the solver but not with chgtol, which pointed at a leakage of the simulation and not at an integration error. The hold deck, like the others, puts 1e14 ohm from every node to ground so that the power-down operating point converges at ss, -20 C. With 1e16 ohm instead, a scratch copy of the hold deck read a droop of -0.0108 mV over 1 ms at ff_hot, 85 C instead of -0.0533 mV, and -0.0034 mV at tt, 85 C instead of -0.0189 mV (extracted core, circuits of commit 09938c9). Most of the droop that the hold rows and the model's hold_droop_mv_per_ms report is therefore the shunts' leakage. The figures overstate the droop, so the rows and the recommended refresh period err on the safe side. A smaller shunt in the hold decks, checked for convergence at every corner, is not built. signoff/pending lists it as hold_droop_shunt.
